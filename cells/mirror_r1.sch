@@ -1,0 +1,405 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MBP W=28.2 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {30 uA from two bias sinks, J 102 uA in the 96 um cell sources} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MBC W=1 L=1.05 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {cascode bias, long so the source keeps 0.15 V} 360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MBA W=7.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {2 uA in every regulation amplifier load} 660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MRS W=11.28 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {12 uA, an eighth of J} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MRD W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {eighth of the memory device, CMFB target Vgs at J} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MNS W=22.56 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l21 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {24 uA for the CMFB tails} 360 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MND W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l25 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {mirrored by every CMFB tail} 660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MDD W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l29 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l30 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {dump node near 0.7 V, sinks only common-mode error} 960 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MDS W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {dump bias, a quarter of J} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MK2P W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l37 sig_type=std_logic lab=k2xp}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l38 sig_type=std_logic lab=ga_p}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {k2 copy of A1, one unit device} 360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MK2CP W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l41 sig_type=std_logic lab=k2p}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=k2gp}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l43 sig_type=std_logic lab=k2xp}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {regulated cascode as in the cell} 660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MK2AP W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l45 sig_type=std_logic lab=k2gp}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l46 sig_type=std_logic lab=k2xp}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {holds the copy drain at the cell's drain voltage} 960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MK2LP W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=k2gp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {amplifier load} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MK2SP W=90.6 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l53 sig_type=std_logic lab=k2sp}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {bias cancel, the memory device's DC current} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MK2QP W=48 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l57 sig_type=std_logic lab=k2p}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l58 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l59 sig_type=std_logic lab=k2sp}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {cascode of the bias source} 660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 600 0 0 {name=MK2ON W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=k2p}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l62 sig_type=std_logic lab=p2s}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l63 sig_type=std_logic lab=b_p}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {steer into the B node while B1 samples} 960 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 800 0 0 {name=MK2OD W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=k2p}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=p2s_b}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {dump otherwise} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MK2N W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l69 sig_type=std_logic lab=k2xn}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l70 sig_type=std_logic lab=ga_n}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {as MK2P} 360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MK2CN W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=k2gn}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=k2xn}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {as MK2CP} 660 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=MK2AN W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l77 sig_type=std_logic lab=k2gn}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l78 sig_type=std_logic lab=k2xn}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {as MK2AP} 960 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MK2LN W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l81 sig_type=std_logic lab=k2gn}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {as MK2LP} 60 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MK2SN W=90.6 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l85 sig_type=std_logic lab=k2sn}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l86 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {as MK2SP} 360 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MK2QN W=48 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l91 sig_type=std_logic lab=k2sn}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {as MK2QP} 660 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 1000 0 0 {name=MK2ONN W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l93 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l94 sig_type=std_logic lab=p2s}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l95 sig_type=std_logic lab=b_n}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {as MK2ON} 960 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1200 0 0 {name=MK2ODN W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=k2n}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=p2s_b}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {as MK2OD} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MK1AP W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l101 sig_type=std_logic lab=k1xp}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l102 sig_type=std_logic lab=gb_p}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {k1 copy of B1, first unit device} 360 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MK1BP W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l105 sig_type=std_logic lab=k1xp}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l106 sig_type=std_logic lab=gb_p}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {second unit device, k1 = 2 exactly by repetition} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=MK1CP W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l109 sig_type=std_logic lab=k1p}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 sig_type=std_logic lab=k1gp}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l111 sig_type=std_logic lab=k1xp}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {cascode for two units} 960 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MK1RP W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 sig_type=std_logic lab=k1gp}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 sig_type=std_logic lab=k1xp}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {regulation amplifier} 60 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1400 0 0 {name=MK1LP W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1430 0 0 {name=l117 sig_type=std_logic lab=k1gp}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l118 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 320 1370 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1400 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {amplifier load} 360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MK1SP W=181.2 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l121 sig_type=std_logic lab=k1sp}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {bias cancel, twice the memory DC current} 660 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1400 0 0 {name=MK1QP W=96 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1430 0 0 {name=l125 sig_type=std_logic lab=k1p}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l126 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 920 1370 0 0 {name=l127 sig_type=std_logic lab=k1sp}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {cascode of the bias source} 960 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1600 0 0 {name=MK1ON W=8 L=0.5 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 sig_type=std_logic lab=k1p}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 sig_type=std_logic lab=a_p}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {steer into the A node while A1 samples, 150 uA peak} 60 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 1600 0 0 {name=MK1OD W=8 L=0.5 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1570 0 0 {name=l133 sig_type=std_logic lab=k1p}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l134 sig_type=std_logic lab=p1s_b}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l135 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {dump otherwise} 360 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MK1AN W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l137 sig_type=std_logic lab=k1xn}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l138 sig_type=std_logic lab=gb_n}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {as MK1AP} 660 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MK1BN W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l141 sig_type=std_logic lab=k1xn}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l142 sig_type=std_logic lab=gb_n}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {as MK1BP} 960 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MK1CN W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 sig_type=std_logic lab=k1n}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 sig_type=std_logic lab=k1gn}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 sig_type=std_logic lab=k1xn}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {as MK1CP} 60 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1800 0 0 {name=MK1RN W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1770 0 0 {name=l149 sig_type=std_logic lab=k1gn}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 sig_type=std_logic lab=k1xn}
+C {devices/lab_pin.sym} 320 1830 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1800 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {as MK1RP} 360 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MK1LN W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=l153 sig_type=std_logic lab=k1gn}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l154 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {as MK1LP} 660 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1800 0 0 {name=MK1SN W=181.2 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1830 0 0 {name=l157 sig_type=std_logic lab=k1sn}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l158 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 1770 0 0 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l160 sig_type=std_logic lab=vdd}
+T {as MK1SP} 960 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MK1QN W=96 L=0.5 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l161 sig_type=std_logic lab=k1n}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l163 sig_type=std_logic lab=k1sn}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {as MK1QP} 60 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2000 0 0 {name=MK1ONN W=8 L=0.5 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=l165 sig_type=std_logic lab=k1n}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=l167 sig_type=std_logic lab=a_n}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {as MK1ON} 360 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 2000 0 0 {name=MK1ODN W=8 L=0.5 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=l169 sig_type=std_logic lab=k1n}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l170 sig_type=std_logic lab=p1s_b}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=l171 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {as MK1OD} 660 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=MK3P W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l173 sig_type=std_logic lab=k3xp}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l174 sig_type=std_logic lab=gb_p}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {copy of B1 at one eighth of the unit width} 960 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MK3CP W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l177 sig_type=std_logic lab=k3p}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 sig_type=std_logic lab=k3gp}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l179 sig_type=std_logic lab=k3xp}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {cascode, eighth} 60 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2200 0 0 {name=MK3RP W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2170 0 0 {name=l181 sig_type=std_logic lab=k3gp}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l182 sig_type=std_logic lab=k3xp}
+C {devices/lab_pin.sym} 320 2230 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2200 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {regulation amplifier, same drain voltage} 360 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2200 0 0 {name=MK3LP W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2230 0 0 {name=l185 sig_type=std_logic lab=k3gp}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l186 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 620 2170 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {amplifier load} 660 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=MK3SP W=11.32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2230 0 0 {name=l189 sig_type=std_logic lab=k3sp}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l190 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 2170 0 0 {name=l191 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {bias cancel, an eighth} 960 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MK3QP W=6 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l193 sig_type=std_logic lab=k3p}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l194 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l195 sig_type=std_logic lab=k3sp}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l196 sig_type=std_logic lab=vdd}
+T {cascode of the bias source} 60 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2400 0 0 {name=MK3ON W=1 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l197 sig_type=std_logic lab=k3p}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l198 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=l199 sig_type=std_logic lab=o_p}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {steer into resonator 2's A node} 360 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 2400 0 0 {name=MK3OD W=1 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l201 sig_type=std_logic lab=k3p}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l202 sig_type=std_logic lab=p1s_b}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l203 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {dump otherwise} 660 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=MK3N W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=l205 sig_type=std_logic lab=k3xn}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l206 sig_type=std_logic lab=gb_n}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {as MK3P} 960 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MK3CN W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l209 sig_type=std_logic lab=k3n}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l210 sig_type=std_logic lab=k3gn}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l211 sig_type=std_logic lab=k3xn}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {as MK3CP} 60 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2600 0 0 {name=MK3RN W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2570 0 0 {name=l213 sig_type=std_logic lab=k3gn}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l214 sig_type=std_logic lab=k3xn}
+C {devices/lab_pin.sym} 320 2630 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2600 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {as MK3RP} 360 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2600 0 0 {name=MK3LN W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2630 0 0 {name=l217 sig_type=std_logic lab=k3gn}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l218 sig_type=std_logic lab=vbpa}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {as MK3LP} 660 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2600 0 0 {name=MK3SN W=11.32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=l221 sig_type=std_logic lab=k3sn}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l222 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 2570 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l224 sig_type=std_logic lab=vdd}
+T {as MK3SP} 960 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=MK3QN W=6 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l225 sig_type=std_logic lab=k3n}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l226 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l227 sig_type=std_logic lab=k3sn}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l228 sig_type=std_logic lab=vdd}
+T {as MK3QP} 60 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2800 0 0 {name=MK3ONN W=1 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l229 sig_type=std_logic lab=k3n}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l230 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l231 sig_type=std_logic lab=o_n}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {as MK3ON} 360 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 2800 0 0 {name=MK3ODN W=1 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l233 sig_type=std_logic lab=k3n}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l234 sig_type=std_logic lab=p1s_b}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l235 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {as MK3OD} 660 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 2800 0 0 {name=MHA1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2770 0 0 {name=l237 sig_type=std_logic lab=a_p}
+C {devices/lab_pin.sym} 880 2800 0 0 {name=l238 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 920 2830 0 0 {name=l239 sig_type=std_logic lab=ha}
+C {devices/lab_pin.sym} 920 2800 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {gap short of the A node, on only while both steering phases are} 960 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3000 0 0 {name=MHA2 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l241 sig_type=std_logic lab=ha}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l242 sig_type=std_logic lab=p2s}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l243 sig_type=std_logic lab=a_n}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {second half, so the node pair can't slew while no cell samples} 60 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 3000 0 0 {name=MHB1 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2970 0 0 {name=l245 sig_type=std_logic lab=b_p}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l246 sig_type=std_logic lab=p1s}
+C {devices/lab_pin.sym} 320 3030 0 0 {name=l247 sig_type=std_logic lab=hb}
+C {devices/lab_pin.sym} 320 3000 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {gap short of the B node} 360 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 3000 0 0 {name=MHB2 W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2970 0 0 {name=l249 sig_type=std_logic lab=hb}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l250 sig_type=std_logic lab=p2s}
+C {devices/lab_pin.sym} 620 3030 0 0 {name=l251 sig_type=std_logic lab=b_n}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {second half} 660 2980 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=ga_p}
+C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=ga_n}
+C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=gb_p}
+C {devices/ipin.sym} -400 60 0 0 {name=p4 lab=gb_n}
+C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=a_p}
+C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=a_n}
+C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=b_p}
+C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=b_n}
+C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=o_p}
+C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=o_n}
+C {devices/ipin.sym} -400 200 0 0 {name=p11 lab=p1s}
+C {devices/ipin.sym} -400 220 0 0 {name=p12 lab=p1s_b}
+C {devices/ipin.sym} -400 240 0 0 {name=p13 lab=p2s}
+C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=p2s_b}
+C {devices/iopin.sym} -400 280 0 0 {name=p15 lab=vbp}
+C {devices/iopin.sym} -400 300 0 0 {name=p16 lab=vbpc}
+C {devices/iopin.sym} -400 320 0 0 {name=p17 lab=vbpa}
+C {devices/iopin.sym} -400 340 0 0 {name=p18 lab=vref}
+C {devices/iopin.sym} -400 360 0 0 {name=p19 lab=vbn}
+C {devices/iopin.sym} -400 380 0 0 {name=p20 lab=vdd}
+C {devices/iopin.sym} -400 400 0 0 {name=p21 lab=vss}
