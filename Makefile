@@ -4,13 +4,36 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/eurus_if.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl
+# one bench at one corner while designing: make sim BENCH=tb_memcell CORNER=slow_cold
+BENCH ?= tb_modulator
+CORNER ?= typical
+BENCHES = $(shell sed -n 's/^name = "\(tb_[a-z0-9_]*\)"/\1/p' $(CONFIG))
+CORNERS := typical slow_cold fast_hot
 
-all: netlists rtl
+.DEFAULT_GOAL := sim
+.PHONY: all sim test netlists rtl benchdata clean
+
+all: netlists rtl benchdata
+
+sim: all
+	@if ! grep -qx '$(BENCH)' <<< "$$(printf '%s\n' $(BENCHES))"; then \
+	  echo "error: unknown bench '$(BENCH)'; the benches are: $(BENCHES)"; exit 2; fi
+	@if ! grep -qx '$(CORNER)' <<< "$$(printf '%s\n' $(CORNERS))"; then \
+	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: all
+	tclsh tests/tone_test.tcl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; grep -v '^#' signoff/pending
 
 netlists: $(NETLISTS)
 
@@ -26,3 +49,13 @@ rtl: build/rtl/clock_gen.vvp
 build/rtl/clock_gen.vvp: rtl/clock_gen.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# aggressor drive; 420 clocks covers the longest bench
+benchdata: build/bench/aggressor_pwl.spice
+
+build/bench/aggressor_pwl.spice: scripts/aggressor_pwl.tcl
+	@mkdir -p build/bench
+	tclsh $< 420 $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+#!/usr/bin/env tclsh
+# Tone level and state ratio of a modulator run, from the samples a bench writes.
+
+namespace eval tone {
+    variable fs 6.67e6
+    variable tone_hz [expr {6.67e6 / 4.0 + 5e3}]
+    variable first 80
+    variable last 399
+    variable applied_db [expr {20.0 * log10(0.225 / 0.45)}]
+}
+
+# four-term Blackman-Harris
+proc tone::window {count} {
+    set pi [expr {acos(-1.0)}]
+    set weights {}
+    for {set n 0} {$n < $count} {incr n} {
+        set phase [expr {2.0 * $pi * $n / ($count - 1)}]
+        lappend weights [expr {0.35875 - 0.48829 * cos($phase) + 0.14128 * cos(2 * $phase)
+                               - 0.01168 * cos(3 * $phase)}]
+    }
+    return $weights
+}
+
+# Amplitude of the component at frequency/fs, in dB of an amplitude of 1 (a
+# bitstream of +-1 at 0 dBFS). The DFT is taken at the known frequency, so
+# there is no scalloping loss for a tone that sits exactly there.
+proc tone::level_db {values ratio} {
+    set count [llength $values]
+    if {$count < 16} {
+        error "tone: $count samples are too few for a reading"
+    }
+    set pi [expr {acos(-1.0)}]
+    set real 0.0
+    set imag 0.0
+    set sum 0.0
+    set n 0
+    foreach value $values weight [window $count] {
+        set angle [expr {2.0 * $pi * $ratio * $n}]
+        set real [expr {$real + $weight * $value * cos($angle)}]
+        set imag [expr {$imag - $weight * $value * sin($angle)}]
+        set sum [expr {$sum + $weight}]
+        incr n
+    }
+    set amplitude [expr {2.0 * hypot($real, $imag) / $sum}]
+    if {$amplitude <= 0.0} {
+        error "tone: no component at the tone frequency"
+    }
+    return [expr {20.0 * log10($amplitude)}]
+}
+
+# A column of comparator levels over the supply becomes +-1. A level between
+# 20% and 80% of the supply is neither bit, so the record is refused.
+proc tone::bits {levels} {
+    set bits {}
+    set index 0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "tone: bitstream sample $index is not a number: '$level'"
+        }
+        if {$level >= 0.8} {
+            lappend bits 1
+        } elseif {$level <= 0.2} {
+            lappend bits -1
+        } else {
+            error "tone: bitstream sample $index at [format %.3f $level] of the supply is neither 0 nor 1"
+        }
+        incr index
+    }
+    return $bits
+}
+
+# largest value over all columns and rows
+proc tone::worst {columns} {
+    set worst {}
+    foreach column $columns {
+        foreach value $column {
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "tone: no state samples"
+    }
+    return $worst
+}
+
+# Reads a file that ngspice's wrdata wrote with wr_singlescale and
+# wr_vecnames: one header line of names, then one row of numbers per sample.
+# Returns a dict from column name to its list of values.
+proc tone::read_table {path} {
+    if {![file exists $path]} {
+        error "tone: no sample file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 2} {
+        error "tone: sample file $path is empty"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "tone: line [expr {$row + 1}] of $path has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "tone: line [expr {$row + 1}] of $path holds '$field', not a number"
+            }
+            dict lappend table $name $field
+        }
+        incr row
+    }
+    return $table
+}
+
+# Figures of one modulator run. The table holds the column bs (comparator
+# level over the supply, one row per clock from clock 0) and one column per
+# memory pair whose name starts with ratio_.
+proc tone::figures {table} {
+    variable fs
+    variable tone_hz
+    variable first
+    variable last
+    variable applied_db
+    if {![dict exists $table bs]} {
+        error "tone: the samples have no bs column"
+    }
+    set levels [dict get $table bs]
+    if {[llength $levels] <= $last} {
+        error "tone: [llength $levels] clocks in the bitstream, the reading needs [expr {$last + 1}]"
+    }
+    set bits [bits [lrange $levels $first $last]]
+    set level [level_db $bits [expr {$tone_hz / $fs}]]
+    set figures [dict create tone_db $level tone_error_db [expr {$level - $applied_db}]]
+
+    set columns {}
+    dict for {name values} $table {
+        if {[string match ratio_* $name]} {
+            lappend columns [lrange $values $first $last]
+        }
+    }
+    if {[llength $columns] > 0} {
+        dict set figures state_ratio [worst $columns]
+    }
+    return $figures
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh tone.tcl SAMPLES"
+        exit 2
+    }
+    if {[catch {tone::figures [tone::read_table [lindex $argv 0]]} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.4f" $name $value]
+    }
+}
