@@ -153,14 +153,24 @@ proc tone::figures {table} {
     return $figures
 }
 
+# With --supply the run carries a supply tone and no input, and only its
+# level in dBFS is printed.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set supply [expr {[lindex $argv 0] eq "--supply"}]
+    if {$supply} {
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh tone.tcl SAMPLES"
+        puts stderr "usage: tclsh tone.tcl ?--supply? SAMPLES"
         exit 2
     }
     if {[catch {tone::figures [tone::read_table [lindex $argv 0]]} figures]} {
         puts stderr $figures
         exit 1
+    }
+    if {$supply} {
+        puts [format "supply_tone_dbfs = %.4f" [dict get $figures tone_db]]
+        exit 0
     }
     dict for {name value} $figures {
         puts [format "%s = %.4f" $name $value]

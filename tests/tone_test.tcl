@@ -94,6 +94,9 @@ if {$status == 0 && [regexp {tone_error_db = (\S+)} $output -> error_db]} {
     check "bitstream of -6 dBFS reads within 0.3 dB" 0 $output
 }
 
+set status [catch {exec tclsh [file join $root scripts tone.tcl] --supply [file join $scratch good.txt]} output]
+check "supply reading prints its level in dBFS" {$status == 0 && [regexp {^supply_tone_dbfs = -[56]\.\d+$} $output]} $output
+
 # worst state in both orders
 check "worst of 0.3 then 0.7" {[tone::worst {{0.3 0.7}}] == 0.7}
 check "worst of 0.7 then 0.3" {[tone::worst {{0.7 0.3}}] == 0.7}
