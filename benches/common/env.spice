@@ -1,7 +1,9 @@
 * Supplies, ground bond, aggressor, clock and reset shared by every bench
 
 * supplies
-Vvdd vdd 0 {vdd}
+* tb_supply sets supply_ripple after this include to put its tone on vdd.
+.param supply_ripple = 0
+Vvdd vdd 0 DC {vdd} SIN({vdd} {supply_ripple} {6.67e6 / 4 + 5e3})
 Vvddd vddd 0 {vddd}
 
 * ground bond
