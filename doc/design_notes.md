@@ -151,3 +151,11 @@ Noise (scratch .noise run, typical): the differential output current noise at 1.
 - tb_bias_start takes 2 to 2.5 minutes per corner, over the 1 minute budgeted. Most of it is the aggressor's edges over 60 µs.
 - Mismatch leaves 0.4 µA σ of differential and 0.6 µA σ of common-mode DC at resonator 1's input, which the memory cell's CMFB and the resonator's finite DC gain must absorb.
 - The bias block and the buffer together draw about 180 µA of their own, besides the 195 µA of outputs that run through the consumers, against 0.30 mA budgeted for the buffer, DAC, comparator and bias.
+
+## Clock generator through OpenROAD
+
+`bash scripts/clock_flow.sh` takes rtl/clock_gen.sv through the stock OpenROAD-flow-scripts flow on sky130hd (flow/clock_gen/config.mk and constraint.sdc) into build/clock_flow, or $SIGNOFF_DIR when signoff runs it, from scratch each time. The flow repairs at two corners (ss_n40C_1v60 and ff_n40C_1v95, the cold fast corner being the worst for hold) with a hold margin of 0.1 ns. The script then opens 6_final.odb once per corner, extracts it with the kit's OpenRCX rules (max at slow, min at fast), reads the committed SDC with a 5% derate (late 1.05, early 0.95) and takes the worst setup and hold slack. It fails if check_setup finds an unconstrained endpoint, and the violation count adds the router's report to check_antennas on the final database; because a clean run leaves the report empty, the script also fails if the report and the router's own count disagree.
+
+One run (NUM_CORES=2) printed `violations = 0`, `slack_slow_ns = 0.626` and `slack_fast_ns = 0.151` in 76 s wall and 99 s CPU; `signoff sim signoff/eurus_if.toml tb_clock_flow` repeated the same figures in 70 s. Synthesis gives 33 cells, 11 of them registers. The worst hold path at both corners runs from release_sync[0] straight into release_sync[1]; the worst setup figure is the 10 ns bound on the reset tree (9.53 ns of slack at slow), and register and port paths keep more than 13 ns. rst_n is constrained as asynchronous (a max-delay bound, no removal check), because only release_sync[0] can catch its release and every other register holds its reset value until release_sync[1] rises. The core is 60 um square for 33 cells because the platform's met5 straps are 27.2 um apart. KLayout DRC with the platform's deck (`make drc`, run once outside the script) found no violation; no Magic DRC or LVS was run on this layout.
+
+The flow's port buffering puts a clkdlybuf4s15_1 on every phase output, so in this layout each phase leaves 1.9 to 2.8 ns after its clk4x edge at slow and 0.6 to 0.8 ns at fast, derated, with up to 0.9 ns of spread between phases at slow. The co-simulated benches do not carry that delay, and the interlock of clock_drivers has to absorb it.
