@@ -37,6 +37,9 @@ test: all
 
 netlists: $(NETLISTS)
 
+# a cell's symbol carries its subcircuit parameters
+$(NETLISTS): $(wildcard cells/*.sym)
+
 # xschem needs a ~/.xschem folder and a private undo store when runs start together
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
