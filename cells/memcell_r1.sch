@@ -171,3 +171,10 @@ C {devices/ipin.sym} -400 240 0 0 {name=p13 lab=vbpc}
 C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=vbf}
 C {devices/iopin.sym} -400 280 0 0 {name=p15 lab=vdd}
 C {devices/iopin.sym} -400 300 0 0 {name=p16 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CCP model=cap_mim_m3_1 W=ccas_w L=ccas_w MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 370 0 0 {name=l901 sig_type=std_logic lab=cascode_p}
+C {devices/lab_pin.sym} 1400 430 0 0 {name=l902 sig_type=std_logic lab=vss}
+T {slows the regulation loop of a cell without copies on its cascode gate, sized by position} 1460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 700 0 0 {name=CCN model=cap_mim_m3_1 W=ccas_w L=ccas_w MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 670 0 0 {name=l903 sig_type=std_logic lab=cascode_n}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l904 sig_type=std_logic lab=vss}

@@ -106,7 +106,7 @@ tb_bias_start ramps vdd and vddd from 0 over 10 µs and runs 60 µs. The master 
 
 tb_buffer runs the bias block with diode consumers on all its outputs, and each buffer output into a diode-connected nfet_01v8 32/4 fed with J1 = 6.4·(vdd/4)/R_REF, 96 µA at typical, standing in for resonator 1's A node. p1s is held high. The tone is read by a DFT over five periods of the -6 dBFS tone on the differential output current, and gm_error_pct compares it with 0.225 V over a copy of R_in at the same corner (the 50 Ω source alone accounts for -0.17%). The supply-bounce run steps the source's ground by -10 mV against chip vss.
 
-tb_frontend_loops reads each loop by Blackman's impedance formula. A test current goes into the loop's low-impedance node (sense in the bias block, in_p and in_n in the buffer), and the node impedance is taken with the amplifier output held by 1 F through 1 Ω and with it free. The return ratio is T = Z_held/Z_free - 1, and the DC operating point is the same in both runs. Holding the amplifier output also holds MC's gate against its source, which overstates the capacitance that the buffer loop sees near crossover, so the bench's buffer margin is a lower bound. As a cross-check in scratch decks, we cut an edited copy of each netlist at the second-stage gate (MDRV, MC) with 1 MH and drove it through 1 F. The bias loop reads the same (81.3 to 81.9°, DC gain 38.7 to 47.4 dB). The buffer loop reads 79.8 to 84.3° with its crossover at 98 to 120 MHz, an upper bound, because that cut removes MC's gate from the amplifier's load.
+The first bench of these two loops, tb_frontend_loops, has since been folded into tb_loops, which reads them the same way with the buffer on resonator 1's real input. It read each loop by Blackman's impedance formula. A test current goes into the loop's low-impedance node (sense in the bias block, in_p and in_n in the buffer), and the node impedance is taken with the amplifier output held by 1 F through 1 Ω and with it free. The return ratio is T = Z_held/Z_free - 1, and the DC operating point is the same in both runs. Holding the amplifier output also holds MC's gate against its source, which overstates the capacitance that the buffer loop sees near crossover, so the bench's buffer margin is a lower bound. As a cross-check in scratch decks, we cut an edited copy of each netlist at the second-stage gate (MDRV, MC) with 1 MH and drove it through 1 F. The bias loop reads the same (81.3 to 81.9°, DC gain 38.7 to 47.4 dB). The buffer loop reads 79.8 to 84.3° with its crossover at 98 to 120 MHz, an upper bound, because that cut removes MC's gate from the amplifier's load.
 
 ### Results of the buffer and the bias block
 
@@ -422,3 +422,20 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
 - The per-node noise table (.noise) is not done.
+
+## Loop stability
+
+tb_loops assembles the modulator without its clock generator (bias block, buffer on resonator 1's input, both resonators, comparator and DAC), holds every switch at the DC state of one phase through bench-side levels behind 100 ohm, and reads every feedback loop by Blackman's impedance formula: a test current into one node of the loop, the impedance there with a second node of the loop held by 1 F and free, T = Z_dead/Z_alive - 1 at an unchanged operating point. A holding cell's gates are tied through 1 ohm and 1 GH to the common mode it sampled in the phase before, found from three clocks of operating points. Scratch cross-checks at typical against an exact break (Tian's two injections) agreed within 1.5 degrees for the regulation loops and for the bias loop; the buffer figure is a lower bound (82.9 degrees from the exact break against 68.9 from the bench). Margins are taken on the p side only; the n side mirrors it apart from the held DAC current.
+
+### Regulation loops of A2 and B2 at 32 degrees
+The first run of tb_loops gave the regulation loops of A2 and B2, in both resonators and both phases, 32 to 47 degrees of margin (crossover 250 to 307 MHz), against the 45 degrees of the loop row; resonator 2 was worst (32.4 degrees at fast_hot). A1 and B1 reached 56 to 77 degrees only because their copies' cascode gates hang on the same cascode-gate node and pull the crossover down to 99 to 185 MHz. A2 and B2 carry no copies, so their crossover ran into the pole at the memory drain. Each memory cell now has a MIM capacitor from each cascode gate to its own vss, sized by position through the parameter ccas_w: 8.5 um square (about 150 fF) in resonator 1's A2 and B2, 4.2 um (about 40 fF) in resonator 2's, and the 2 um minimum in A1 and B1, which have the copies' gates there.
+
+| Figure (tb_loops, schematic) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| least CMFB margin, both phases (deg) | 83.0 | 86.4 | 79.1 |
+| least other margin (deg) | 51.2 | 50.7 | 51.5 |
+| integrator common-mode gain over a clock | 0.021 | 0.026 | 0.018 |
+| bias loop (deg) | 81.3 | 81.7 | 81.5 |
+| buffer loop, lower bound (deg) | 68.9 | 70.6 | 66.3 |
+
+The CMFB figures read each cell's loop with the partner cell's CMFB on the same node held (9.4 to 10.9 dB of DC gain); with the partner alive the two share the node and each return ratio is about -2.3 dB at DC. Each phase passes back -0.12 to -0.16 of a held cell's common mode, so the common mode of an integrator cannot grow clock by clock (O5). With the cascode MIM, tb_memcell at slow_cold still gives 0.255% of settling error at 85 C (row 0.35%) and 0.138% of node loss. tb_loops takes 94 s at typical, 124 s at slow_cold and 65 s at fast_hot on one core; the phases are held at DC, so switching itself is left to the transient benches.
