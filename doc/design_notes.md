@@ -439,3 +439,16 @@ The first run of tb_loops gave the regulation loops of A2 and B2, in both resona
 | buffer loop, lower bound (deg) | 68.9 | 70.6 | 66.3 |
 
 The CMFB figures read each cell's loop with the partner cell's CMFB on the same node held (9.4 to 10.9 dB of DC gain); with the partner alive the two share the node and each return ratio is about -2.3 dB at DC. Each phase passes back -0.12 to -0.16 of a held cell's common mode, so the common mode of an integrator cannot grow clock by clock (O5). With the cascode MIM, tb_memcell at slow_cold still gives 0.255% of settling error at 85 C (row 0.35%) and 0.138% of node loss. tb_loops takes 94 s at typical, 124 s at slow_cold and 65 s at fast_hot on one core; the phases are held at DC, so switching itself is left to the transient benches.
+
+## Whole modulator
+
+tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated clock generator, the aggressor on, a -6 dBFS tone 5 kHz above fs/4 through the source network, and the state monitor of benches/common/states.spice. The bench's ngspice linearizes the bitstream and the held state ratios to one row a clock, a quarter clk4x period after each e0, and scripts/tone.tcl reads the tone over clocks 80 to 399 (Blackman-Harris window, DFT at the known frequency) and the largest state ratio over the same clocks. The state monitor is outside the IP: each replica of a memory device sees its cell's gate and memory drain against the chip's vss through VCVS, the ratio |i_p - i_n|/(i_p + i_n) is tracked while the pair holds and its partner samples, and held for the reading.
+
+### Run time
+A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings. Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
+
+### The loop does not regulate yet
+The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the regenerative latch deciding against the sign of its input in about half of the clocks (for example cmp_p 180 mV above cmp_n with x_n falling), while its own bench, with an ideal latch edge and ideal input currents, resolves 5 nA. At e4 the latch rises on the same edge where p1m falls and p2s rises, and the comparator's input nodes move by 10 to 30 mV within 1 to 3 ns. The cause is still being traced; until the comparator decides on its input in the loop, every modulator row stays on the pending list with the figures above.
+
+### Power
+At typical the modulator draws 5.24 mW against the 5 mW row. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.55 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
