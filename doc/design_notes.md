@@ -452,3 +452,9 @@ The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -
 
 ### Power
 At typical the modulator draws 5.24 mW against the 5 mW row. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.55 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
+
+### Supply current by block
+A DC operating point of each block on its own supply at typical (every memory cell sampling, bench-side 15 uA biases, outputs held at 0.85 V, a scratch deck) gave 296 uA for each memcell_r1, 802 uA for mirror_r1, 78 uA for each memcell_r2, 312 uA for mirror_r2, 52 uA for the bias block's own branches, 128 uA for the buffer, 53 uA for the DAC and 95 uA for the comparator, 2.99 mA from vdd in all without the clock path. The local bias branches of both mirror cells (vbn, vref and vbf) now run at 7.5 uA instead of 15 uA at the same current density, which saved 37 uA; tb_memcell, tb_loops and tb_resonator were run again after it at the corners listed in the tables above and moved by less than their last digit but for the pole radii, which fell by 0.00003 to 0.00007.
+
+### A cheaper CMFB broke the settling row
+Sense replicas at a sixteenth of the memory device instead of an eighth, with the sink halved, would have saved about 100 uA over both resonators. The settling error of the A2 position went from 0.011% to 0.155% at typical and to 0.523% at slow_cold and 85 C, against 0.35%. The CMFB's crossover scales with the sensed current over J, while the capacitance on the CMFB node (the gates of the J sources and of every copy's source) stays the same; a sense mirror with a gain of two still gave 0.41 to 0.49%. The change was undone. The narrow replicas had also moved J by +3.9% in resonator 1 and -7.1% in resonator 2 through narrow-width effects, so any later change of their size needs the sink trimmed with it.
