@@ -16,13 +16,19 @@ Fisrc_c vdd isrc_c Vref_sense 1
 Risrc_c isrc_c vdd 20meg
 
 * phases
-* latch is high from e4 to e5, 1 ns after the slot edge for the clock path.
-* The clock path is left out here so that the input steps stay aligned with
-* the latch edge, and the drivers are stood in for by 100 ohm.
-Vlatch latch_source vss PULSE(0 {vddd} {0.5n + 4 * slot + 1n} 0.3n 0.3n {slot - 0.3n} {8 * slot})
-Rlatch latch_source latch 100
-Vlatch_b latch_b_source vss PULSE({vddd} 0 {0.5n + 4 * slot + 1.1n} 0.3n 0.3n {slot - 0.3n} {8 * slot})
-Rlatch_b latch_b_source latch_b 100
+* latch is high from e4 to e5 and crosses half the supply about 1.15 ns after
+* the slot edge. The clock path is left out so that the input steps stay
+* aligned with the latch edge. Kit inverters stand in for its last stages, so
+* that the latch edge, like the one from the drivers, carries no breakpoint of
+* the simulator.
+Vlatch latch_source vss PULSE(0 {vddd} {0.5n + 4 * slot + 0.45n} 1n 1n {slot - 1n} {8 * slot})
+XPlatch_drive latch_drive latch_source vddd vddd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNlatch_drive latch_drive latch_source vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPlatch latch latch_drive vddd vddd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNlatch latch latch_drive vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPlatch_b latch_b latch vddd vddd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNlatch_b latch_b latch vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Clatch latch vss 20f
 
 * input currents
 * Each side carries a per-side signal of +-s on a common mode, stepped at e6
@@ -205,6 +211,25 @@ let clock_to_y1_ns = clock_to_y1 * 1e9
 let latch_to_y1_ns = latch_to_y1 * 1e9
 let latch_to_y2_ns = latch_to_y2 * 1e9
 let decide_ns = decide * 1e9
+
+* decisions at the loop's time step
+* The loop benches leave the step to the truncation error alone (1 ns
+* nominal), and a regeneration that starts with the latch edge can then come
+* out on either side. Inputs of 1 uA and more must still decide right.
+tran 1n 2.48u
+let loop_step_errors = 0
+let y1_coarse_rel = v(y1) - v(vss)
+let cycle = 0
+while cycle lt 16
+  let late = 0.5n + (8 * cycle + 4) * tran1.slot + 1.15n + 8 * tran1.slot - 2n
+  meas tran y1_coarse find y1_coarse_rel at=$&late
+  if tran1.magnitudes[cycle] ge 1000
+    let loop_step_errors = loop_step_errors + ((y1_coarse gt tran1.half) ne tran1.positive[cycle])
+  end
+  let cycle = cycle + 1
+end
+set loop_step_text = $&loop_step_errors
+setplot tran1
 print magnitudes positive decide_ns y1_late y2_early y2_late
 echo "t_decide_ns = $&t_decide_ns"
 echo "min_resolved_na = $&min_resolved_na"
@@ -221,6 +246,7 @@ echo "clock_to_y1_ns = $&clock_to_y1_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "vin_min_v = $&vin_min_v"
 echo "vin_max_v = $&vin_max_v"
+echo "loop_step_errors = $loop_step_text"
 .endc
 
 .end

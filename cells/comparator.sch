@@ -118,10 +118,10 @@ T {restores the high side against the copy current} 440 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MNT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l57 lab=tail}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=latch}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=strobe}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l60 lab=vss}
-T {tail switch, twice a latch device} 740 550 0 0 0.2 0.2 {}
+T {tail switch, twice a latch device, on a delayed strobe} 740 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MNS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l61 lab=set}
@@ -290,3 +290,18 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l154 lab=y1_b}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l155 lab=bs}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l156 lab=vdd}
 T {50 fF in under 0.3 ns} 740 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1500 0 0 {name=MPD W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 1470 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 1080 1500 0 0 {name=l158 lab=latch_b}
+C {devices/lab_pin.sym} 1120 1530 0 1 {name=l159 lab=strobe}
+C {devices/lab_pin.sym} 1120 1500 0 1 {name=l160 lab=vdd}
+T {slow pull-up, the tail waits about 0.3 ns} 1040 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MND W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=l161 lab=strobe}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l162 lab=latch_b}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 1420 1500 0 1 {name=l164 lab=vss}
+T {minimum, releases the tail at once} 1340 1550 0 0 0.2 0.2 {}
+T {Tail strobe. Precharge releases on latch while the tail is held off on a slow inverter of latch_b, so the copy currents first pull x_p and x_n apart on their own. Started at once, the regeneration outruns the time step of the loop benches and comes out on either side.} 140 1650 0 0 0.3 0.3 {}
