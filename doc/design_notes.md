@@ -447,8 +447,10 @@ tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated cl
 ### Run time
 A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings. Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
 
-### The loop does not regulate yet
-The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the regenerative latch deciding against the sign of its input in about half of the clocks (for example cmp_p 180 mV above cmp_n with x_n falling), while its own bench, with an ideal latch edge and ideal input currents, resolves 5 nA. At e4 the latch rises on the same edge where p1m falls and p2s rises, and the comparator's input nodes move by 10 to 30 mV within 1 to 3 ns. The cause is still being traced; until the comparator decides on its input in the loop, every modulator row stays on the pending list with the figures above.
+### The comparator decided inside one time step
+The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW: the loop did not regulate. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the latch deciding against the sign of its input in about half of the clocks (cmp_p 180 mV above cmp_n, and x_n falling), while tb_comparator, with its latch from a bench source and a 20 ps step, resolved 5 nA. The same loop run with a 20 ps maximum step decided right in all 13 clocks checked. The latch regenerates with a time constant near 5 ps, and it started on the latch edge itself: with the loop's step control the latch rose from 0 to about 1.2 V inside one step of 0.12 to 0.26 ns, and the implicit integrator could land the regeneration on either side, whatever the precharge imbalance.
+
+The comparator's tail now switches on from an internal strobe, a slow inverter of latch_b (pfet_01v8 0.42/0.7 against nfet_01v8 0.42/0.15), while the precharge still releases on latch. For about 0.3 ns the input currents pull x_p and x_n apart before regeneration starts, which a real latch also prefers, and which the simulator can follow. The latch edge itself is unchanged, so both latches still update after p1m has fallen (y1 now 1.3 ns after the latch edge instead of 1.0 ns). A delay of one small inverter (L = 0.15 or 0.35) was not enough. tb_comparator now drives latch and latch_b through kit inverters and has a second pass at the loop's step setting, loop_step_errors, which the old comparator fails (1 error) while passing every other figure; the new one gives 0 at typical and slow_cold and still 1 at fast_hot, where the strobe delay is shortest (L = 1 did not change that), so the comparator_loop_step row is on the pending list. A 30-clock run of the whole modulator at typical with the new comparator matched every decision to the sign of its input 0.2 ns before the latch, and its gate differences stayed within about 0.8 V from clock 10 to 28.
 
 ### Power
 At typical the modulator draws 5.24 mW against the 5 mW row. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.55 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
