@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan of eurus-if was reviewed before design work, again after its changes, and the first landed cells were reviewed from their netlists. Each line below is one failing case that the review showed, with its severity, what was done about it and the test or run that now covers it. Rows marked "project row" are rows of ``signoff/eurus_if.toml`` that are held like the specification's own once met. Every figure quoted comes from the schematic unless it says otherwise.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Copies on each integrator's second cell give either two delays in the loop (poles at 1.73) or a read of a cell that is still settling.
+     - fatal
+     - Copies sit on each integrator's first cell, which holds while its partner samples: A1 and B2 sample on p1m, A2 and B1 on p2m.
+     - tb_resonator (resonator1_peak, resonator2_peak, pole radii) at every corner
+   * - O2
+     - The loop-delay rule admitted a phase map whose loop polynomial has roots outside the unit circle.
+     - serious
+     - One map is fixed: the comparator latches on resonator 2's held B1 copy from e4 to e5, DAC out2 uses y[n-1] and DAC out1 y[n-2] from a second latch.
+     - tb_modulator (modulator_tone, modulator_state) at every corner
+   * - O3, B2
+     - Noise was counted for one sampled device a cell side, 2.5 to 7 times too little.
+     - fatal
+     - Noise is counted at each sampling node, with the held partner, copies, bias sources and B's inputs twice; J1 was raised to 96 uA.
+     - tb_model (peak_sndr), not built yet and on the pending list
+   * - O4
+     - Replicas sensing against bench ground read an 85 mV bounce as clipping.
+     - serious
+     - Each replica senses its cell's gate and drain against the cell's own vss through VCVS, and the ratio is sampled while the pair holds.
+     - tb_modulator (state_ratio); the run with the aggressor off is outside CI
+   * - O5
+     - The buffer's bias had no sink, so the common mode at resonator 1's input grew every clock.
+     - serious
+     - Every output cancels its bias at its own output, and the DAC has zero common mode.
+     - tb_loops (integrator_cm_gain, project row); tb_modulator state rows; tb_buffer's common-mode residue
+   * - L1
+     - Standard switches and a folded PMOS cascode do not conduct at slow_cold.
+     - fatal
+     - Native memory switches, and the memory cell's margin table at slow_cold first.
+     - the margin table in doc/design_notes.md; tb_memcell at slow_cold
+   * - L2
+     - Settling was budgeted at J, but the -6 dBFS record takes a memory side to 0.28 J, where tau is almost three times longer.
+     - serious
+     - Settling is required at the lowest current of the record.
+     - tb_memcell (settle_error_pct)
+   * - L3
+     - A memory phase opened on the edge where the other steering closed, so buffer skew could close a path onto a sampling cell.
+     - serious
+     - clock_drivers gates each steering rising edge with the buffered complement of the opposite memory phase.
+     - tb_clocks (clock_gap, project row) at every corner
+   * - L4
+     - An 8 kHz V_REF filter made the reference too slow to start at slow_cold.
+     - minor
+     - A corner between 15 and 20 kHz.
+     - tb_bias_start (bias_startup) at every corner
+   * - L5
+     - A single-ended input sampled the bond bounce through R_in.
+     - minor
+     - A vin_ref pin through a matched R_in, returned to the source's ground.
+     - tb_modulator with the aggressor on and off, outside CI
+   * - B1
+     - With every node on the old budget the resonance landed 1.19% low and both NTF zeros left the band.
+     - fatal
+     - Targets from the SNDR row: 0.15% node loss with copies, 0.1% copy ratio, resonance within 0.25%, pole radius at least 0.997.
+     - tb_memcell (node_loss_pct), tb_resonator (pole radii)
+   * - B3
+     - A regulation branch carrying signal would slew for most of the window.
+     - serious
+     - The regulation stage carries no signal current and is biased at about 0.1 J for slew.
+     - tb_memcell settling with the largest step; tb_modulator (power)
+   * - B4
+     - 400-clock runs of the whole modulator would miss CI's time.
+     - serious
+     - A 40-clock pilot first (425 s at slow_cold, 166 s once ngspice's trtol for XSPICE circuits was restored to 7), only the needed nodes saved, minutes set on the long benches. Not met: a 400-clock run takes about 26 minutes of one core against 12.
+     - the pilot and each long run's CPU time in doc/design_notes.md
+   * - C1
+     - Copy mismatch at L = 1 um moves the resonance past both rows while every locked row passes.
+     - fatal
+     - Memory and copy devices at L = 4 um.
+     - tb_copies over 30 fixed-seed samples (res1_k1k2_mean, res1_k1k2_3sigma, res2_k1k2_mean, res2_k1k2_3sigma, project rows)
+   * - C2
+     - Settling is worst at slow and hot, a crossing that no corner covers.
+     - serious
+     - tau set at that crossing.
+     - tb_memcell at slow_cold with temp = 85 (project row)
+   * - C3
+     - The regulation stages were missing from the power budget.
+     - serious
+     - 0.1 J a stage, counted with CMFB and local bias.
+     - tb_modulator (power)
+   * - C4
+     - The y[n-2] latch, which needs no decision, could switch DAC out1 into a sampling A1 on the shared edge e4.
+     - serious
+     - The latch edge is gated by the buffered complement of p1m taken at the memory switches (0.31 to 0.57 ns of gap over the corners).
+     - tb_clocks (clock_gap includes p1m's fall to the latch rise)
+   * - P1
+     - The long memory device closed the memory drain's window at the hot corners.
+     - fatal
+     - The margin table at every corner and both hot crossings; native memory switches.
+     - the margin table; tb_memcell at fast_hot on 1.71 V
+   * - P2
+     - Resonator 2's copies mismatch twice as much, and no row sampled them.
+     - serious
+     - Accepted, with its own k1 k2 rows.
+     - tb_copies (res2_k1k2_mean, res2_k1k2_3sigma)
+   * - P3
+     - sigma(k1 k2) was understated, and five samples cannot show 3 sigma.
+     - minor
+     - 30 samples judged as mean and 3 sigma.
+     - tb_copies
+   * - P4
+     - Equal tau held only at nominal capacitance.
+     - serious
+     - MIM sized by position through a subcircuit parameter, for equal tau at the slow and hot crossing.
+     - tb_memcell's crossing row on the A2 position
+   * - P5
+     - The new rows broke CI's time budget.
+     - serious
+     - A DC copy bench instead of impulse samples.
+     - CI wall time in the notes
+
+Findings on the first landed cells
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Copies and memory devices at 16/1 um have a copy-ratio sigma of 1%.
+     - fatal
+     - Memory and copy units both nfet_01v8 40/4.
+     - tb_copies (res1_k1k2_mean, res1_k1k2_3sigma, project rows)
+   * - D2
+     - The memory device ran at gm/J of 8.9, with more noise and mismatch than needed.
+     - serious
+     - nfet_01v8 40/4 at gm/J near 6.6; 32/4 left 2 mV of drain margin at fast_hot and 1.8 J.
+     - the margin table and the tau table in doc/design_notes.md
+   * - D3
+     - A 2 uA regulation pull-up slews the cascode gate for 7.5 ns.
+     - serious
+     - About 0.1 J a stage.
+     - tb_memcell settling with the largest step
+   * - D4
+     - The landed cell regulated with an NMOS common-source stage, not the folded one the specification names.
+     - serious
+     - The regulation stage is folded: an NMOS device senses the memory drain and its current is folded into the source of a PMOS common-gate device whose drain, loaded by a 0.1 J sink, drives the cascode gate. The fold straight from the memory drain into the PMOS source, as first sketched, closes a positive loop.
+     - tb_memcell; tb_loops (loop_phase_margin)
+   * - D5
+     - Every cell had the same MIM while only A1 and B1 carry copies.
+     - serious
+     - MIM by position through the cell's cmim_w parameter.
+     - tb_memcell's crossing row
+   * - D6
+     - No bench, note, README or CI had landed.
+     - process
+     - Each block lands with its bench.
+     - this project's history
+   * - D7
+     - The 1/8 output copy's regulation loop oscillated near 300 MHz.
+     - fatal
+     - No copy has a loop of its own: each copy takes its cell's cascode gate and CMFB node.
+     - tb_loops (loop_phase_margin, every cell and copy in both phases)
+   * - D8
+     - The resonator core was slightly lossy, pole radius 0.996.
+     - minor
+     - Not yet: the pole radius is 0.996 with the real clock path, still short of 0.997, and the node loss at the hot corners is over 0.15%.
+     - tb_resonator (res1_pole_radius, res2_pole_radius) and tb_memcell (memcell_node_loss), both on the pending list

@@ -452,6 +452,10 @@ The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -
 
 The comparator's tail now switches on from an internal strobe, a slow inverter of latch_b (pfet_01v8 0.42/0.7 against nfet_01v8 0.42/0.15), while the precharge still releases on latch. For about 0.3 ns the input currents pull x_p and x_n apart before regeneration starts, which a real latch also prefers, and which the simulator can follow. The latch edge itself is unchanged, so both latches still update after p1m has fallen (y1 now 1.3 ns after the latch edge instead of 1.0 ns). A delay of one small inverter (L = 0.15 or 0.35) was not enough. tb_comparator now drives latch and latch_b through kit inverters and has a second pass at the loop's step setting, loop_step_errors, which the old comparator fails (1 error) while passing every other figure; the new one gives 0 at typical and slow_cold and still 1 at fast_hot, where the strobe delay is shortest (L = 1 did not change that), so the comparator_loop_step row is on the pending list. A 30-clock run of the whole modulator at typical with the new comparator matched every decision to the sign of its input 0.2 ns before the latch, and its gate differences stayed within about 0.8 V from clock 10 to 28.
 
+
+### The A integrators clip
+With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4) at every corner, but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. At typical the A integrators of both resonators pass 0.8 J in 195 to 254 of the 400 clocks while the B integrators pass it in 56 to 70. A ratio above 1 means that one replica carries negative current, so at least one memory side then sits cut off with its drain or gate out of the range the monitor assumes. The planned peak of resonator 1's A at -6 dBFS is 0.67 J, so the A paths carry more signal than the plan's scaling, or a memory side loses its J at large states; neither was traced in this session. Power in the same runs was 5.11 mW at typical, 4.01 mW at slow_cold and 6.40 mW at fast_hot. Each of these runs took 24 to 30 minutes of one core.
+
 ### Power
 At typical the modulator draws 5.24 mW against the 5 mW row. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.55 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
 
