@@ -464,3 +464,7 @@ A DC operating point of each block on its own supply at typical (every memory ce
 
 ### A cheaper CMFB broke the settling row
 Sense replicas at a sixteenth of the memory device instead of an eighth, with the sink halved, would have saved about 100 uA over both resonators. The settling error of the A2 position went from 0.011% to 0.155% at typical and to 0.523% at slow_cold and 85 C, against 0.35%. The CMFB's crossover scales with the sensed current over J, while the capacitance on the CMFB node (the gates of the J sources and of every copy's source) stays the same; a sense mirror with a gain of two still gave 0.41 to 0.49%. The change was undone. The narrow replicas had also moved J by +3.9% in resonator 1 and -7.1% in resonator 2 through narrow-width effects, so any later change of their size needs the sink trimmed with it.
+
+## CI
+
+`bash .ci/run` on a clean clone with an empty HOME took 35 min 39 s of wall time on the 8-core machine (peak memory 0.6 GB), against the specification's aim of 30 minutes. The five 400-clock runs (tb_modulator at three corners, tb_supply's two mismatch samples) run side by side and set that time; the planted k1 fault then reruns tb_resonator at the three corners. That first run ended in SIGNOFF FAIL because the k1 fault's patch changes a schematic and the copy was never netlisted again, so no row moved; the fault now rebuilds the netlists (`build = "make netlists"`), as a manual run of the patched copy had shown resonator 1's peak at -10.1% at typical.
