@@ -86,13 +86,14 @@ alter Vout_p dc = 0
 
 * -6 dBFS tone
 * The differential output is resolved at the tone and its harmonics over five
-* periods after the first.
+* periods after the first. The loop counts signal a side, (i_p - i_n) / 2,
+* which at -6 dBFS is 0.225 V over one input resistor unit.
 save Vout_p#branch Vout_n#branch
 tran 0.5n 3.6u
 linearize
 let period = 1 / 1.6675e6
 let window = (time ge period) * (time lt 6 * period)
-let out = (i(Vout_p) - i(Vout_n)) * 1e6 * window
+let out = (i(Vout_p) - i(Vout_n)) / 2 * 1e6 * window
 let phase = 2 * pi * 1.6675e6 * time
 let norm = mean(window)
 foreach harmonic 1 2 3

@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 820 280 0 1 {name=l31 lab=pu}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l32 lab=pgate}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l34 lab=vdd}
-T {two units, so the dump takes a full-scale peak} 740 300 0 0 0.2 0.2 {}
+T {three units, so the dump takes a single-ended 0 dBFS peak} 740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 250 0 0 {name=MPU2 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 280 0 1 {name=l35 lab=pu}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1720 280 0 1 {name=l43 lab=dump}
 C {devices/lab_pin.sym} 1680 250 0 0 {name=l44 lab=isnk_b}
 C {devices/lab_pin.sym} 1720 220 0 1 {name=l45 lab=pu}
 C {devices/lab_pin.sym} 1720 250 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MDUMP W=10 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MDUMP W=15 L=4 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l47 lab=dump}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l48 lab=dump}
@@ -96,14 +96,14 @@ C {sky130_fd_pr/res_high_po.sym} 500 500 0 0 {name=RINP W=1 L=91.5 model=res_hig
 C {devices/lab_pin.sym} 500 470 0 0 {name=l51 lab=vin}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l52 lab=in_p}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l53 lab=vss}
-T {input resistor, same unit as the reference resistor} 440 550 0 0 0.2 0.2 {}
+T {two units of the reference resistor, 15 kohm, so 0.45 V gives 15 uA a side} 440 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MBP1 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l54 lab=b_p}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l55 lab=ngate}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l57 lab=vss}
-T {two units, 30 uA bias} 740 550 0 0 0.2 0.2 {}
+T {three units, 45 uA, 15 uA left at a single-ended 0 dBFS peak} 740 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MBP2 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l58 lab=b_p}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1420 780 0 1 {name=l84 lab=x_p}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l85 lab=pgate}
 C {devices/lab_pin.sym} 1420 720 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1420 750 0 1 {name=l87 lab=vdd}
-T {two units, cancel the bias at the output} 1340 800 0 0 0.2 0.2 {}
+T {three units, cancel the bias at the output} 1340 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 750 0 0 {name=MXP2 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 780 0 1 {name=l88 lab=x_p}
@@ -270,3 +270,71 @@ C {devices/lab_pin.sym} 220 1720 0 1 {name=l161 lab=o_n}
 C {devices/lab_pin.sym} 180 1750 0 0 {name=l162 lab=p1s_b}
 C {devices/lab_pin.sym} 220 1780 0 1 {name=l163 lab=dump}
 C {devices/lab_pin.sym} 220 1750 0 1 {name=l164 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2250 0 0 {name=MBP3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 2220 0 1 {name=l901 lab=b_p}
+C {devices/lab_pin.sym} 180 2250 0 0 {name=l902 lab=ngate}
+C {devices/lab_pin.sym} 220 2280 0 1 {name=l903 lab=vss}
+C {devices/lab_pin.sym} 220 2250 0 1 {name=l904 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2250 0 0 {name=MBP3C W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 2220 0 1 {name=l905 lab=in_p}
+C {devices/lab_pin.sym} 480 2250 0 0 {name=l906 lab=ncasc}
+C {devices/lab_pin.sym} 520 2280 0 1 {name=l907 lab=b_p}
+C {devices/lab_pin.sym} 520 2250 0 1 {name=l908 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2250 0 0 {name=MXP3 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 2280 0 1 {name=l909 lab=x_p}
+C {devices/lab_pin.sym} 780 2250 0 0 {name=l910 lab=pgate}
+C {devices/lab_pin.sym} 820 2220 0 1 {name=l911 lab=vdd}
+C {devices/lab_pin.sym} 820 2250 0 1 {name=l912 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2250 0 0 {name=MXP3C W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 2280 0 1 {name=l913 lab=o_p}
+C {devices/lab_pin.sym} 1080 2250 0 0 {name=l914 lab=isnk_b}
+C {devices/lab_pin.sym} 1120 2220 0 1 {name=l915 lab=x_p}
+C {devices/lab_pin.sym} 1120 2250 0 1 {name=l916 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 2250 0 0 {name=MPU3 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 2280 0 1 {name=l917 lab=pu}
+C {devices/lab_pin.sym} 1380 2250 0 0 {name=l918 lab=pgate}
+C {devices/lab_pin.sym} 1420 2220 0 1 {name=l919 lab=vdd}
+C {devices/lab_pin.sym} 1420 2250 0 1 {name=l920 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2250 0 0 {name=MPU3C W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 2280 0 1 {name=l921 lab=dump}
+C {devices/lab_pin.sym} 1680 2250 0 0 {name=l922 lab=isnk_b}
+C {devices/lab_pin.sym} 1720 2220 0 1 {name=l923 lab=pu}
+C {devices/lab_pin.sym} 1720 2250 0 1 {name=l924 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MBN3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 2470 0 1 {name=l925 lab=b_n}
+C {devices/lab_pin.sym} 180 2500 0 0 {name=l926 lab=ngate}
+C {devices/lab_pin.sym} 220 2530 0 1 {name=l927 lab=vss}
+C {devices/lab_pin.sym} 220 2500 0 1 {name=l928 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2500 0 0 {name=MBN3C W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 2470 0 1 {name=l929 lab=in_n}
+C {devices/lab_pin.sym} 480 2500 0 0 {name=l930 lab=ncasc}
+C {devices/lab_pin.sym} 520 2530 0 1 {name=l931 lab=b_n}
+C {devices/lab_pin.sym} 520 2500 0 1 {name=l932 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2500 0 0 {name=MXN3 W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 2530 0 1 {name=l933 lab=x_n}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l934 lab=pgate}
+C {devices/lab_pin.sym} 820 2470 0 1 {name=l935 lab=vdd}
+C {devices/lab_pin.sym} 820 2500 0 1 {name=l936 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2500 0 0 {name=MXN3C W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 2530 0 1 {name=l937 lab=o_n}
+C {devices/lab_pin.sym} 1080 2500 0 0 {name=l938 lab=isnk_b}
+C {devices/lab_pin.sym} 1120 2470 0 1 {name=l939 lab=x_n}
+C {devices/lab_pin.sym} 1120 2500 0 1 {name=l940 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1400 2500 0 0 {name=RINP2 W=1 L=91.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 2470 0 0 {name=l941 lab=vin}
+C {devices/lab_pin.sym} 1400 2530 0 0 {name=l942 lab=in_p}
+C {devices/lab_pin.sym} 1380 2500 0 0 {name=l943 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 2500 0 0 {name=RINN2 W=1 L=91.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 2470 0 0 {name=l944 lab=vin_ref}
+C {devices/lab_pin.sym} 1700 2530 0 0 {name=l945 lab=in_n}
+C {devices/lab_pin.sym} 1680 2500 0 0 {name=l946 lab=vss}
