@@ -29,7 +29,7 @@ Findings on the plan
      - Noise was counted for one sampled device a cell side, 2.5 to 7 times too little.
      - fatal
      - Noise is counted at each sampling node, with the held partner, copies, bias sources and B's inputs twice; J1 was raised to 96 uA.
-     - tb_model (peak_sndr), not built yet and on the pending list
+     - tb_noise (sampled noise per node and device group, table in doc/design_notes.md: 57.1 dB at -6 dBFS at typical, 56.4 dB at slow_cold); tb_model (peak_sndr), not built yet and on the pending list
    * - O4
      - Replicas sensing against bench ground read an 85 mV bounce as clipping.
      - serious

@@ -8,7 +8,7 @@ eurus-if is a switched-current bandpass sigma-delta modulator on SKY130 at 1.8 V
                                  └──── dac out1 ◄─────────┴──── dac out2 ◄────────────────────┘
 ```
 
-FS is 30 uA. A -6 dBFS input is 0.225 V between vin and vin_ref, which the buffer turns into 7.5 uA of signal current through two 30 kohm res_high_po resistors. The clock generator is synthesisable SystemVerilog (rtl/clock_gen.sv); in every clocked bench it runs in Icarus through ngspice's d_cosim and drives the switch gates through clock_drivers, a cell of sky130_fd_sc_hd gates.
+Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS input is 0.45 V between vin and vin_ref, which the buffer turns into 15 uA a side through an input resistor of 15 kohm on each pin (two res_high_po units of R_REF's 30 kohm); -6 dBFS is 0.225 V and 7.5 uA. The clock generator is synthesisable SystemVerilog (rtl/clock_gen.sv); in every clocked bench it runs in Icarus through ngspice's d_cosim and drives the switch gates through clock_drivers, a cell of sky130_fd_sc_hd gates.
 
 ## Blocks
 
@@ -35,12 +35,12 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.085 | 0.096 | 0.059 | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.078 | -0.067 | -0.046 | met |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.107 | -0.115 | -0.082 | met |
-| modulator_tone_typical, tb_modulator (dB) | within 1 | -3.86 | | | open |
-| modulator_state_typical, tb_modulator | at most 0.8 | 2.80 | | | open |
-| modulator_tone, tb_modulator (dB) | within 1 | -3.86 | -0.86 | +5.29 | open |
-| modulator_state, tb_modulator | at most 0.8 | 2.80 | 10.3 | 1.04 | open |
-| power, tb_modulator (mW) | at most 5 | 5.11 | | | open |
-| supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -21.3, -6.1 | | | open |
+| modulator_tone_typical, tb_modulator (dB) | within 1 | -0.15 | | | met |
+| modulator_state_typical, tb_modulator | at most 0.8 | 0.736 | | | met |
+| modulator_tone, tb_modulator (dB) | within 1 | -0.15 | +0.29 | -0.63 | met |
+| modulator_state, tb_modulator | at most 0.8 | 0.736 | 0.620 | 0.677 | met |
+| power, tb_modulator (mW), judged at typical | at most 5 | 5.43 | 4.44 | 6.71 | open |
+| supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -29.0, -62.4 | | | open |
 | cmfb_phase_margin, tb_loops (deg) | at least 50 | 83.1 | 86.8 | 79.2 | met |
 | loop_phase_margin, tb_loops (deg) | at least 45 | 51.1 | 50.7 | 51.5 | met |
 | bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | met |
@@ -48,7 +48,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | met |
 | clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | met |
 
-The loop regulates only in part. With the comparator's strobe in place the bitstream carries the bandpass pattern at fs/4, but the A integrators of both resonators pass 0.8 J in about half of the 400 clocks, so the tone and state rows are open; doc/design_notes.md keeps what is known. Power is 5.11 mW at typical against 5 mW. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
+The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.63 dB of its level and no memory pair passes 0.74 of its bias over the 400 clocks. Power is 5.43 mW at typical against 5 mW, and one of the two mismatch samples of the supply-tone bench reads -29.0 dBFS; both are on the pending list with what is known. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 57.1 dB at typical and 56.4 dB at slow_cold, 2.5 dB under the plan's estimate, so the 60 dB peak-SNDR row is at risk before the model is built. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
 
 ## Commands
 

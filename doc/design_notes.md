@@ -421,7 +421,6 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 - min_gap_ns is 0.103 to 0.181 ns at the 0.75 V threshold with the real clock path. That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
-- The per-node noise table (.noise) is not done.
 
 ## Loop stability
 
@@ -440,6 +439,36 @@ The first run of tb_loops gave the regulation loops of A2 and B2, in both resona
 
 The CMFB figures read each cell's loop with the partner cell's CMFB on the same node held (9.4 to 10.9 dB of DC gain); with the partner alive the two share the node and each return ratio is about -2.3 dB at DC. Each phase passes back -0.12 to -0.16 of a held cell's common mode, so the common mode of an integrator cannot grow clock by clock (O5). With the cascode MIM, tb_memcell at slow_cold still gives 0.255% of settling error at 85 C (row 0.35%) and 0.138% of node loss. tb_loops takes 94 s at typical, 124 s at slow_cold and 65 s at fast_hot on one core; the phases are held at DC, so switching itself is left to the transient benches.
 
+## Noise per sampling node
+
+tb_noise sets up the modulator as tb_loops does (bench-side phase levels behind 100 Ω, holding cells' gates tied to the common mode they held), settles the held common modes over three clocks and, in each phase, runs .noise on the gate pair of every sampling cell from 1 kHz to 20 GHz at 20 points a decade. The gate-voltage noise becomes a sampled current through the memory pair's gm at that operating point, in loop units ((i_p - i_n)/2, so gm·v/2). Per-device contributions are grouped by instance. Doubling the points changes the total at resonator 1's A1 by 0.07%, and the top decade holds at most 0.4% of the power. Flicker noise below 1 MHz (at most 5.5%) is counted as white, which makes the in-band figure up to 0.2 dB pessimistic.
+
+| Node (typical, nA rms sampled) | memory pair | its sources | regulation | CMFB | switch | held partner | copies | buffer | DAC | rest | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| resonator 1, A1 | 26.3 | 16.6 | 4.3 | 2.6 | 3.8 | 31.8 | 43.8 (k1) | 25.8 | 13.2 | 15.6 | 70.8 |
+| resonator 1, A2 | 28.1 | 17.9 | 4.5 | 0.1 | 3.3 | 34.1 | | | | 1.3 | 48.0 |
+| resonator 1, B2 | 28.1 | 17.9 | 4.5 | 0.1 | 3.3 | 33.9 | | | | 1.3 | 47.9 |
+| resonator 1, B1 | 26.5 | 16.8 | 3.8 | 0.0 | 3.3 | 31.8 | 31.3 (k2) | | | 3.6 | 54.9 |
+| resonator 2, A1 | 12.4 | 7.8 | 2.0 | 1.3 | 2.2 | 15.0 | 22.9 (k1, resonator 1's output copy) | | 5.0 | 5.1 | 32.0 |
+| resonator 2, A2 | 13.1 | 8.4 | 2.3 | 0.0 | 1.8 | 15.9 | | | | 0.6 | 22.4 |
+| resonator 2, B2 | 13.1 | 8.4 | 2.3 | 0.0 | 1.8 | 15.8 | | | | 0.6 | 22.4 |
+| resonator 2, B1 | 12.2 | 7.8 | 1.7 | 0.0 | 1.8 | 14.7 | 14.4 (k2) | | | 1.4 | 25.3 |
+
+"rest" is the total less the named groups, mostly shared bias lines (the mirror's vbn diode and the bias block's sinks feeding DAC out1 and the buffer). The held partner and the copies dominate every node; the k1 pair is the largest single group at A1, and the buffer's conveyor bias (MB) is next.
+
+The in-band estimate takes 2·10 kHz/fs = 0.30% of each node's sampled power, counts resonator 1's A nodes once and its B nodes twice (|1 - z^-1|/k2 at fs/4), and refers resonator 2's nodes through 0.125 times resonator 1's gain averaged in power over the band (23.0; the band-edge gain of 13.3 changes the result by 0.004 dB). The tone is I_REF/2 a side at -6 dBFS.
+
+| tb_noise, schematic | typical | slow_cold | fast_hot | slow_cold at 85 °C |
+|---|---|---|---|---|
+| in-band noise (nA rms) | 7.34 | 6.86 | 7.83 | 6.42 |
+| -6 dBFS tone a side (µA) | 7.47 | 6.44 | 8.84 | 6.11 |
+| SNR at -6 dBFS (dB) | 57.1 | 56.4 | 58.0 | 56.6 |
+| CPU (s) | 28 | 42 | 30 | 27 |
+
+This is 2.5 dB below the plan's 59 to 60 dB at -6 dBFS. The node count matches the plan (about 24.6 memory-pair units in resonator 1, against 20 to 24), but each pair samples 26 to 28 nA in loop units, about 37 to 40 nA a side, where the plan took 20 to 25 nA from γ·kT·gm/τ at 0.15 mS/ns. With 2.5 dB more for a peak near -3.5 dBFS, thermal noise alone gives about 59.6 dB at typical, 58.9 dB at slow_cold and 60.5 dB at fast_hot, so slow_cold, not fast_hot, is the corner at risk for the 60 dB row. The figures are from .noise at a zero held state with the DAC bits held; sampled noise rises with the state current, which this bench does not cover. tb_model is to take these figures per node.
+
+The kit's nfet_03v3_nvt reads NaN channel noise in some of resonator 1's steering switches (the k1 pair), a known trap of the kit's thick-oxide models. The total is unaffected (it equals the sum of the other devices within 1e-5), so those switches are left in "rest". The bench names every grouped device, so a renamed or removed device stops the run, while an added device lands in "rest"; on an extracted layout the names change and the bench needs the schematic.
+
 ## Whole modulator
 
 tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated clock generator, the aggressor on, a -6 dBFS tone 5 kHz above fs/4 through the source network, and the state monitor of benches/common/states.spice. The bench's ngspice linearizes the bitstream and the held state ratios to one row a clock, a quarter clk4x period after each e0, and scripts/tone.tcl reads the tone over clocks 80 to 399 (Blackman-Harris window, DFT at the known frequency) and the largest state ratio over the same clocks. The state monitor is outside the IP: each replica of a memory device sees its cell's gate and memory drain against the chip's vss through VCVS, the ratio |i_p - i_n|/(i_p + i_n) is tracked while the pair holds and its partner samples, and held for the reading.
@@ -453,11 +482,28 @@ The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -
 The comparator's tail now switches on from an internal strobe, a slow inverter of latch_b (pfet_01v8 0.42/0.7 against nfet_01v8 0.42/0.15), while the precharge still releases on latch. For about 0.3 ns the input currents pull x_p and x_n apart before regeneration starts, which a real latch also prefers, and which the simulator can follow. The latch edge itself is unchanged, so both latches still update after p1m has fallen (y1 now 1.3 ns after the latch edge instead of 1.0 ns). A delay of one small inverter (L = 0.15 or 0.35) was not enough. tb_comparator now drives latch and latch_b through kit inverters and has a second pass at the loop's step setting, loop_step_errors, which the old comparator fails (1 error) while passing every other figure; the new one gives 0 at typical and slow_cold and still 1 at fast_hot, where the strobe delay is shortest (L = 1 did not change that), so the comparator_loop_step row is on the pending list. A 30-clock run of the whole modulator at typical with the new comparator matched every decision to the sign of its input 0.2 ns before the latch, and its gate differences stayed within about 0.8 V from clock 10 to 28.
 
 
-### The A integrators clip
-With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4) at every corner, but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. At typical the A integrators of both resonators pass 0.8 J in 195 to 254 of the 400 clocks while the B integrators pass it in 56 to 70. A ratio above 1 means that one replica carries negative current, so at least one memory side then sits cut off with its drain or gate out of the range the monitor assumes. The planned peak of resonator 1's A at -6 dBFS is 0.67 J, so the A paths carry more signal than the plan's scaling, or a memory side loses its J at large states; neither was traced in this session. Power in the same runs was 5.11 mW at typical, 4.01 mW at slow_cold and 6.40 mW at fast_hot. Each of these runs took 24 to 30 minutes of one core.
+### The loop fed back with the wrong sign
+With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4), but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. A 120-clock run at typical that saved the replica currents of every memory pair (end of each hold) and the bits showed resonator 1's A at ±95 µA within five clocks. We fitted the loop equations clock by clock to that record: A[n] = A[n-1] - 2·B[n-1] + u[n] + d1·y[n-2] and the same for resonator 2 with its 0.125 input copy and d2·y[n-1], with states in µA a side. Both fitted to within the clipping, and showed that the comparator's bit is the negative of the sign of resonator 2's B1, while both DAC outputs added +15 µA and +3.75 µA times that bit. A scratch clock-level model of the same loop equations with those three signs is unstable (its states grow without bound, held back here only by the 1-bit quantiser and the cells' bias); the two stable sign sets need the DAC's sign flipped with respect to the comparator. The DAC's outputs now enter the resonator nodes crossed in eurus_if (and in tb_loops, which wires the same blocks). The same 120-clock run then peaked at 0.50·J1 in resonator 1's A and 0.51·J2 in resonator 2's A, and its residuals from the loop equations were 0.06 µA rms.
+
+The signs had been ruled out too early. The first whole-modulator runs, with the comparator still deciding inside one time step, clipped resonator 2 with every sign combination of the two DAC outputs, so the signs looked innocent, and they were not checked again once the comparator was strobed.
+
+### The input entered at half its scale
+The same fit gave the input at 3.70 µA a side for the 0.225 V tone, against 14.92 µA a side for DAC out1, and the 400-clock run with the corrected sign read the tone 6.13 dB low (state ratio 0.60). The pseudo-differential buffer turned vin - vin_ref into i_p - i_n through 30 kΩ, so a side carried half of 0.225 V/30 kΩ, while the DAC and the plan's state table count full scale as 30 µA a side (resonator 1's A peak of 0.67·J1 is 65 µA a side). Each side's input resistor is now two 30 kΩ units in parallel, so 0.45 V between vin and vin_ref gives 15 µA a side; the units are the same as R_REF's, so full scale still tracks I_REF. The conveyor's bias, its cancelling PMOS units and the dump feed went from two to three 15 µA units, because with vin_ref returned to ground one side carries the whole signal, 30 µA at a 0 dBFS peak. tb_buffer reads the gain a side now: -0.65% at typical, -0.65% at slow_cold and -0.73% at fast_hot against 0.225 V over one unit, with HD3 below -76 dBc.
+
+### Whole-modulator results
+400-clock tb_modulator runs after both fixes (schematic, `signoff sim`, one core each):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| tone_error_db | -0.15 | +0.29 | -0.63 |
+| state_ratio | 0.736 | 0.620 | 0.677 |
+| power_mw | 5.43 | 4.44 | 6.71 |
+| CPU (s) | 1,548 | 1,570 | 1,483 |
+
+The largest state ratio at typical, 0.736, sits close to the 0.8 row; the plan's half-sample model puts resonator 1's A at 0.67·J1 over 65,536 clocks.
 
 ### Power
-At typical the modulator draws 5.24 mW against the 5 mW row. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.55 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
+The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.71 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
 
 ### Supply current by block
 A DC operating point of each block on its own supply at typical (every memory cell sampling, bench-side 15 uA biases, outputs held at 0.85 V, a scratch deck) gave 296 uA for each memcell_r1, 802 uA for mirror_r1, 78 uA for each memcell_r2, 312 uA for mirror_r2, 52 uA for the bias block's own branches, 128 uA for the buffer, 53 uA for the DAC and 95 uA for the comparator, 2.99 mA from vdd in all without the clock path. The local bias branches of both mirror cells (vbn, vref and vbf) now run at 7.5 uA instead of 15 uA at the same current density, which saved 37 uA; tb_memcell, tb_loops and tb_resonator were run again after it at the corners listed in the tables above and moved by less than their last digit but for the pole radii, which fell by 0.00003 to 0.00007.
