@@ -29,10 +29,10 @@ Bin1_ap vss r1_a_p I = {48 / 15} * i(Vref_sense) * v(level)
 Bin1_an vss r1_a_n I = {-48 / 15} * i(Vref_sense) * v(level)
 Bin1_bp vss xr1.nb_p I = {48 / 15} * i(Vref_sense) * v(level)
 Bin1_bn vss xr1.nb_n I = {-48 / 15} * i(Vref_sense) * v(level)
-Bin2_ap vss r2_a_p I = {6 / 15} * i(Vref_sense) * v(level)
-Bin2_an vss r2_a_n I = {-6 / 15} * i(Vref_sense) * v(level)
-Bin2_bp vss xr2.nb_p I = {6 / 15} * i(Vref_sense) * v(level)
-Bin2_bn vss xr2.nb_n I = {-6 / 15} * i(Vref_sense) * v(level)
+Bin2_ap vss r2_a_p I = {12 / 15} * i(Vref_sense) * v(level)
+Bin2_an vss r2_a_n I = {-12 / 15} * i(Vref_sense) * v(level)
+Bin2_bp vss xr2.nb_p I = {12 / 15} * i(Vref_sense) * v(level)
+Bin2_bn vss xr2.nb_n I = {-12 / 15} * i(Vref_sense) * v(level)
 
 * resonators
 Xr1 r1_a_p r1_a_n r1_o_p r1_o_n high low high low low high low high r1_ib0 r1_ib1 r1_ib2 vdd vss resonator1

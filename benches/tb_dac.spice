@@ -70,7 +70,7 @@ end
 let level1 = (one_d1_p - one_d1_n - zero_d1_p + zero_d1_n) / 4
 let level2 = (one_d2_p - one_d2_n - zero_d2_p + zero_d2_n) / 4
 let error1 = abs(level1 / i_ref - 1) * 100
-let error2 = abs(level2 / (i_ref / 8) - 1) * 100
+let error2 = abs(level2 / (i_ref / 4) - 1) * 100
 let out1_error_pct = vecmax(error1[5,25])
 let out2_error_pct = vecmax(error2[5,25])
 let cm_residue = 0

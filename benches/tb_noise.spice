@@ -366,7 +366,7 @@ end
 * in-band noise referred to the input
 * Sampled noise is white over 0 to fs/2, so 2 BW / fs of it lands in the
 * 10 kHz band. B nodes count twice (|1 - z^-1|^2 / k2^2 at fs/4), and
-* resonator 2's nodes are divided in power by (0.0625 |H1|)^2. Resonator 1's
+* resonator 2's nodes are divided in power by (0.125 |H1|)^2. Resonator 1's
 * gain |H1| = 1 / |1 + z^-2| is averaged in power over the band, which puts it
 * sqrt(3) above its value at the band edges.
 setplot const
@@ -374,8 +374,8 @@ let fs = 6.67e6
 let band = 10e3
 let fraction = 2 * band / fs
 let edge = 2 * sin(2 * pi * (band / 2) / fs)
-let gain_r2 = 0.0625 * sqrt(3) / edge
-let gain_r2_edge = 0.0625 / edge
+let gain_r2 = 0.125 * sqrt(3) / edge
+let gain_r2_edge = 0.125 / edge
 let r1_sum = 0
 let r2_sum = 0
 foreach k 0 1 2 3 4 5 6 7

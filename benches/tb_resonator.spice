@@ -33,14 +33,14 @@ F3_ib2 r3_ib2 vss Vref_sense 1
 * impulses
 * Full scale enters A while p1s of clock 8 is high, from 3 ns after e0 to
 * 5 ns after e4, which covers A1's whole window: 15 uA into resonator 1, and
-* the 0.0625 share into the resonator 2 that runs alone. Past e4 the current
+* the 0.125 share into the resonator 2 that runs alone. Past e4 the current
 * flows through the switches that short A while both steering phases are high.
 .param kick = {start + 8 * period + 3n}
 .param kick_end = {start + 8 * period + 4 * slot + 5n}
 I1_p vss r1_a_p PWL(0 0 {kick} 0 {kick + 1n} 7.5u {kick_end - 1n} 7.5u {kick_end} 0)
 I1_n vss r1_a_n PWL(0 0 {kick} 0 {kick + 1n} -7.5u {kick_end - 1n} -7.5u {kick_end} 0)
-I3_p vss r3_a_p PWL(0 0 {kick} 0 {kick + 1n} 0.46875u {kick_end - 1n} 0.46875u {kick_end} 0)
-I3_n vss r3_a_n PWL(0 0 {kick} 0 {kick + 1n} -0.46875u {kick_end - 1n} -0.46875u {kick_end} 0)
+I3_p vss r3_a_p PWL(0 0 {kick} 0 {kick + 1n} 0.9375u {kick_end - 1n} 0.9375u {kick_end} 0)
+I3_n vss r3_a_n PWL(0 0 {kick} 0 {kick + 1n} -0.9375u {kick_end - 1n} -0.9375u {kick_end} 0)
 
 * resonator 1 into its own resonator 2
 * The 0 V sources only read the held copies' currents.

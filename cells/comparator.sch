@@ -31,48 +31,48 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=isrc_c}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
 T {terminates isrc_c, port near 0.75 V} 440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPIP W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPIP W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=isnk_c}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=cmp_p}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {10 uA, 2/3 of the diode, above the largest input at J2 = 12 uA} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MPIN W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {20 uA, 4/3 of the diode, above the largest input} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MPIN W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l14 lab=isnk_c}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l15 lab=cmp_n}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 lab=vdd}
-T {10 uA, 2/3 of the diode, above the largest input at J2 = 12 uA} 1040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNIP W=1.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {20 uA, 4/3 of the diode, above the largest input} 1040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNIP W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l17 lab=cmp_p}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l18 lab=cmp_p}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l20 lab=vss}
-T {holds cmp_p at 0.63 to 0.92 V for 4 to 16 uA} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNIN W=1.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {holds cmp_p at 0.63 to 0.92 V for 8 to 32 uA} 1340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MNIN W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l21 lab=cmp_n}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l22 lab=cmp_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l24 lab=vss}
-T {holds cmp_n at 0.63 to 0.92 V for 4 to 16 uA} 1640 50 0 0 0.2 0.2 {}
+T {holds cmp_n at 0.63 to 0.92 V for 8 to 32 uA} 1640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 250 0 0 {name=MNMP W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l25 lab=x_p}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l26 lab=cmp_p}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l28 lab=vss}
-T {twice the diode, so the latch sees the input doubled; its gate shields cmp_p from the latch swing} 140 300 0 0 0.2 0.2 {}
+T {unit copy, its gate shields cmp_p from the latch swing} 140 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 250 0 0 {name=MNMN W=3 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l29 lab=x_n}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l30 lab=cmp_n}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l32 lab=vss}
-T {twice the diode, so the latch sees the input doubled; its gate shields cmp_n from the latch swing} 440 300 0 0 0.2 0.2 {}
+T {unit copy, its gate shields cmp_n from the latch swing} 440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MPPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l33 lab=vdd}

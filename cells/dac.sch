@@ -148,14 +148,14 @@ C {devices/lab_pin.sym} 220 720 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l72 lab=pg2}
 C {devices/lab_pin.sym} 220 780 0 1 {name=l73 lab=pm2}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l74 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 140 800 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 140 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 750 0 0 {name=MP2RC W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l75 lab=pm2}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l76 lab=isnk_d2}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l77 lab=pg2}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l78 lab=vdd}
-T {one of eight units, as MP2OC} 440 800 0 0 0.2 0.2 {}
+T {one of four units, as MP2OC} 440 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 750 0 0 {name=R2P W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 720 0 0 {name=l79 lab=pg2}
 C {devices/lab_pin.sym} 800 780 0 0 {name=l80 lab=isnk_d2}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1120 720 0 1 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1080 750 0 0 {name=l83 lab=pg2}
 C {devices/lab_pin.sym} 1120 780 0 1 {name=l84 lab=ps2}
 C {devices/lab_pin.sym} 1120 750 0 1 {name=l85 lab=vdd}
-T {1.875 uA at about 0.94 uA/um, Vds held near I*R} 1040 800 0 0 0.2 0.2 {}
+T {3.75 uA at about 1.9 uA/um, Vds held near I*R} 1040 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 750 0 0 {name=MP2OC W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 720 0 1 {name=l86 lab=ps2}
@@ -181,14 +181,14 @@ C {devices/lab_pin.sym} 1720 720 0 1 {name=l90 lab=nm2}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l91 lab=ng2}
 C {devices/lab_pin.sym} 1720 780 0 1 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 1720 750 0 1 {name=l93 lab=vss}
-T {one of eight units, 1:8 to DAC2} 1640 800 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 1640 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MN2RC W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l94 lab=ng2}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l95 lab=isrc_d2}
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l96 lab=nm2}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l97 lab=vss}
-T {one of eight units, as MN2OC} 140 1050 0 0 0.2 0.2 {}
+T {one of four units, as MN2OC} 140 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 1000 0 0 {name=R2N W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 970 0 0 {name=l98 lab=isrc_d2}
 C {devices/lab_pin.sym} 500 1030 0 0 {name=l99 lab=ng2}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 820 970 0 1 {name=l101 lab=ns2}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l102 lab=ng2}
 C {devices/lab_pin.sym} 820 1030 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 820 1000 0 1 {name=l104 lab=vss}
-T {1.875 uA at about 0.94 uA/um, Vds held near I*R} 740 1050 0 0 0.2 0.2 {}
+T {3.75 uA at about 1.9 uA/um, Vds held near I*R} 740 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MN2OC W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=l105 lab=snk2}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 220 1470 0 1 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l142 lab=pg2}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=l143 lab=dump}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l144 lab=vdd}
-T {1.875 uA into the dump, the DAC currents cancel there} 140 1550 0 0 0.2 0.2 {}
+T {3.75 uA into the dump, the DAC currents cancel there} 140 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MND W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1470 0 1 {name=l145 lab=dump}
@@ -284,193 +284,81 @@ C {devices/lab_pin.sym} 220 2470 0 1 {name=l71_mp2r1 lab=vdd}
 C {devices/lab_pin.sym} 180 2500 0 0 {name=l72_mp2r1 lab=pg2}
 C {devices/lab_pin.sym} 220 2530 0 1 {name=l73_mp2r1 lab=pm2}
 C {devices/lab_pin.sym} 220 2500 0 1 {name=l74_mp2r1 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 140 2550 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 140 2550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2750 0 0 {name=MP2R_2 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 2720 0 1 {name=l71_mp2r2 lab=vdd}
 C {devices/lab_pin.sym} 180 2750 0 0 {name=l72_mp2r2 lab=pg2}
 C {devices/lab_pin.sym} 220 2780 0 1 {name=l73_mp2r2 lab=pm2}
 C {devices/lab_pin.sym} 220 2750 0 1 {name=l74_mp2r2 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 140 2800 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 140 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3000 0 0 {name=MP2R_3 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 2970 0 1 {name=l71_mp2r3 lab=vdd}
 C {devices/lab_pin.sym} 180 3000 0 0 {name=l72_mp2r3 lab=pg2}
 C {devices/lab_pin.sym} 220 3030 0 1 {name=l73_mp2r3 lab=pm2}
 C {devices/lab_pin.sym} 220 3000 0 1 {name=l74_mp2r3 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 140 3050 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 140 3050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3250 0 0 {name=MP2RC_1 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 3220 0 1 {name=l75_mp2rc1 lab=pm2}
 C {devices/lab_pin.sym} 480 3250 0 0 {name=l76_mp2rc1 lab=isnk_d2}
 C {devices/lab_pin.sym} 520 3280 0 1 {name=l77_mp2rc1 lab=pg2}
 C {devices/lab_pin.sym} 520 3250 0 1 {name=l78_mp2rc1 lab=vdd}
-T {one of eight units, as MP2OC} 440 3300 0 0 0.2 0.2 {}
+T {one of four units, as MP2OC} 440 3300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3500 0 0 {name=MP2RC_2 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 3470 0 1 {name=l75_mp2rc2 lab=pm2}
 C {devices/lab_pin.sym} 480 3500 0 0 {name=l76_mp2rc2 lab=isnk_d2}
 C {devices/lab_pin.sym} 520 3530 0 1 {name=l77_mp2rc2 lab=pg2}
 C {devices/lab_pin.sym} 520 3500 0 1 {name=l78_mp2rc2 lab=vdd}
-T {one of eight units, as MP2OC} 440 3550 0 0 0.2 0.2 {}
+T {one of four units, as MP2OC} 440 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3750 0 0 {name=MP2RC_3 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 3720 0 1 {name=l75_mp2rc3 lab=pm2}
 C {devices/lab_pin.sym} 480 3750 0 0 {name=l76_mp2rc3 lab=isnk_d2}
 C {devices/lab_pin.sym} 520 3780 0 1 {name=l77_mp2rc3 lab=pg2}
 C {devices/lab_pin.sym} 520 3750 0 1 {name=l78_mp2rc3 lab=vdd}
-T {one of eight units, as MP2OC} 440 3800 0 0 0.2 0.2 {}
+T {one of four units, as MP2OC} 440 3800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 4000 0 0 {name=MN2R_1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 3970 0 1 {name=l90_mn2r1 lab=nm2}
 C {devices/lab_pin.sym} 1680 4000 0 0 {name=l91_mn2r1 lab=ng2}
 C {devices/lab_pin.sym} 1720 4030 0 1 {name=l92_mn2r1 lab=vss}
 C {devices/lab_pin.sym} 1720 4000 0 1 {name=l93_mn2r1 lab=vss}
-T {one of eight units, 1:8 to DAC2} 1640 4050 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 1640 4050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 4250 0 0 {name=MN2R_2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 4220 0 1 {name=l90_mn2r2 lab=nm2}
 C {devices/lab_pin.sym} 1680 4250 0 0 {name=l91_mn2r2 lab=ng2}
 C {devices/lab_pin.sym} 1720 4280 0 1 {name=l92_mn2r2 lab=vss}
 C {devices/lab_pin.sym} 1720 4250 0 1 {name=l93_mn2r2 lab=vss}
-T {one of eight units, 1:8 to DAC2} 1640 4300 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 1640 4300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 4500 0 0 {name=MN2R_3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 4470 0 1 {name=l90_mn2r3 lab=nm2}
 C {devices/lab_pin.sym} 1680 4500 0 0 {name=l91_mn2r3 lab=ng2}
 C {devices/lab_pin.sym} 1720 4530 0 1 {name=l92_mn2r3 lab=vss}
 C {devices/lab_pin.sym} 1720 4500 0 1 {name=l93_mn2r3 lab=vss}
-T {one of eight units, 1:8 to DAC2} 1640 4550 0 0 0.2 0.2 {}
+T {one of four units, 1:4 to DAC2} 1640 4550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5000 0 0 {name=MN2RC_1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 4970 0 1 {name=l94_mn2rc1 lab=ng2}
 C {devices/lab_pin.sym} 180 5000 0 0 {name=l95_mn2rc1 lab=isrc_d2}
 C {devices/lab_pin.sym} 220 5030 0 1 {name=l96_mn2rc1 lab=nm2}
 C {devices/lab_pin.sym} 220 5000 0 1 {name=l97_mn2rc1 lab=vss}
-T {one of eight units, as MN2OC} 140 5050 0 0 0.2 0.2 {}
+T {one of four units, as MN2OC} 140 5050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5250 0 0 {name=MN2RC_2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 5220 0 1 {name=l94_mn2rc2 lab=ng2}
 C {devices/lab_pin.sym} 180 5250 0 0 {name=l95_mn2rc2 lab=isrc_d2}
 C {devices/lab_pin.sym} 220 5280 0 1 {name=l96_mn2rc2 lab=nm2}
 C {devices/lab_pin.sym} 220 5250 0 1 {name=l97_mn2rc2 lab=vss}
-T {one of eight units, as MN2OC} 140 5300 0 0 0.2 0.2 {}
+T {one of four units, as MN2OC} 140 5300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5500 0 0 {name=MN2RC_3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 5470 0 1 {name=l94_mn2rc3 lab=ng2}
 C {devices/lab_pin.sym} 180 5500 0 0 {name=l95_mn2rc3 lab=isrc_d2}
 C {devices/lab_pin.sym} 220 5530 0 1 {name=l96_mn2rc3 lab=nm2}
 C {devices/lab_pin.sym} 220 5500 0 1 {name=l97_mn2rc3 lab=vss}
-T {one of eight units, as MN2OC} 140 5550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2500 0 0 {name=MP2R_4 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 2470 0 1 {name=l71_mp2r4 lab=vdd}
-C {devices/lab_pin.sym} 2580 2500 0 0 {name=l72_mp2r4 lab=pg2}
-C {devices/lab_pin.sym} 2620 2530 0 1 {name=l73_mp2r4 lab=pm2}
-C {devices/lab_pin.sym} 2620 2500 0 1 {name=l74_mp2r4 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 2540 2550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2750 0 0 {name=MP2R_5 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 2720 0 1 {name=l71_mp2r5 lab=vdd}
-C {devices/lab_pin.sym} 2580 2750 0 0 {name=l72_mp2r5 lab=pg2}
-C {devices/lab_pin.sym} 2620 2780 0 1 {name=l73_mp2r5 lab=pm2}
-C {devices/lab_pin.sym} 2620 2750 0 1 {name=l74_mp2r5 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 2540 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 3000 0 0 {name=MP2R_6 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 2970 0 1 {name=l71_mp2r6 lab=vdd}
-C {devices/lab_pin.sym} 2580 3000 0 0 {name=l72_mp2r6 lab=pg2}
-C {devices/lab_pin.sym} 2620 3030 0 1 {name=l73_mp2r6 lab=pm2}
-C {devices/lab_pin.sym} 2620 3000 0 1 {name=l74_mp2r6 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 2540 3050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 3250 0 0 {name=MP2R_7 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 3220 0 1 {name=l71_mp2r7 lab=vdd}
-C {devices/lab_pin.sym} 2580 3250 0 0 {name=l72_mp2r7 lab=pg2}
-C {devices/lab_pin.sym} 2620 3280 0 1 {name=l73_mp2r7 lab=pm2}
-C {devices/lab_pin.sym} 2620 3250 0 1 {name=l74_mp2r7 lab=vdd}
-T {one of eight units, 1:8 to DAC2} 2540 3300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 3250 0 0 {name=MP2RC_4 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 3220 0 1 {name=l75_mp2rc4 lab=pm2}
-C {devices/lab_pin.sym} 2880 3250 0 0 {name=l76_mp2rc4 lab=isnk_d2}
-C {devices/lab_pin.sym} 2920 3280 0 1 {name=l77_mp2rc4 lab=pg2}
-C {devices/lab_pin.sym} 2920 3250 0 1 {name=l78_mp2rc4 lab=vdd}
-T {one of eight units, as MP2OC} 2840 3300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 3500 0 0 {name=MP2RC_5 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 3470 0 1 {name=l75_mp2rc5 lab=pm2}
-C {devices/lab_pin.sym} 2880 3500 0 0 {name=l76_mp2rc5 lab=isnk_d2}
-C {devices/lab_pin.sym} 2920 3530 0 1 {name=l77_mp2rc5 lab=pg2}
-C {devices/lab_pin.sym} 2920 3500 0 1 {name=l78_mp2rc5 lab=vdd}
-T {one of eight units, as MP2OC} 2840 3550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 3750 0 0 {name=MP2RC_6 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 3720 0 1 {name=l75_mp2rc6 lab=pm2}
-C {devices/lab_pin.sym} 2880 3750 0 0 {name=l76_mp2rc6 lab=isnk_d2}
-C {devices/lab_pin.sym} 2920 3780 0 1 {name=l77_mp2rc6 lab=pg2}
-C {devices/lab_pin.sym} 2920 3750 0 1 {name=l78_mp2rc6 lab=vdd}
-T {one of eight units, as MP2OC} 2840 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 4000 0 0 {name=MP2RC_7 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 3970 0 1 {name=l75_mp2rc7 lab=pm2}
-C {devices/lab_pin.sym} 2880 4000 0 0 {name=l76_mp2rc7 lab=isnk_d2}
-C {devices/lab_pin.sym} 2920 4030 0 1 {name=l77_mp2rc7 lab=pg2}
-C {devices/lab_pin.sym} 2920 4000 0 1 {name=l78_mp2rc7 lab=vdd}
-T {one of eight units, as MP2OC} 2840 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 4000 0 0 {name=MN2R_4 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4120 3970 0 1 {name=l90_mn2r4 lab=nm2}
-C {devices/lab_pin.sym} 4080 4000 0 0 {name=l91_mn2r4 lab=ng2}
-C {devices/lab_pin.sym} 4120 4030 0 1 {name=l92_mn2r4 lab=vss}
-C {devices/lab_pin.sym} 4120 4000 0 1 {name=l93_mn2r4 lab=vss}
-T {one of eight units, 1:8 to DAC2} 4040 4050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 4250 0 0 {name=MN2R_5 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4120 4220 0 1 {name=l90_mn2r5 lab=nm2}
-C {devices/lab_pin.sym} 4080 4250 0 0 {name=l91_mn2r5 lab=ng2}
-C {devices/lab_pin.sym} 4120 4280 0 1 {name=l92_mn2r5 lab=vss}
-C {devices/lab_pin.sym} 4120 4250 0 1 {name=l93_mn2r5 lab=vss}
-T {one of eight units, 1:8 to DAC2} 4040 4300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 4500 0 0 {name=MN2R_6 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4120 4470 0 1 {name=l90_mn2r6 lab=nm2}
-C {devices/lab_pin.sym} 4080 4500 0 0 {name=l91_mn2r6 lab=ng2}
-C {devices/lab_pin.sym} 4120 4530 0 1 {name=l92_mn2r6 lab=vss}
-C {devices/lab_pin.sym} 4120 4500 0 1 {name=l93_mn2r6 lab=vss}
-T {one of eight units, 1:8 to DAC2} 4040 4550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 4750 0 0 {name=MN2R_7 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4120 4720 0 1 {name=l90_mn2r7 lab=nm2}
-C {devices/lab_pin.sym} 4080 4750 0 0 {name=l91_mn2r7 lab=ng2}
-C {devices/lab_pin.sym} 4120 4780 0 1 {name=l92_mn2r7 lab=vss}
-C {devices/lab_pin.sym} 4120 4750 0 1 {name=l93_mn2r7 lab=vss}
-T {one of eight units, 1:8 to DAC2} 4040 4800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 5000 0 0 {name=MN2RC_4 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 4970 0 1 {name=l94_mn2rc4 lab=ng2}
-C {devices/lab_pin.sym} 2580 5000 0 0 {name=l95_mn2rc4 lab=isrc_d2}
-C {devices/lab_pin.sym} 2620 5030 0 1 {name=l96_mn2rc4 lab=nm2}
-C {devices/lab_pin.sym} 2620 5000 0 1 {name=l97_mn2rc4 lab=vss}
-T {one of eight units, as MN2OC} 2540 5050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 5250 0 0 {name=MN2RC_5 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 5220 0 1 {name=l94_mn2rc5 lab=ng2}
-C {devices/lab_pin.sym} 2580 5250 0 0 {name=l95_mn2rc5 lab=isrc_d2}
-C {devices/lab_pin.sym} 2620 5280 0 1 {name=l96_mn2rc5 lab=nm2}
-C {devices/lab_pin.sym} 2620 5250 0 1 {name=l97_mn2rc5 lab=vss}
-T {one of eight units, as MN2OC} 2540 5300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 5500 0 0 {name=MN2RC_6 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 5470 0 1 {name=l94_mn2rc6 lab=ng2}
-C {devices/lab_pin.sym} 2580 5500 0 0 {name=l95_mn2rc6 lab=isrc_d2}
-C {devices/lab_pin.sym} 2620 5530 0 1 {name=l96_mn2rc6 lab=nm2}
-C {devices/lab_pin.sym} 2620 5500 0 1 {name=l97_mn2rc6 lab=vss}
-T {one of eight units, as MN2OC} 2540 5550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 5750 0 0 {name=MN2RC_7 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 5720 0 1 {name=l94_mn2rc7 lab=ng2}
-C {devices/lab_pin.sym} 2580 5750 0 0 {name=l95_mn2rc7 lab=isrc_d2}
-C {devices/lab_pin.sym} 2620 5780 0 1 {name=l96_mn2rc7 lab=nm2}
-C {devices/lab_pin.sym} 2620 5750 0 1 {name=l97_mn2rc7 lab=vss}
-T {one of eight units, as MN2OC} 2540 5800 0 0 0.2 0.2 {}
+T {one of four units, as MN2OC} 140 5550 0 0 0.2 0.2 {}

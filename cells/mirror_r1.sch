@@ -142,23 +142,23 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=k1p}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=p1s_b}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MK3P W=2.7 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MK3P W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l101 sig_type=std_logic lab=xk3p}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l102 sig_type=std_logic lab=gb_p}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {output copy, a sixteenth of B1 for resonator 2 at half scale, 2.7 wide because a narrow device is short of its drawn width} 360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MK3PC W=3.75 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {output copy, an eighth of B1} 360 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MK3PC W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l105 sig_type=std_logic lab=k3p}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l106 sig_type=std_logic lab=cb_p}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 sig_type=std_logic lab=xk3p}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MK3PP W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MK3PP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l111 sig_type=std_logic lab=sk3p}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MK3PQ W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MK3PQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 sig_type=std_logic lab=sk3p}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 sig_type=std_logic lab=k3p}
@@ -243,22 +243,22 @@ C {devices/lab_pin.sym} 20 2170 0 0 {name=l177 sig_type=std_logic lab=k1n}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 sig_type=std_logic lab=p1s_b}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l179 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MK3N W=2.7 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MK3N W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 2170 0 0 {name=l181 sig_type=std_logic lab=xk3n}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l182 sig_type=std_logic lab=gb_n}
 C {devices/lab_pin.sym} 320 2230 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 2200 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2200 0 0 {name=MK3NC W=3.75 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2200 0 0 {name=MK3NC W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 2170 0 0 {name=l185 sig_type=std_logic lab=k3n}
 C {devices/lab_pin.sym} 580 2200 0 0 {name=l186 sig_type=std_logic lab=cb_n}
 C {devices/lab_pin.sym} 620 2230 0 0 {name=l187 sig_type=std_logic lab=xk3n}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=MK3NP W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=MK3NP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 2170 0 0 {name=l189 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 2200 0 0 {name=l190 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l191 sig_type=std_logic lab=sk3n}
 C {devices/lab_pin.sym} 920 2200 0 0 {name=l192 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MK3NQ W=12 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MK3NQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l193 sig_type=std_logic lab=sk3n}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l194 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l195 sig_type=std_logic lab=k3n}

@@ -22,71 +22,71 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {diode for the NMOS references} 660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MR2N W=3.75 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MR2N W=7.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {vbn branch at 3.75 uA, same density as the sinks} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MND W=3.75 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {vbn branch at 7.5 uA, same density as the sinks} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MND W=7.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {sink diode} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MR2R W=3.75 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MR2R W=7.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l23 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {vref branch at 3.75 uA} 360 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MRD W=1.5625 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {vref branch at 7.5 uA} 360 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MRD W=3.125 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l25 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l26 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {memory density, vref is the memory Vgs at J} 660 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MR3 W=0.55 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MR3 W=1.1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l30 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l31 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {fold gate, keeps MB and MF clear of triode together} 960 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MR3N W=3.75 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MR3N W=7.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=vbf}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {vbf branch at 3.75 uA} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MDP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {vbf branch at 7.5 uA} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MDP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l38 sig_type=std_logic lab=ib0}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l39 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {dump bias J, room for the copies' summed offsets} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MDN W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MDN W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l41 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {dump diode at memory density, so near the memory Vgs} 660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MK2PA W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MK2PA W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l45 sig_type=std_logic lab=xk2p}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l46 sig_type=std_logic lab=ga_p}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {k2 copy of A1} 960 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MK2PC W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MK2PC W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=k2p}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=ca_p}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=xk2p}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MK2PP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MK2PP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=vcm_a}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l55 sig_type=std_logic lab=sk2p}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MK2PQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MK2PQ W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l57 sig_type=std_logic lab=sk2p}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l58 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l59 sig_type=std_logic lab=k2p}
@@ -101,33 +101,33 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=k2p}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=p2s_b}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MK1PA W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MK1PA W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l69 sig_type=std_logic lab=xk1p}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l70 sig_type=std_logic lab=gb_p}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {k1 copy of B1, two units} 360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MK1PB W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MK1PB W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=xk1p}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=gb_p}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=MK1PCA W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=MK1PCA W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 770 0 0 {name=l77 sig_type=std_logic lab=k1p}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l78 sig_type=std_logic lab=cb_p}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l79 sig_type=std_logic lab=xk1p}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MK1PCB W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MK1PCB W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l81 sig_type=std_logic lab=k1p}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=cb_p}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 sig_type=std_logic lab=xk1p}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MK1PP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MK1PP W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l86 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l87 sig_type=std_logic lab=sk1p}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MK1PQ W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MK1PQ W=96 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l89 sig_type=std_logic lab=sk1p}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l91 sig_type=std_logic lab=k1p}
@@ -142,38 +142,38 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=k1p}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=p1s_b}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MK3P W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MK3P W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l101 sig_type=std_logic lab=o_p}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l102 sig_type=std_logic lab=gb_p}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {output copy of B1, no cascode under the 0.5 V load} 360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MK3PP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MK3PP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l106 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 sig_type=std_logic lab=sk3p}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MK3QP W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MK3QP W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l109 sig_type=std_logic lab=sk3p}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l111 sig_type=std_logic lab=o_p}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MK2NA W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MK2NA W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 sig_type=std_logic lab=xk2n}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 sig_type=std_logic lab=ga_n}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1400 0 0 {name=MK2NC W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1400 0 0 {name=MK2NC W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=l117 sig_type=std_logic lab=k2n}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l118 sig_type=std_logic lab=ca_n}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l119 sig_type=std_logic lab=xk2n}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MK2NP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1400 0 0 {name=MK2NP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l122 sig_type=std_logic lab=vcm_a}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l123 sig_type=std_logic lab=sk2n}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1400 0 0 {name=MK2NQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1400 0 0 {name=MK2NQ W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1370 0 0 {name=l125 sig_type=std_logic lab=sk2n}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l126 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 920 1430 0 0 {name=l127 sig_type=std_logic lab=k2n}
@@ -188,32 +188,32 @@ C {devices/lab_pin.sym} 320 1570 0 0 {name=l133 sig_type=std_logic lab=k2n}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l134 sig_type=std_logic lab=p2s_b}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l135 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MK1NA W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MK1NA W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1570 0 0 {name=l137 sig_type=std_logic lab=xk1n}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l138 sig_type=std_logic lab=gb_n}
 C {devices/lab_pin.sym} 620 1630 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1600 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MK1NB W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MK1NB W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1570 0 0 {name=l141 sig_type=std_logic lab=xk1n}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l142 sig_type=std_logic lab=gb_n}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MK1NCA W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MK1NCA W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 sig_type=std_logic lab=k1n}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 sig_type=std_logic lab=cb_n}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 sig_type=std_logic lab=xk1n}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1800 0 0 {name=MK1NCB W=7.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1800 0 0 {name=MK1NCB W=15 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l149 sig_type=std_logic lab=k1n}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l150 sig_type=std_logic lab=cb_n}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l151 sig_type=std_logic lab=xk1n}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MK1NP W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MK1NP W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l154 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l155 sig_type=std_logic lab=sk1n}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l156 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1800 0 0 {name=MK1NQ W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1800 0 0 {name=MK1NQ W=96 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1770 0 0 {name=l157 sig_type=std_logic lab=sk1n}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l158 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=l159 sig_type=std_logic lab=k1n}
@@ -228,17 +228,17 @@ C {devices/lab_pin.sym} 320 1970 0 0 {name=l165 sig_type=std_logic lab=k1n}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 sig_type=std_logic lab=p1s_b}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l167 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MK3N W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MK3N W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1970 0 0 {name=l169 sig_type=std_logic lab=o_n}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l170 sig_type=std_logic lab=gb_n}
 C {devices/lab_pin.sym} 620 2030 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 2000 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2000 0 0 {name=MK3PN W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2000 0 0 {name=MK3PN W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1970 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l174 sig_type=std_logic lab=vcm_b}
 C {devices/lab_pin.sym} 920 2030 0 0 {name=l175 sig_type=std_logic lab=sk3n}
 C {devices/lab_pin.sym} 920 2000 0 0 {name=l176 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MK3QN W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MK3QN W=48 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l177 sig_type=std_logic lab=sk3n}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l178 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l179 sig_type=std_logic lab=o_n}

@@ -12,7 +12,7 @@ XA2 in_p in_n ga2_p ga2_n ca2_p ca2_n vcm_a2 p2m p2m_b vref vbn ib0 ib1 vbf vdd 
 
 * integrator B
 * B1 carries the two k1 units and the output copy, so its own MIM is small
-XB1 nb_p nb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 p2m p2m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=8.8 ccas_w=2
+XB1 nb_p nb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 p2m p2m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=7.1 ccas_w=2
 XB2 nb_p nb_n gb2_p gb2_n cb2_p cb2_n vcm_b2 p1m p1m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=30.2
 
 * copies on the holding cells A1 and B1

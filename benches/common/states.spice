@@ -28,8 +28,8 @@ xstate_r1a2 xdut.xres1.ga2_p xdut.xres1.ga2_n xdut.xres1.xa2.xp xdut.xres1.xa2.x
 xstate_r1b1 xdut.xres1.gb1_p xdut.xres1.gb1_n xdut.xres1.xb1.xp xdut.xres1.xb1.xn vss xdut.p1m ratio_r1b1 pair_state
 xstate_r1b2 xdut.xres1.gb2_p xdut.xres1.gb2_n xdut.xres1.xb2.xp xdut.xres1.xb2.xn vss xdut.p2m ratio_r1b2 pair_state
 
-* resonator 2, memory devices an eighth of resonator 1's
-xstate_r2a1 xdut.xres2.ga1_p xdut.xres2.ga1_n xdut.xres2.xa1.xp xdut.xres2.xa1.xn vss xdut.p2m ratio_r2a1 pair_state w=5 l=4 nf=1
-xstate_r2a2 xdut.xres2.ga2_p xdut.xres2.ga2_n xdut.xres2.xa2.xp xdut.xres2.xa2.xn vss xdut.p1m ratio_r2a2 pair_state w=5 l=4 nf=1
-xstate_r2b1 xdut.xres2.gb1_p xdut.xres2.gb1_n xdut.xres2.xb1.xp xdut.xres2.xb1.xn vss xdut.p1m ratio_r2b1 pair_state w=5 l=4 nf=1
-xstate_r2b2 xdut.xres2.gb2_p xdut.xres2.gb2_n xdut.xres2.xb2.xp xdut.xres2.xb2.xn vss xdut.p2m ratio_r2b2 pair_state w=5 l=4 nf=1
+* resonator 2, memory devices a quarter of resonator 1's
+xstate_r2a1 xdut.xres2.ga1_p xdut.xres2.ga1_n xdut.xres2.xa1.xp xdut.xres2.xa1.xn vss xdut.p2m ratio_r2a1 pair_state w=10 l=4 nf=1
+xstate_r2a2 xdut.xres2.ga2_p xdut.xres2.ga2_n xdut.xres2.xa2.xp xdut.xres2.xa2.xn vss xdut.p1m ratio_r2a2 pair_state w=10 l=4 nf=1
+xstate_r2b1 xdut.xres2.gb1_p xdut.xres2.gb1_n xdut.xres2.xb1.xp xdut.xres2.xb1.xn vss xdut.p1m ratio_r2b1 pair_state w=10 l=4 nf=1
+xstate_r2b2 xdut.xres2.gb2_p xdut.xres2.gb2_n xdut.xres2.xb2.xp xdut.xres2.xb2.xn vss xdut.p2m ratio_r2b2 pair_state w=10 l=4 nf=1
