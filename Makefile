@@ -53,12 +53,12 @@ build/rtl/clock_gen.vvp: rtl/clock_gen.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# aggressor drive; 1220 clocks covers the longest bench, the in-band noise study
+# aggressor drive; 420 clocks covers the longest bench
 benchdata: build/bench/aggressor_pwl.spice
 
 build/bench/aggressor_pwl.spice: scripts/aggressor_pwl.tcl Makefile
 	@mkdir -p build/bench
-	tclsh $< 1220 $@
+	tclsh $< 420 $@
 
 clean:
 	rm -rf build

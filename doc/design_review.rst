@@ -34,7 +34,7 @@ Findings on the plan
      - Replicas sensing against bench ground read an 85 mV bounce as clipping.
      - serious
      - Each replica senses its cell's gate and drain against the cell's own vss through VCVS, and the ratio is sampled while the pair holds.
-     - tb_modulator (state_ratio) with the aggressor on; tb_aggressor_on and tb_aggressor_off, 1200 clocks each outside CI, in-band noise compared in doc/design_notes.md (-53.4 and -53.1 dBFS within 50 kHz of fs/4)
+     - tb_modulator (state_ratio) with the aggressor on; a recorded 1200-clock run with the aggressor on and off outside CI, in-band noise compared in doc/design_notes.md (-53.4 and -53.1 dBFS within 50 kHz of fs/4)
    * - O5
      - The buffer's bias had no sink, so the common mode at resonator 1's input grew every clock.
      - serious
@@ -64,7 +64,7 @@ Findings on the plan
      - A single-ended input sampled the bond bounce through R_in.
      - minor
      - A vin_ref pin through a matched R_in, returned to the source's ground.
-     - tb_aggressor_on and tb_aggressor_off, outside CI (no measurable in-band change, doc/design_notes.md)
+     - a recorded 1200-clock run with the aggressor on and off, outside CI (no measurable in-band change, doc/design_notes.md)
    * - B1
      - With every node on the old budget the resonance landed 1.19% low and both NTF zeros left the band.
      - fatal

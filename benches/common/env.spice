@@ -12,12 +12,9 @@ Rbond bond 0 0.5
 
 * aggressor
 * Its supply passes through Vaggressor_supply, so a bench can take the
-* aggressor's share out of the vddd current. A bench sets aggressor_gain to 0
-* after this include to hold its input low.
-.param aggressor_gain = 1
+* aggressor's share out of the vddd current.
 .include $ROOT/build/bench/aggressor_pwl.spice
-Eaggressor_gain aggressor_gated vss aggressor_drive vss {aggressor_gain}
-Raggressor_drive aggressor_gated aggressor_in 50
+Raggressor_drive aggressor_drive aggressor_in 50
 Vaggressor_supply vddd aggressor_vddd 0
 Xaggressor aggressor_in vss vss aggressor_vddd aggressor_vddd aggressor_out sky130_fd_sc_hd__buf_16
 Caggressor aggressor_out vss 2p

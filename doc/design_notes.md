@@ -503,7 +503,7 @@ The same fit gave the input at 3.70 µA a side for the 0.225 V tone, against 14.
 The largest state ratio at typical, 0.736, sits close to the 0.8 row; the plan's half-sample model puts resonator 1's A at 0.67·J1 over 65,536 clocks.
 
 ### Aggressor on and off (O4, L5)
-benches/tb_aggressor_on.spice and tb_aggressor_off.spice run the whole modulator at typical for 1200 clocks with no input, identical but for the aggressor's drive (benches/common/env.spice scales it by aggressor_gain, 0 in the second deck, so the buffer and its load stay in place). benches/common/inband_noise.spice reads the bitstream over clocks 80 to 1199 with a Blackman-Harris window and sums the one-sided power of the DFT bins within 5 kHz of fs/4 (a single bin of 5.96 kHz at this length) and within 50 kHz, in dB of a full-scale sine. They are not in the configuration, because each takes about an hour of one core; they were run with `signoff sim` and a development configuration that lists them.
+Two scratch decks ran the whole modulator at typical for 1200 clocks with no input, identical but for the aggressor's drive, which a development copy of the bench environment scaled by a parameter (0 in the second deck, so the buffer and its load stayed in place). The bitstream was read over clocks 80 to 1199 with a Blackman-Harris window, and the one-sided power of the DFT bins within 5 kHz of fs/4 (a single bin of 5.96 kHz at this length) and within 50 kHz was summed, in dB of a full-scale sine. The decks are not in the project: the extra controlled source in the shared environment changed the numerics of every clocked bench, and tb_modulator then stopped at slow_cold with a time step too small at 20 ns in CI, so the environment was put back as it was for the 400-clock tb_modulator runs above, and the study stays a recorded run outside CI.
 
 | Figure (schematic, typical, no input) | aggressor on | aggressor off |
 |---|---|---|
