@@ -474,7 +474,14 @@ The kit's nfet_03v3_nvt reads NaN channel noise in some of resonator 1's steerin
 tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated clock generator, the aggressor on, a -6 dBFS tone 5 kHz above fs/4 through the source network, and the state monitor of benches/common/states.spice. The bench's ngspice linearizes the bitstream and the held state ratios to one row a clock, a quarter clk4x period after each e0, and scripts/tone.tcl reads the tone over clocks 80 to 399 (Blackman-Harris window, DFT at the known frequency) and the largest state ratio over the same clocks. The state monitor is outside the IP: each replica of a memory device sees its cell's gate and memory drain against the chip's vss through VCVS, the ratio |i_p - i_n|/(i_p + i_n) is tracked while the pair holds and its partner samples, and held for the reading.
 
 ### Run time
-A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings. Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
+A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings (a later study, below, showed that the trapezoidal rule at trtol 7 does make wrong decisions). Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
+
+### The integration setting is not converged
+A study of the 40-clock pilot at typical (scratch decks, `signoff sim`, 25 settings) found that the setting in benches/common/modulator.spice, trapezoidal integration with trtol restored to 7, does not converge on the comparator's decision. Against a tight reference (gear, reltol 2e-4, trtol 1) it departs from clock 3, and 9 of 40 decisions go against the sign of the settled comparator input 1 ns before e4 (inputs of up to 40 mV); at slow_cold 3 and at fast_hot 6. The latch regeneration at 0.13 ns steps rings under the trapezoidal rule: the latch overshoots to 1.98 V, the strobe dips to -0.21 V and p1m rings by ±40 mV. Seven tighter settings (trtol 1, 3 or 4, gear at trtol 7, gear with maxord 3, chgtol 1e-15, xmu 0.3) all give the reference bitstream with state ratios within 0.003 and no wrong decisions.
+
+The 400-clock figures in this document were made with the trapezoidal setting, and so are the rows that CI judges today. With gear at trtol 7, a 400-clock typical run of the resonator-2-at-half-scale design (tried and undone, below) read tone_error_db -0.173, state_ratio 0.538 and 4.85 mW in 1,687 s of CPU, where the trapezoidal setting read 0.826 on the same design; the earlier design with the input at half scale read -6.17 dB with both converged settings, as it should. A gear run at slow_cold stopped after 3 ns with a time step too small in the state monitor (abs() over a 1 pA guard and a switch with an on/off ratio of 1e11); a smoother monitor (signed ratio over a smooth denominator, a tanh track conductance, 1 TΩ across the hold capacitor) gave the same bits with |ratio| within 0.0014 and was not yet put into benches/common/states.spice. The bench setting has not been changed yet, because every modulator row then needs its 400-clock run again at the three corners; that change, and the DAC-sign fit made on trapezoidal runs, come first in the next round of work.
+
+Converged runs take 1,600 to 1,690 s of CPU for 400 clocks, so the 12-minute budget of B4 is not met by any setting. Time points cluster after the memory-phase rises (54 to 60 points at e1 and e5), the aggressor's edges take 27% of all points, 62% of the steps are under 100 ps, and the co-simulated clock generator costs nothing beyond its breakpoints. The comparator decides 1.2 to 1.5 ns after e4, on the clock drivers' edges (p1m falls at +0.72 ns, p2s rises at +0.95 ns), which is why the decision needs fine steps.
 
 ### The comparator decided inside one time step
 The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW: the loop did not regulate. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the latch deciding against the sign of its input in about half of the clocks (cmp_p 180 mV above cmp_n, and x_n falling), while tb_comparator, with its latch from a bench source and a 20 ps step, resolved 5 nA. The same loop run with a 20 ps maximum step decided right in all 13 clocks checked. The latch regenerates with a time constant near 5 ps, and it started on the latch edge itself: with the loop's step control the latch rose from 0 to about 1.2 V inside one step of 0.12 to 0.26 ns, and the implicit integrator could land the regeneration on either side, whatever the precharge imbalance.
