@@ -521,7 +521,7 @@ Two scratch decks ran the whole modulator at typical for 1200 clocks with no inp
 A transient carries no device noise, so these figures are the quantisation noise plus whatever the bounce couples in. The aggressor adds nothing that the 50 kHz band can see (0.3 dB, the other way), and the single in-band bin differs by 7 dB in the aggressor's favour, which is the scatter of one bin of shaped quantisation noise rather than an effect. The replicas of the state monitor sense against each cell's own vss (O4); every -6 dBFS run above has the aggressor on.
 
 ### Supply tone under mismatch
-tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -29.0 dBFS in sample 1 and -62.4 dBFS in sample 2. A rerun of both samples with the state monitor (a scratch copy of the bench) showed the cause of sample 1's figure: resonator 2's A clips from about clock 40 (state ratio near 1.0 in 100 of the 320 read clocks) and resonator 1's A from about clock 160, and the bitstream then carries components near -6 dBFS 200 to 300 kHz below fs/4, whose window leakage sets the reading at fs/4 + 5 kHz. Sample 2 keeps every pair below 0.63. A scratch clock-level model of the loop equations (ideal cells, 400 clocks) puts resonator 1's A at 0.16 of J1 with no input and 0.58 with the -6 dBFS tone, against 0.62 in sample 2 here and 0.736 in the nominal tb_modulator run; that difference is not traced either. What mismatch in sample 1 starts the overload is not traced; a quantiser or cell offset alone should not do it, because the z^-1 to -z^-2 transform turns a constant offset into a component at fs/2 of each interleaved lowpass loop. The row stays on the pending list with both figures.
+tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -30.5 dBFS in sample 1 and -72.5 dBFS in sample 2 in the last CI run (-29.0 and -62.4 in an earlier run whose bench environment carried an extra source in the aggressor drive). A rerun of both samples with the state monitor (a scratch copy of the bench) showed the cause of sample 1's figure: resonator 2's A clips from about clock 40 (state ratio near 1.0 in 100 of the 320 read clocks) and resonator 1's A from about clock 160, and the bitstream then carries components near -6 dBFS 200 to 300 kHz below fs/4, whose window leakage sets the reading at fs/4 + 5 kHz. Sample 2 keeps every pair below 0.63. A scratch clock-level model of the loop equations (ideal cells, 400 clocks) puts resonator 1's A at 0.16 of J1 with no input and 0.58 with the -6 dBFS tone, against 0.62 in sample 2 here and 0.736 in the nominal tb_modulator run; that difference is not traced either. What mismatch in sample 1 starts the overload is not traced; a quantiser or cell offset alone should not do it, because the z^-1 to -z^-2 transform turns a constant offset into a component at fs/2 of each interleaved lowpass loop. The row stays on the pending list with both figures.
 
 ### Power
 The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.71 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
