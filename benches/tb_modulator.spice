@@ -32,6 +32,14 @@ echo "power_mw = $&power_mw"
 linearize v(bs) v(vdd) v(vss) v(ratio_r1a1) v(ratio_r1a2) v(ratio_r1b1) v(ratio_r1b2)
 + v(ratio_r2a1) v(ratio_r2a2) v(ratio_r2b1) v(ratio_r2b2)
 let bs = (v(bs) - v(vss)) / (v(vdd) - v(vss))
+let ratio_r1a1 = abs(v(ratio_r1a1))
+let ratio_r1a2 = abs(v(ratio_r1a2))
+let ratio_r1b1 = abs(v(ratio_r1b1))
+let ratio_r1b2 = abs(v(ratio_r1b2))
+let ratio_r2a1 = abs(v(ratio_r2a1))
+let ratio_r2a2 = abs(v(ratio_r2a2))
+let ratio_r2b1 = abs(v(ratio_r2b1))
+let ratio_r2b2 = abs(v(ratio_r2b2))
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt bs ratio_r1a1 ratio_r1a2 ratio_r1b1 ratio_r1b2

@@ -1,10 +1,8 @@
 * State monitor of every memory pair, outside the IP
 * Each replica sees its cell's gate and memory drain against the cell's own
 * vss through VCVS, so ground bounce is not read as signal. The ratio
-* |i_p - i_n| / (i_p + i_n) is the pair's signal over its bias; it is tracked
+* (i_p - i_n) / (i_p + i_n) is the pair's signal over its bias. It is tracked
 * while the pair holds and the partner samples, and held for the reading.
-
-.model state_switch sw vt={vddd / 2} vh=0.1 ron=10 roff=1e12
 
 .subckt pair_state gate_p gate_n drain_p drain_n vss track held w=40 l=4 nf=4
 Egate_p replica_gate_p 0 gate_p vss 1
@@ -17,9 +15,13 @@ Xreplica_p sense_p replica_gate_p 0 0 sky130_fd_pr__nfet_01v8 W={w} L={l} nf={nf
 + ad={w * 0.29} as={w * 0.29} pd={2 * (w + nf * 0.29)} ps={2 * (w + nf * 0.29)}
 Xreplica_n sense_n replica_gate_n 0 0 sky130_fd_pr__nfet_01v8 W={w} L={l} nf={nf}
 + ad={w * 0.29} as={w * 0.29} pd={2 * (w + nf * 0.29)} ps={2 * (w + nf * 0.29)}
-Bratio ratio 0 V = abs(i(Vsense_p) - i(Vsense_n)) / (i(Vsense_p) + i(Vsense_n) + 1e-12)
-Strack ratio held track vss state_switch
+* The ratio stays signed with a smooth denominator, and the track switch is a
+* tanh conductance, because abs(), a 1 pA guard and an ideal switch stopped
+* gear runs with a time step too small. Readers take its magnitude.
+Bratio ratio 0 V = (i(Vsense_p) - i(Vsense_n)) / sqrt((i(Vsense_p) + i(Vsense_n))**2 + 1e-14)
+Btrack ratio held I = (v(ratio) - v(held)) * 0.05 * (1 + tanh((v(track, vss) - {vddd / 2}) / 0.05))
 Chold held 0 1p
+Rhold held 0 1e12
 .ends pair_state
 
 * resonator 1: A1 and B2 hold while p2m samples their partners, A2 and B1 while p1m does

@@ -476,12 +476,12 @@ tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated cl
 ### Run time
 A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings (a later study, below, showed that the trapezoidal rule at trtol 7 does make wrong decisions). Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
 
-### The integration setting is not converged
-A study of the 40-clock pilot at typical (scratch decks, `signoff sim`, 25 settings) found that the setting in benches/common/modulator.spice, trapezoidal integration with trtol restored to 7, does not converge on the comparator's decision. Against a tight reference (gear, reltol 2e-4, trtol 1) it departs from clock 3, and 9 of 40 decisions go against the sign of the settled comparator input 1 ns before e4 (inputs of up to 40 mV); at slow_cold 3 and at fast_hot 6. The latch regeneration at 0.13 ns steps rings under the trapezoidal rule: the latch overshoots to 1.98 V, the strobe dips to -0.21 V and p1m rings by ±40 mV. Seven tighter settings (trtol 1, 3 or 4, gear at trtol 7, gear with maxord 3, chgtol 1e-15, xmu 0.3) all give the reference bitstream with state ratios within 0.003 and no wrong decisions.
+### Trapezoidal integration made wrong decisions
+A study of the 40-clock pilot at typical (scratch decks, `signoff sim`, 25 settings) found that the first setting of the long benches, trapezoidal integration with trtol restored to 7, does not converge on the comparator's decision. Against a tight reference (gear, reltol 2e-4, trtol 1) it departs from clock 3, and 9 of 40 decisions go against the sign of the settled comparator input 1 ns before e4 (inputs of up to 40 mV); at slow_cold 3 and at fast_hot 6. The latch regeneration at 0.13 ns steps rings under the trapezoidal rule: the latch overshoots to 1.98 V, the strobe dips to -0.21 V and p1m rings by ±40 mV. Seven tighter settings (trtol 1, 3 or 4, gear at trtol 7, gear with maxord 3, chgtol 1e-15, xmu 0.3) all give the reference bitstream with state ratios within 0.003 and no wrong decisions.
 
-The 400-clock figures in this document were made with the trapezoidal setting, and so are the rows that CI judges today. With gear at trtol 7, a 400-clock typical run of the resonator-2-at-half-scale design (tried and undone, below) read tone_error_db -0.173, state_ratio 0.538 and 4.85 mW in 1,687 s of CPU, where the trapezoidal setting read 0.826 on the same design; the earlier design with the input at half scale read -6.17 dB with both converged settings, as it should. A gear run at slow_cold stopped after 3 ns with a time step too small in the state monitor (abs() over a 1 pA guard and a switch with an on/off ratio of 1e11); a smoother monitor (signed ratio over a smooth denominator, a tanh track conductance, 1 TΩ across the hold capacitor) gave the same bits with |ratio| within 0.0014 and was not yet put into benches/common/states.spice. The bench setting has not been changed yet, because every modulator row then needs its 400-clock run again at the three corners; that change, and the DAC-sign fit made on trapezoidal runs, come first in the next round of work.
+Gear at trtol 7 is the cheapest of them, so benches/common/modulator.spice now sets `.option method=gear xtrtol=7`. Gear first stopped at slow_cold after 3 ns with a time step too small in the state monitor, whose abs() over a 1 pA guard and ideal track switch (on/off ratio 1e11) gave the integrator a corner it could not step over. The monitor now keeps the ratio signed over a smooth denominator, tracks through a tanh conductance and has 1 TΩ across its hold capacitor, and tb_modulator writes the magnitude. In the 40-clock pilot it gave the same bits as the old monitor with |ratio| within 0.0014. Every 400-clock figure before this change came from trapezoidal runs, and the design decisions taken on them were checked again (below); the earlier design with the input at half scale read -6.17 dB with both converged settings, as it should.
 
-Converged runs take 1,600 to 1,690 s of CPU for 400 clocks, so the 12-minute budget of B4 is not met by any setting. Time points cluster after the memory-phase rises (54 to 60 points at e1 and e5), the aggressor's edges take 27% of all points, 62% of the steps are under 100 ps, and the co-simulated clock generator costs nothing beyond its breakpoints. The comparator decides 1.2 to 1.5 ns after e4, on the clock drivers' edges (p1m falls at +0.72 ns, p2s rises at +0.95 ns), which is why the decision needs fine steps.
+Converged runs take 1,520 to 1,690 s of CPU for 400 clocks, so the 12-minute budget of B4 is not met by any setting. Time points cluster after the memory-phase rises (54 to 60 points at e1 and e5), the aggressor's edges take 27% of all points, 62% of the steps are under 100 ps, and the co-simulated clock generator costs nothing beyond its breakpoints. The comparator decides 1.2 to 1.5 ns after e4, on the clock drivers' edges (p1m falls at +0.72 ns, p2s rises at +0.95 ns), which is why the decision needs fine steps.
 
 ### The comparator decided inside one time step
 The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW: the loop did not regulate. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the latch deciding against the sign of its input in about half of the clocks (cmp_p 180 mV above cmp_n, and x_n falling), while tb_comparator, with its latch from a bench source and a 20 ps step, resolved 5 nA. The same loop run with a 20 ps maximum step decided right in all 13 clocks checked. The latch regenerates with a time constant near 5 ps, and it started on the latch edge itself: with the loop's step control the latch rose from 0 to about 1.2 V inside one step of 0.12 to 0.26 ns, and the implicit integrator could land the regeneration on either side, whatever the precharge imbalance.
@@ -498,16 +498,16 @@ The signs had been ruled out too early. The first whole-modulator runs, with the
 The same fit gave the input at 3.70 µA a side for the 0.225 V tone, against 14.92 µA a side for DAC out1, and the 400-clock run with the corrected sign read the tone 6.13 dB low (state ratio 0.60). The pseudo-differential buffer turned vin - vin_ref into i_p - i_n through 30 kΩ, so a side carried half of 0.225 V/30 kΩ, while the DAC and the plan's state table count full scale as 30 µA a side (resonator 1's A peak of 0.67·J1 is 65 µA a side). Each side's input resistor is now two 30 kΩ units in parallel, so 0.45 V between vin and vin_ref gives 15 µA a side; the units are the same as R_REF's, so full scale still tracks I_REF. The conveyor's bias, its cancelling PMOS units and the dump feed went from two to three 15 µA units, because with vin_ref returned to ground one side carries the whole signal, 30 µA at a 0 dBFS peak. tb_buffer reads the gain a side now: -0.65% at typical, -0.65% at slow_cold and -0.73% at fast_hot against 0.225 V over one unit, with HD3 below -76 dBc.
 
 ### Whole-modulator results
-400-clock tb_modulator runs after both fixes (schematic, `signoff sim`, one core each):
+400-clock tb_modulator runs with gear at trtol 7 (schematic, `signoff sim`, one core each):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| tone_error_db | -0.15 | +0.29 | -0.63 |
-| state_ratio | 0.736 | 0.620 | 0.677 |
-| power_mw | 5.43 | 4.44 | 6.71 |
-| CPU (s) | 1,548 | 1,570 | 1,483 |
+| tone_error_db | -0.17 | +0.28 | -0.64 |
+| state_ratio | 0.472 | 0.606 | 0.547 |
+| power_mw | 5.43 | 4.44 | 6.72 |
+| CPU (s) | 1,518 | 1,510 | 1,526 |
 
-The largest state ratio at typical, 0.736, sits close to the 0.8 row; the plan's half-sample model puts resonator 1's A at 0.67·J1 over 65,536 clocks.
+The trapezoidal runs of the same design had read 0.736, 0.620 and 0.677 for the largest state ratio, the tone within 0.03 dB of these and the same power. The high state ratio at typical, 0.736 against the plan's 0.67·J1, came from the wrong decisions, not from the cells.
 
 ### Aggressor on and off (O4, L5)
 Two scratch decks ran the whole modulator at typical for 1200 clocks with no input, identical but for the aggressor's drive, which a development copy of the bench environment scaled by a parameter (0 in the second deck, so the buffer and its load stayed in place). The bitstream was read over clocks 80 to 1199 with a Blackman-Harris window, and the one-sided power of the DFT bins within 5 kHz of fs/4 (a single bin of 5.96 kHz at this length) and within 50 kHz was summed, in dB of a full-scale sine. The decks are not in the project: the extra controlled source in the shared environment changed the numerics of every clocked bench, and tb_modulator then stopped at slow_cold with a time step too small at 20 ns in CI, so the environment was put back as it was for the 400-clock tb_modulator runs above, and the study stays a recorded run outside CI.
@@ -521,10 +521,10 @@ Two scratch decks ran the whole modulator at typical for 1200 clocks with no inp
 A transient carries no device noise, so these figures are the quantisation noise plus whatever the bounce couples in. The aggressor adds nothing that the 50 kHz band can see (0.3 dB, the other way), and the single in-band bin differs by 7 dB in the aggressor's favour, which is the scatter of one bin of shaped quantisation noise rather than an effect. The replicas of the state monitor sense against each cell's own vss (O4); every -6 dBFS run above has the aggressor on.
 
 ### Supply tone under mismatch
-tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -30.5 dBFS in sample 1 and -72.5 dBFS in sample 2 in the last CI run (-29.0 and -62.4 in an earlier run whose bench environment carried an extra source in the aggressor drive). A rerun of both samples with the state monitor (a scratch copy of the bench) showed the cause of sample 1's figure: resonator 2's A clips from about clock 40 (state ratio near 1.0 in 100 of the 320 read clocks) and resonator 1's A from about clock 160, and the bitstream then carries components near -6 dBFS 200 to 300 kHz below fs/4, whose window leakage sets the reading at fs/4 + 5 kHz. Sample 2 keeps every pair below 0.63. A scratch clock-level model of the loop equations (ideal cells, 400 clocks) puts resonator 1's A at 0.16 of J1 with no input and 0.58 with the -6 dBFS tone, against 0.62 in sample 2 here and 0.736 in the nominal tb_modulator run; that difference is not traced either. What mismatch in sample 1 starts the overload is not traced; a quantiser or cell offset alone should not do it, because the z^-1 to -z^-2 transform turns a constant offset into a component at fs/2 of each interleaved lowpass loop. The row stays on the pending list with both figures.
+tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -60.1 dBFS in sample 1 and -68.7 dBFS in sample 2 with gear (CPU 1,579 and 1,379 s), inside the -40 dBFS row and its -50 dBFS stretch goal. With the trapezoidal setting the same samples had read -30.5 and -72.5 dBFS. A scratch rerun of that setting with the state monitor had shown resonator 2's A clipping from about clock 40 in sample 1 and the bitstream carrying components near -6 dBFS 200 to 300 kHz below fs/4; that overload came from the wrong comparator decisions, since the converged run of the same sample stays below the row by 20 dB. Resonator 1 is not drawn, so these figures are from the schematic.
 
 ### Power
-The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.71 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
+The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.72 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
 
 ### Resonator 2 at half scale, tried and undone
 Resonator 2 only hands a sign to the comparator, and its sampled noise referred to the input is 0.15 nA of the 7.34 nA in band (tb_noise), so its current bought nothing. We tried halving its whole scale: J2 from 24 to 12 µA a side, memcell_r2 and mirror_r2 at half their widths with every length kept, resonator 2's MIM halved by position (A1 10.0, A2 and B2 12.3 with ccas_w 2.9, B1 2.45), its inputs halved (resonator 1's output copy from 0.125 to 0.0625 of B1, 2.7/4 because a 2.5/4 device reached only 0.0573 in gm through narrow-width effects; DAC out2 from ±3.75 to ±1.875 µA, eight repeated units from I_REF), so that its states stayed at the same fraction of J2. Resonator 1's B1 MIM went from 7.1 to 8.8 to keep its τ with the smaller output copy. The 0.625-wide CMFB sense replicas raised J2 by 7%, so their sink was trimmed to 3.55. The comparator's input ran at 10 µA a side with a 1:2 mirror to the latch, so the latch saw the same current as before.
