@@ -526,7 +526,7 @@ tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed m
 ### Power
 The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.72 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
 
-### Resonator 2 at half scale, tried and undone
+### Resonator 2 at half scale, tried twice and undone
 Resonator 2 only hands a sign to the comparator, and its sampled noise referred to the input is 0.15 nA of the 7.34 nA in band (tb_noise), so its current bought nothing. We tried halving its whole scale: J2 from 24 to 12 µA a side, memcell_r2 and mirror_r2 at half their widths with every length kept, resonator 2's MIM halved by position (A1 10.0, A2 and B2 12.3 with ccas_w 2.9, B1 2.45), its inputs halved (resonator 1's output copy from 0.125 to 0.0625 of B1, 2.7/4 because a 2.5/4 device reached only 0.0573 in gm through narrow-width effects; DAC out2 from ±3.75 to ±1.875 µA, eight repeated units from I_REF), so that its states stayed at the same fraction of J2. Resonator 1's B1 MIM went from 7.1 to 8.8 to keep its τ with the smaller output copy. The 0.625-wide CMFB sense replicas raised J2 by 7%, so their sink was trimmed to 3.55. The comparator's input ran at 10 µA a side with a 1:2 mirror to the latch, so the latch saw the same current as before.
 
 The first pilot with the comparator unchanged clipped resonator 2 (state ratio 1.00, resonator 1 at 0.78) and matched only 44 of 59 decisions to the sign of the input 0.2 ns before the latch: the comparator's input current had halved with the scale. The 1:2 mirror restored it.
@@ -542,7 +542,9 @@ A 60-clock pilot at typical read 5.43 mW before and 4.85 mW after, with the larg
 
 The change cost pole radius. tb_resonator read resonator 2 at 0.99562 at typical (with the 2.5/4 copy), 0.99211 at slow_cold and 1.0012 at fast_hot, where it was 0.9958 to 0.9962, and resonator 1 at 0.99601 at slow_cold and 0.99565 at fast_hot, where it was 0.99691 and 0.99632. A radius above 1 means resonator 2 grows on its own at fast_hot, which the loop holds but which is not a healthy pass of the 0.997 row. The memory switch of memcell_r2 kept its 1/0.5 size while its MIM halved, so its charge is twice the share of the held charge; a 0.84/0.42 switch (scratch run) made fast_hot worse (1.0029), so the switch alone is not the fix. Resonator 1's loss is not traced; its B1 MIM and its smaller output copy, through which tb_resonator reads it, are the candidates.
 
-The 400-clock tb_modulator runs of that design read 4.85 mW at typical, 4.00 mW at slow_cold and 5.97 mW at fast_hot, tone errors of -0.17, +0.29 and -0.62 dB, and largest state ratios of 0.826, 0.508 and 0.667. At typical resonator 1's A passed 0.8 in one clock of the 320 read (0.826, and no other clock above 0.70), where the quarter-scale design had read 0.736; the bitstream differs from clock to clock once resonator 2 changes, and resonator 1's A sits close to the row in either design. A met row may not be lost, so the change was undone and resonator 2 is back at a quarter of resonator 1, with the comparator's single loop-step error at fast_hot back with it. The change is kept in the project's history (the merge before "Resonator 2 back to a quarter of resonator 1"). It is the first recorded attempt at the power row; a second needs resonator 1's A states brought down first (its peak is above the plan's 0.67·J1, and a scratch clock-level model of the loop gives 0.58·J1 over the same 400 clocks).
+The 400-clock tb_modulator runs of that design with the trapezoidal setting read 4.85 mW at typical, 4.00 mW at slow_cold and 5.97 mW at fast_hot, tone errors of -0.17, +0.29 and -0.62 dB, and largest state ratios of 0.826, 0.508 and 0.667. Resonator 1's A passed 0.8 in one clock at typical, where the quarter-scale design had read 0.736, and a met row may not be lost, so the change was undone (the merge and the revert are in the project's history). That was the first attempt at the power row.
+
+The second attempt made the same change again once the long benches ran with gear, which showed the 0.826 to come from wrong decisions. tb_modulator then read tone errors of -0.17, +0.28 and -0.64 dB, largest state ratios of 0.537, 0.558 and 0.524, and 4.85, 4.00 and 5.97 mW (CPU 1,674, 1,530 and 1,565 s). tb_comparator, with its largest input steps cut from ±10 and ±12 µA to ±7 µA a side so that they stay under the new 10 µA input bias (the old steps drove its input to -0.40 V at slow_cold), read 0 decision and 0 loop-step errors at all three corners. tb_dac read out2 within 0.34, 0.27 and 0.55%, and tb_resonator as above. tb_supply then read -64.7 dBFS in mismatch sample 1 and -29.4 dBFS in sample 2 (CPU 1,811 and 1,646 s), where the quarter-scale design reads -60.1 and -68.7 dBFS. The supply tone row, met at a quarter scale, would be lost, so the change was not made. Sample 2 was not run with the state monitor, so which cell overloads is not known yet; resonator 2's k1·k2 spread (√2 times the quarter scale's) and its pole radius beyond 1 at fast_hot are the first suspects, because either can leave a mismatched resonator 2 growing on its own.
 
 ### Supply current by block
 A DC operating point of each block on its own supply at typical (every memory cell sampling, bench-side 15 uA biases, outputs held at 0.85 V, a scratch deck) gave 296 uA for each memcell_r1, 802 uA for mirror_r1, 78 uA for each memcell_r2, 312 uA for mirror_r2, 52 uA for the bias block's own branches, 128 uA for the buffer, 53 uA for the DAC and 95 uA for the comparator, 2.99 mA from vdd in all without the clock path. The local bias branches of both mirror cells (vbn, vref and vbf) now run at 7.5 uA instead of 15 uA at the same current density, which saved 37 uA; tb_memcell, tb_loops and tb_resonator were run again after it at the corners listed in the tables above and moved by less than their last digit but for the pole radii, which fell by 0.00003 to 0.00007.
