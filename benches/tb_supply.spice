@@ -1,4 +1,5 @@
 eurus-if supply tone, 10 mV on vdd 5 kHz above fs/4, no input, 400 clocks
+* Runs on the schematic until resonator 1 is drawn and extracted.
 
 .include $ROOT/benches/common/modulator.spice
 .param supply_ripple = 10m

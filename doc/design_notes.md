@@ -521,7 +521,9 @@ Two scratch decks ran the whole modulator at typical for 1200 clocks with no inp
 A transient carries no device noise, so these figures are the quantisation noise plus whatever the bounce couples in. The aggressor adds nothing that the 50 kHz band can see (0.3 dB, the other way), and the single in-band bin differs by 7 dB in the aggressor's favour, which is the scatter of one bin of shaped quantisation noise rather than an effect. The replicas of the state monitor sense against each cell's own vss (O4); every -6 dBFS run above has the aggressor on.
 
 ### Supply tone under mismatch
-tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -60.1 dBFS in sample 1 and -68.7 dBFS in sample 2 with gear (CPU 1,579 and 1,379 s), inside the -40 dBFS row and its -50 dBFS stretch goal. With the trapezoidal setting the same samples had read -30.5 and -72.5 dBFS. A scratch rerun of that setting with the state monitor had shown resonator 2's A clipping from about clock 40 in sample 1 and the bitstream carrying components near -6 dBFS 200 to 300 kHz below fs/4; that overload came from the wrong comparator decisions, since the converged run of the same sample stays below the row by 20 dB. Resonator 1 is not drawn, so these figures are from the schematic.
+tb_supply (400 clocks, 10 mV on vdd 5 kHz above fs/4, no input, two fixed-seed mismatch samples at typical) reads -60.1 dBFS in sample 1 and -68.7 dBFS in sample 2 with gear (CPU 1,579 and 1,379 s), inside the -40 dBFS row and its -50 dBFS stretch goal. With the trapezoidal setting the same samples had read -30.5 and -72.5 dBFS. A scratch rerun of that setting with the state monitor had shown resonator 2's A clipping from about clock 40 in sample 1 and the bitstream carrying components near -6 dBFS 200 to 300 kHz below fs/4; that overload did not recur in the converged runs of the same sample, which read 20 dB inside the row. Resonator 1 is not drawn, so these figures are from the schematic.
+
+With no input the loop does not settle into noise-like bits. Sample 2 of both designs runs for tens of clocks at a time in period-8 idle patterns (++++---- and -++-+--+, which put about 1 dBFS at fs/8 and 3fs/8) and hops from one to another; sample 1 shows only short stretches of them. The z^-1 to -z^-2 transform maps the fs/4 idle tone of the second-order lowpass prototype to fs/8 and 3fs/8, so these are that prototype's idle tones. A hop changes the phase of the pattern and spreads some of its power over fs/4, which is why the reading at fs/4 + 5 kHz differs so much between runs whose bits differ only from some clock on: the half-scale design's sample 2 read -29.4 dBFS without the state monitor and -65.9 dBFS with it. The supply tone row is judged on exactly these runs, so its margin is smaller than the quarter-scale figures suggest.
 
 ### Power
 The modulator draws 5.43 mW at typical, 4.44 mW at slow_cold and 6.72 mW at fast_hot in the 400-clock runs above, against 5 mW at every corner. Every J, DAC level and bias follows I_REF = V_REF/R_REF, so the current rises with the supply and falls with the resistor, about 24% from typical to fast_hot. A count from the netlists gives about 1.86 mA for resonator 1 (1.37 mA of memory and copy current as planned, 0.34 mA of fold and CMFB current in its four cells, its dump and local bias), about 0.5 mA for resonator 2, and about 0.6 mA for the bias block, buffer, DAC and comparator together, against 0.35 mA planned for all regulation, CMFB and local bias and 0.30 mA for the other blocks.
@@ -544,7 +546,7 @@ The change cost pole radius. tb_resonator read resonator 2 at 0.99562 at typical
 
 The 400-clock tb_modulator runs of that design with the trapezoidal setting read 4.85 mW at typical, 4.00 mW at slow_cold and 5.97 mW at fast_hot, tone errors of -0.17, +0.29 and -0.62 dB, and largest state ratios of 0.826, 0.508 and 0.667. Resonator 1's A passed 0.8 in one clock at typical, where the quarter-scale design had read 0.736, and a met row may not be lost, so the change was undone (the merge and the revert are in the project's history). That was the first attempt at the power row.
 
-The second attempt made the same change again once the long benches ran with gear, which showed the 0.826 to come from wrong decisions. tb_modulator then read tone errors of -0.17, +0.28 and -0.64 dB, largest state ratios of 0.537, 0.558 and 0.524, and 4.85, 4.00 and 5.97 mW (CPU 1,674, 1,530 and 1,565 s). tb_comparator, with its largest input steps cut from ±10 and ±12 µA to ±7 µA a side so that they stay under the new 10 µA input bias (the old steps drove its input to -0.40 V at slow_cold), read 0 decision and 0 loop-step errors at all three corners. tb_dac read out2 within 0.34, 0.27 and 0.55%, and tb_resonator as above. tb_supply then read -64.7 dBFS in mismatch sample 1 and -29.4 dBFS in sample 2 (CPU 1,811 and 1,646 s), where the quarter-scale design reads -60.1 and -68.7 dBFS. The supply tone row, met at a quarter scale, would be lost, so the change was not made. Sample 2 was not run with the state monitor, so which cell overloads is not known yet; resonator 2's k1·k2 spread (√2 times the quarter scale's) and its pole radius beyond 1 at fast_hot are the first suspects, because either can leave a mismatched resonator 2 growing on its own.
+The second attempt made the same change again once the long benches ran with gear, which showed the 0.826 to come from wrong decisions. tb_modulator then read tone errors of -0.17, +0.28 and -0.64 dB, largest state ratios of 0.537, 0.558 and 0.524, and 4.85, 4.00 and 5.97 mW (CPU 1,674, 1,530 and 1,565 s). tb_comparator, with its largest input steps cut from ±10 and ±12 µA to ±7 µA a side so that they stay under the new 10 µA input bias (the old steps drove its input to -0.40 V at slow_cold), read 0 decision and 0 loop-step errors at all three corners. tb_dac read out2 within 0.34, 0.27 and 0.55%, and tb_resonator as above. tb_supply then read -64.7 dBFS in mismatch sample 1 and -29.4 dBFS in sample 2 (CPU 1,811 and 1,646 s), where the quarter-scale design reads -60.1 and -68.7 dBFS. The supply tone row, met at a quarter scale, would be lost, so the change was not made. A scratch rerun of both samples with the state monitor attached read -59.1 and -65.9 dBFS instead, with no pair above 0.61 of its bias, so sample 2 does not overload. Its bitstream holds period-8 idle patterns (see Supply tone under mismatch), and the hops between them, which differ between the two runs of the same sample, set the reading.
 
 ### Supply current by block
 A DC operating point of each block on its own supply at typical (every memory cell sampling, bench-side 15 uA biases, outputs held at 0.85 V, a scratch deck) gave 296 uA for each memcell_r1, 802 uA for mirror_r1, 78 uA for each memcell_r2, 312 uA for mirror_r2, 52 uA for the bias block's own branches, 128 uA for the buffer, 53 uA for the DAC and 95 uA for the comparator, 2.99 mA from vdd in all without the clock path. The local bias branches of both mirror cells (vbn, vref and vbf) now run at 7.5 uA instead of 15 uA at the same current density, which saved 37 uA; tb_memcell, tb_loops and tb_resonator were run again after it at the corners listed in the tables above and moved by less than their last digit but for the pole radii, which fell by 0.00003 to 0.00007.
@@ -555,3 +557,11 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 ## CI
 
 `bash .ci/run` on a clean clone with an empty HOME took 35 min 39 s of wall time on the 8-core machine (peak memory 0.6 GB), against the specification's aim of 30 minutes. The five 400-clock runs (tb_modulator at three corners, tb_supply's two mismatch samples) run side by side and set that time; the planted k1 fault then reruns tb_resonator at the three corners. That first run ended in SIGNOFF FAIL because the k1 fault's patch changes a schematic and the copy was never netlisted again, so no row moved; the fault now rebuilds the netlists (`build = "make netlists"`), as a manual run of the patched copy had shown resonator 1's peak at -10.1% at typical.
+
+| Clean-clone run | Commit | Integration | Verdict | Wall | User CPU |
+|---|---|---|---|---|---|
+| first | before the loop's sign fix | trapezoidal | SIGNOFF FAIL (fault not netlisted) | 35 min 39 s | not recorded |
+| later | with the trapezoidal setting | trapezoidal | SIGNOFF OPEN, spec 30 of 38 | 32 min 34 s | 11,291 s |
+| latest | "Design notes: resonator 2 at half scale tried again with gear" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2 | 43 min 26 s | 13,299 s |
+
+The latest run shared the machine with two scratch 400-clock runs of the supply-tone study, so its wall time is longer than CI alone would take.
