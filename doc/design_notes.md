@@ -562,6 +562,7 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 |---|---|---|---|---|---|
 | first | before the loop's sign fix | trapezoidal | SIGNOFF FAIL (fault not netlisted) | 35 min 39 s | not recorded |
 | later | with the trapezoidal setting | trapezoidal | SIGNOFF OPEN, spec 30 of 38 | 32 min 34 s | 11,291 s |
-| latest | "Design notes: resonator 2 at half scale tried again with gear" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2 | 43 min 26 s | 13,299 s |
+| with gear | "Design notes: resonator 2 at half scale tried again with gear" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2 | 43 min 26 s | 13,299 s |
+| latest | "Supply tone study: idle patterns with no input set the reading" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 47 min 5 s | 15,680 s |
 
-The latest run shared the machine with two scratch 400-clock runs of the supply-tone study, so its wall time is longer than CI alone would take.
+The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the latest ran alone, and its spec stage took 2,174 s and its fault stage 649 s of wall time. Its figures are the same as the single-bench runs in the Results table of the README. Both stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take about 26 minutes of one core (the modulator_run_time row of the pending list).
