@@ -78,7 +78,7 @@ Findings on the plan
    * - B4
      - 400-clock runs of the whole modulator would miss CI's time.
      - serious
-     - A 40-clock pilot first (425 s at slow_cold, 166 s once ngspice's trtol for XSPICE circuits was restored to 7), only the needed nodes saved, minutes set on the long benches. Not met: a converged 400-clock run (gear at trtol 7) takes 25 to 28 minutes of one core against 12, and a study of 25 settings found none near 12 minutes that converges, so the budget is on the pending list.
+     - A 40-clock pilot first (425 s at slow_cold, 166 s once ngspice's trtol for XSPICE circuits was restored to 7), only the needed nodes saved, minutes set on the long benches. Not met: a converged 400-clock run (gear at trtol 7) takes 23 to 31 minutes of one core against 12, and a study of 25 settings found none near 12 minutes that converges, so the budget is on the pending list.
      - the pilot and each long run's CPU time in doc/design_notes.md
    * - C1
      - Copy mismatch at L = 1 um moves the resonance past both rows while every locked row passes.

@@ -48,7 +48,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | met |
 | clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | met |
 
-The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.61 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7, because the trapezoidal rule made wrong comparator decisions (doc/design_notes.md). Power is 5.43 mW at typical against 5 mW and is on the pending list, as is the 12-minute budget of a 400-clock run, which takes about 26 minutes of one core. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 57.1 dB at typical and 56.4 dB at slow_cold, 2.5 dB under the plan's estimate, so the 60 dB peak-SNDR row is at risk before the model is built. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
+The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.61 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7, because the trapezoidal rule made wrong comparator decisions (doc/design_notes.md). Power is 5.43 mW at typical against 5 mW and is on the pending list, as is the 12-minute budget of a 400-clock run, which takes 23 to 31 minutes of one core. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 57.1 dB at typical and 56.4 dB at slow_cold, 2.5 dB under the plan's estimate, so the 60 dB peak-SNDR row is at risk before the model is built. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
 
 ## Commands
 

@@ -481,7 +481,7 @@ A study of the 40-clock pilot at typical (scratch decks, `signoff sim`, 25 setti
 
 Gear at trtol 7 is the cheapest of them, so benches/common/modulator.spice now sets `.option method=gear xtrtol=7`. Gear first stopped at slow_cold after 3 ns with a time step too small in the state monitor, whose abs() over a 1 pA guard and ideal track switch (on/off ratio 1e11) gave the integrator a corner it could not step over. The monitor now keeps the ratio signed over a smooth denominator, tracks through a tanh conductance and has 1 TΩ across its hold capacitor, and tb_modulator writes the magnitude. In the 40-clock pilot it gave the same bits as the old monitor with |ratio| within 0.0014. Every 400-clock figure before this change came from trapezoidal runs, and the design decisions taken on them were checked again (below); the earlier design with the input at half scale read -6.17 dB with both converged settings, as it should.
 
-Converged runs take 1,520 to 1,690 s of CPU for 400 clocks, so the 12-minute budget of B4 is not met by any setting. Time points cluster after the memory-phase rises (54 to 60 points at e1 and e5), the aggressor's edges take 27% of all points, 62% of the steps are under 100 ps, and the co-simulated clock generator costs nothing beyond its breakpoints. The comparator decides 1.2 to 1.5 ns after e4, on the clock drivers' edges (p1m falls at +0.72 ns, p2s rises at +0.95 ns), which is why the decision needs fine steps.
+Converged runs take 1,380 to 1,810 s of CPU for 400 clocks (every gear run recorded in this document, both designs of resonator 2), so the 12-minute budget of B4 is not met by any setting. Time points cluster after the memory-phase rises (54 to 60 points at e1 and e5), the aggressor's edges take 27% of all points, 62% of the steps are under 100 ps, and the co-simulated clock generator costs nothing beyond its breakpoints. The comparator decides 1.2 to 1.5 ns after e4, on the clock drivers' edges (p1m falls at +0.72 ns, p2s rises at +0.95 ns), which is why the decision needs fine steps.
 
 ### The comparator decided inside one time step
 The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -7.11), a largest state ratio of 1.52 and 5.24 mW: the loop did not regulate. Short runs with each of the four sign combinations of DAC out1 and out2 clipped resonator 2 in every one, so the loop's signs were not the cause. A 16-clock run that saved the comparator's inner nodes showed the latch deciding against the sign of its input in about half of the clocks (cmp_p 180 mV above cmp_n, and x_n falling), while tb_comparator, with its latch from a bench source and a 20 ps step, resolved 5 nA. The same loop run with a 20 ps maximum step decided right in all 13 clocks checked. The latch regenerates with a time constant near 5 ps, and it started on the latch edge itself: with the loop's step control the latch rose from 0 to about 1.2 V inside one step of 0.12 to 0.26 ns, and the implicit integrator could land the regeneration on either side, whatever the precharge imbalance.
@@ -565,4 +565,4 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 | with gear | "Design notes: resonator 2 at half scale tried again with gear" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2 | 43 min 26 s | 13,299 s |
 | latest | "Supply tone study: idle patterns with no input set the reading" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 47 min 5 s | 15,680 s |
 
-The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the latest ran alone, and its spec stage took 2,174 s and its fault stage 649 s of wall time. Its figures are the same as the single-bench runs in the Results table of the README. Both stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take about 26 minutes of one core (the modulator_run_time row of the pending list).
+The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the latest ran alone, and its spec stage took 2,174 s and its fault stage 649 s of wall time. Its figures are the same as the single-bench runs in the Results table of the README. Both stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take 23 to 31 minutes of one core (the modulator_run_time row of the pending list).
