@@ -563,6 +563,7 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 | first | before the loop's sign fix | trapezoidal | SIGNOFF FAIL (fault not netlisted) | 35 min 39 s | not recorded |
 | later | with the trapezoidal setting | trapezoidal | SIGNOFF OPEN, spec 30 of 38 | 32 min 34 s | 11,291 s |
 | with gear | "Design notes: resonator 2 at half scale tried again with gear" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2 | 43 min 26 s | 13,299 s |
-| latest | "Supply tone study: idle patterns with no input set the reading" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 47 min 5 s | 15,680 s |
+| alone | "Supply tone study: idle patterns with no input set the reading" | gear | SIGNOFF OPEN, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 47 min 5 s | 15,680 s |
+| latest, beside the lock | "Run-time ranges agree across README, notes, review and pending" | gear | SIGNOFF OPEN, lock 2 of 2, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 41 min 29 s | 13,122 s |
 
-The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the latest ran alone, and its spec stage took 2,174 s and its fault stage 649 s of wall time. Its figures are the same as the single-bench runs in the Results table of the README. Both stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take 23 to 31 minutes of one core (the modulator_run_time row of the pending list).
+The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the last two ran alone. The "alone" run's clone had no lock beside it, so signoff compared none; the latest was cloned beside the lock, which it compared (2 of 2 files), and its spec stage took 1,769 s and its fault stage 718 s of wall time. Their figures are the same as the single-bench runs in the Results table of the README. All stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take 23 to 31 minutes of one core (the modulator_run_time row of the pending list).
