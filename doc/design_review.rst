@@ -178,3 +178,119 @@ Findings on the first landed cells
      - minor
      - Not yet: the pole radius is 0.996 with the real clock path, still short of 0.997, and the node loss at the hot corners is over 0.15%.
      - tb_resonator (res1_pole_radius, res2_pole_radius) and tb_memcell (memcell_node_loss), both on the pending list
+
+Findings on the first whole circuit
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise budget took a channel-noise factor near 1, where the kit's nfet_01v8 has 2.1 to 2.3, so tb_noise read 57.1 dB at -6 dBFS at typical and 56.4 dB at slow_cold and the peak near 58.9 dB at slow_cold.
+     - fatal
+     - Budget redone with the kit's factors; longer memory window and resized MIM; a target of 58 dB at -6 dBFS at every corner and at slow and hot.
+     - tb_noise (snr_m6dbfs project rows at every corner and at slow_cold with 85 C); tb_model (peak_sndr), not built yet and on the pending list
+   * - R2
+     - Power was 5.43 mW at typical against 5 mW.
+     - serious
+     - Current taken from resonator 2's and the overhead blocks' bias first, towards 4.8 mW.
+     - tb_modulator (power) in CI
+   * - R3
+     - A half-scale resonator 2 kept its switch size while its MIM halved and grew (pole radius 1.0012 at fast_hot), and the 0.997 floor passed it.
+     - serious
+     - Both radii held at most 1 at every corner; a scaled resonator keeps its switch charge in proportion to its MIM.
+     - tb_resonator (res1_pole_radius_max, res2_pole_radius_max, project rows)
+   * - R4
+     - The loss rows look binding but are not: a clock-level model gives 93 dB SQNDR at a radius of 0.996.
+     - minor
+     - The 0.997 radius and 0.15% node-loss rows stay on the pending list; effort goes to noise and power.
+     - tb_resonator, tb_memcell (pending rows); tb_model, not built yet
+   * - R5
+     - The supply-tone reading with no input is set by hops between period-8 idle patterns, so one reading does not show the margin.
+     - serious
+     - No circuit change. tb_supply prints its largest state ratio in both mismatch samples.
+     - tb_supply (supply_state, project row); the spread over 20 seeds waits for the model
+   * - R6
+     - One layout cannot carry memcell_r1's per-position parameters, and extraction renames the devices that benches read by name.
+     - serious
+     - Position cells with literal widths; benches probe nets.
+     - memcell_r1 and resonator1 configurations (open until drawn)
+   * - R7
+     - The routed clock generator's delays are not in the co-simulated benches.
+     - minor
+     - Not yet: tb_clocks on the routed netlist belongs with the flow's tests.
+     - pending (tests_clock_flow)
+   * - R8
+     - The steering switches' channel noise reads NaN in the kit's nfet_03v3_nvt and is left out of tb_noise.
+     - minor
+     - One recorded run bounds it with a device whose model gives a number.
+     - doc/design_notes.md, Noise per sampling node
+   * - R9
+     - y[n-2] took y[n-1] through a hold race with 0.21 ns of margin at fast_hot.
+     - serious
+     - y[n-1] takes the decision after p1m has fallen and y[n-2] takes y[n-1] on a shift phase of its own at e6.
+     - tb_comparator, tb_clocks (clock_gap, clock_edges)
+
+Findings on the changes after the first circuit
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - The incremental levers give about 0.93 dB at slow_cold against the 1.6 dB needed within 4.8 mW.
+     - serious
+     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window near 73 ns, and the MIM grows with it.
+     - tb_noise rows; tb_memcell (memcell_settle_hot at A2 and B1); tb_clocks
+   * - P7
+     - lvt memory devices close the memory drain's window (sum near 61 mV at fast_hot).
+     - serious
+     - No lvt memory devices or copies; the window sum is in the margin table at every corner.
+     - margin table in doc/design_notes.md; tb_memcell (memcell_ratio_low_supply)
+   * - P8
+     - A higher full scale against J lowers the peak SNDR, because resonator 1's A state reaches the clip first.
+     - serious
+     - Full scale kept at 30 uA against J1 = 96 uA.
+     - tb_model (peak level and largest state), not built yet
+   * - P9
+     - The flat extraction renames the nets that benches probe inside cells, and ngspice makes a missing node silently.
+     - serious
+     - Not yet: the layout scripts will label every probed net.
+     - pending (layout_memcell, layout_resonator1)
+   * - P10
+     - One drawn memcell_r1 cannot take tb_memcell's per-position widths.
+     - serious
+     - Position cells memcell_r1_a1, memcell_r1_a2 (also B2) and memcell_r1_b1 with literal widths; resonator1 and tb_memcell instantiate them without parameters.
+     - tb_memcell, tb_resonator; memcell_r1 configuration
+   * - P11
+     - A resonance 1% low moves the NTF zeros 16.7 kHz, not 14 kHz.
+     - minor
+     - Figure corrected in the plan.
+     - none needed
+   * - P12
+     - The plan sized around a 32/4 unit while the cell is 40/4.
+     - minor
+     - Figures corrected in the plan.
+     - none needed
+   * - P13
+     - The plan cited locked limits that were not in the lock.
+     - minor
+     - Both limits files are locked and copied.
+     - signoff lock (memcell_r1, resonator1)
+   * - P14
+     - B1's cascode gate carries three copies' cascodes, but the crossing settling row ran at A2 only.
+     - minor
+     - The crossing settling row runs at A2 and at B1.
+     - tb_memcell (memcell_settle_hot)

@@ -153,8 +153,8 @@ proc tone::figures {table} {
     return $figures
 }
 
-# With --supply the run carries a supply tone and no input, and only its
-# level in dBFS is printed.
+# With --supply the run carries a supply tone and no input, so its level is
+# printed in dBFS, with the largest state where the run saved one.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set supply [expr {[lindex $argv 0] eq "--supply"}]
     if {$supply} {
@@ -170,6 +170,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {$supply} {
         puts [format "supply_tone_dbfs = %.4f" [dict get $figures tone_db]]
+        if {[dict exists $figures state_ratio]} {
+            puts [format "state_ratio = %.4f" [dict get $figures state_ratio]]
+        }
         exit 0
     }
     dict for {name value} $figures {

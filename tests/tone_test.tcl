@@ -95,7 +95,8 @@ if {$status == 0 && [regexp {tone_error_db = (\S+)} $output -> error_db]} {
 }
 
 set status [catch {exec tclsh [file join $root scripts tone.tcl] --supply [file join $scratch good.txt]} output]
-check "supply reading prints its level in dBFS" {$status == 0 && [regexp {^supply_tone_dbfs = -[56]\.\d+$} $output]} $output
+check "supply reading prints its level in dBFS" {$status == 0 && [regexp -line {^supply_tone_dbfs = -[56]\.\d+$} $output]} $output
+check "supply reading prints the largest state" {$status == 0 && [regexp -line {^state_ratio = 0\.3000$} $output]} $output
 
 # worst state in both orders
 check "worst of 0.3 then 0.7" {[tone::worst {{0.3 0.7}}] == 0.7}
