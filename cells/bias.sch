@@ -233,38 +233,37 @@ C {devices/lab_pin.sym} 220 1470 0 1 {name=l131 lab=ib_r1_2}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l132 lab=ncasc}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=l133 lab=ns2}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l134 lab=vss}
-T {half unit, 7.5 uA lines to resonator 2} 440 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MNS3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MNS3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1470 0 1 {name=l135 lab=ns3}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l136 lab=ngate}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNS3C W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNS3C W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l139 lab=ib_r2_0}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l140 lab=ncasc}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l141 lab=ns3}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l142 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1500 0 0 {name=MNS4 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1500 0 0 {name=MNS4 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1470 0 1 {name=l143 lab=ns4}
 C {devices/lab_pin.sym} 1080 1500 0 0 {name=l144 lab=ngate}
 C {devices/lab_pin.sym} 1120 1530 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1120 1500 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MNS4C W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MNS4C W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 1470 0 1 {name=l147 lab=ib_r2_1}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l148 lab=ncasc}
 C {devices/lab_pin.sym} 1420 1530 0 1 {name=l149 lab=ns4}
 C {devices/lab_pin.sym} 1420 1500 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1500 0 0 {name=MNS5 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1500 0 0 {name=MNS5 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l151 lab=ns5}
 C {devices/lab_pin.sym} 1680 1500 0 0 {name=l152 lab=ngate}
 C {devices/lab_pin.sym} 1720 1530 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 1720 1500 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=MNS5C W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=MNS5C W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1720 0 1 {name=l155 lab=ib_r2_2}
 C {devices/lab_pin.sym} 180 1750 0 0 {name=l156 lab=ncasc}
