@@ -551,6 +551,34 @@ The second attempt made the same change again once the long benches ran with gea
 ### Supply current by block
 A DC operating point of each block on its own supply at typical (every memory cell sampling, bench-side 15 uA biases, outputs held at 0.85 V, a scratch deck) gave 296 uA for each memcell_r1, 802 uA for mirror_r1, 78 uA for each memcell_r2, 312 uA for mirror_r2, 52 uA for the bias block's own branches, 128 uA for the buffer, 53 uA for the DAC and 95 uA for the comparator, 2.99 mA from vdd in all without the clock path. The local bias branches of both mirror cells (vbn, vref and vbf) now run at 7.5 uA instead of 15 uA at the same current density, which saved 37 uA; tb_memcell, tb_loops and tb_resonator were run again after it at the corners listed in the tables above and moved by less than their last digit but for the pole radii, which fell by 0.00003 to 0.00007.
 
+### Resonator 2's bias lines and dump at half, tried and undone
+The third attempt at the power row left the loop's decisions alone and took current from resonator 2's bias lines only. Its three 15 uA lines from the bias block (ib_r2_0 to ib_r2_2) went to 7.5 uA, with the bias block's output units MNS3 to MNS5 and their cascodes at W = 4, nf = 1 instead of 8, nf = 2 and mirror_r2's diodes MR0, MR1 and MR2 at half width (7.5/2, 0.75/1, 7.5/2), so every derived branch (vbn, vref, vbf, the fold and PMOS sources) kept its current. mirror_r2's dump went from J2 to J2/2 at the memory density (MDP 12/2, MDN 5/4), because it carries only the copies' common-mode offsets. A count from the netlists gave 34.5 uA less, 277.5 uA instead of 312 uA for mirror_r2, about 62 uW.
+
+| Run (schematic) | Figure | before | after |
+|---|---|---|---|
+| tb_resonator, typical (889 s CPU) | res1_peak_error_pct / res1_pole_radius | -0.058 / 0.99623 | -0.063 / 0.99618 |
+| tb_resonator, typical | res2_peak_error_pct / res2_pole_radius | -0.105 / 0.99585 | -0.190 / 0.99355 |
+| tb_resonator, typical | min_gap_ns | 0.127 | 0.126 |
+| tb_bias_start, typical / slow_cold / fast_hot (194, 185, 173 s CPU) | startup_us | 11.62 / 13.23 / 8.64 | 11.41 / 13.23 / 8.72 |
+| tb_bias_start, typical / slow_cold / fast_hot | iref_ua | 14.88 / 12.72 / 17.66 | 14.88 / 12.72 / 17.66 |
+| tb_modulator, typical (735 s CPU, stopped) | power_mw, clocks 80 to 107 | 5.43 (clocks 80 to 399) | 5.374 |
+
+tb_modulator at typical stopped at 16.16 us (clock 107) with a time step too small at the state monitor's ratio source of resonator 2's B1 (b.xstate_r2b1.bratio), after 735 s of one core. Up to that clock the loop was sound, with no state above 0.41 of its bias and the bitstream switching, so the stop is numerical, but the design that stops it is this one, and a long bench that cannot finish loses its rows. Resonator 2's pole radius fell by 0.0023 and its peak moved from -0.105% to -0.190%, inside the 1% row but further from the 0.997 target. The bias lines only set voltages, so the likely causes are the narrow cascode-gate diode MR1 (0.75 um, where narrow-width effects move vbpc and with it the copies' PMOS cascodes) and the dump at half size (5 um, whose voltage then differs from the summing nodes, so a copy sees another drain voltage when dumped than when steered). A run with only the bias lines halved was started to separate the two (see below). Both changes were undone. The saving was 1% of the supply current, and the power row needs 8.
+
+The attempt shows how little the overhead blocks hold that does not touch the loop. A count from the current netlists gives the buffer 172.5 uA, not the 128 uA of the table below, because the input scale moved its conveyor bias, cancelling units and dump feed to three 15 uA units: MPD and MPY 15 uA each, the dump feed 45 uA, the cancelling units 2 x 45 uA, the regulation loads 2 x 3.75 uA. The conveyor bias and the dump must each exceed the 30 uA that one side carries at a 0 dBFS peak with vin_ref returned to ground, so only MPD and MPY (30 uA) are bias overhead. In the DAC, 30 of its 53 uA are reference branches at the unit current, and in the bias block 45 of its 52 uA are the master, its copy into R_REF and the NMOS diode. Halving every reference branch would save about 100 uA (0.18 mW), and each halved branch needs its mirror rebuilt from repeated units, because in these models a device with fewer fingers does not carry a proportional current (DAC2 level 5 to 11% off, above). The 0.63 mW from 5.43 to 4.8 mW therefore needs resonator 2's scale, with its switch and dummy charge scaled with its MIM, as the pole-radius rows now require.
+
+| Supply current by block, typical (uA from vdd) | before | third attempt, undone |
+|---|---|---|
+| memcell_r1, four | 1,184 | 1,184 |
+| mirror_r1 | 802 | 802 |
+| memcell_r2, four | 312 | 312 |
+| mirror_r2 (with its three bias lines) | 312 | 277.5 (count) |
+| bias block, own branches | 52 | 52 |
+| buffer | 128 (operating point), 172.5 (count of the current netlist) | 172.5 (count) |
+| DAC | 53 | 53 |
+| comparator | 95 | 95 |
+| clock path | 13 | 13 |
+
 ### A cheaper CMFB broke the settling row
 Sense replicas at a sixteenth of the memory device instead of an eighth, with the sink halved, would have saved about 100 uA over both resonators. The settling error of the A2 position went from 0.011% to 0.155% at typical and to 0.523% at slow_cold and 85 C, against 0.35%. The CMFB's crossover scales with the sensed current over J, while the capacitance on the CMFB node (the gates of the J sources and of every copy's source) stays the same; a sense mirror with a gain of two still gave 0.41 to 0.49%. The change was undone. The narrow replicas had also moved J by +3.9% in resonator 1 and -7.1% in resonator 2 through narrow-width effects, so any later change of their size needs the sink trimmed with it.
 
