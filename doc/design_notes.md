@@ -565,7 +565,7 @@ The third attempt at the power row left the loop's decisions alone and took curr
 | tb_bias_start, typical / slow_cold / fast_hot | iref_ua | 14.88 / 12.72 / 17.66 | 14.88 / 12.72 / 17.66 |
 | tb_modulator, typical (735 s CPU, stopped) | power_mw, clocks 80 to 107 | 5.43 (clocks 80 to 399) | 5.374 |
 
-tb_modulator at typical stopped at 16.16 us (clock 107) with a time step too small at the state monitor's ratio source of resonator 2's B1 (b.xstate_r2b1.bratio), after 735 s of one core. Up to that clock the loop was sound, with no state above 0.41 of its bias and the bitstream switching, so the stop is numerical, but the design that stops it is this one, and a long bench that cannot finish loses its rows. Resonator 2's pole radius fell by 0.0023 at typical and by 0.010 at fast_hot (0.98625), and its peak moved to -0.190% and -0.384%, inside the 1% row but far from the 0.997 target; resonator 1 did not move. The bias lines only set voltages, so the likely causes are the narrow cascode-gate diode MR1 (0.75 um, where narrow-width effects move vbpc and with it the copies' PMOS cascodes) and the dump at half size (5 um, whose voltage then differs from the summing nodes, so a copy sees another drain voltage when dumped than when steered). A run with only the bias lines halved was started to separate the two (see below). Both changes were undone. The saving was 1% of the supply current, and the power row needs 8.
+tb_modulator at typical stopped at 16.16 us (clock 107) with a time step too small at the state monitor's ratio source of resonator 2's B1 (b.xstate_r2b1.bratio), after 735 s of one core. Up to that clock the loop was sound, with no state above 0.41 of its bias and the bitstream switching, so the stop is numerical, but the design that stops it is this one, and a long bench that cannot finish loses its rows. Resonator 2's pole radius fell by 0.0023 at typical and by 0.010 at fast_hot (0.98625), and its peak moved to -0.190% and -0.384%, inside the 1% row but far from the 0.997 target; resonator 1 did not move. The bias lines only set voltages, so the likely causes are the narrow cascode-gate diode MR1 (0.75 um, where narrow-width effects move vbpc and with it the copies' PMOS cascodes) and the dump at half size (5 um, whose voltage then differs from the summing nodes, so a copy sees another drain voltage when dumped than when steered). A run of tb_resonator at typical with only the bias lines halved and the dump at full size (1,185 s CPU) read resonator 2 at -0.191% and 0.99352, the same as both changes together, so the bias lines, not the dump, cost the radius; MR1's narrow diode is the suspect, and halving the lines again would need vbpc checked against its full-current value at every corner. Both changes were undone. The saving was 1% of the supply current, and the power row needs 8.
 
 The attempt shows how little the overhead blocks hold that does not touch the loop. A count from the current netlists gives the buffer 172.5 uA, not the 128 uA of the table below, because the input scale moved its conveyor bias, cancelling units and dump feed to three 15 uA units: MPD and MPY 15 uA each, the dump feed 45 uA, the cancelling units 2 x 45 uA, the regulation loads 2 x 3.75 uA. The conveyor bias and the dump must each exceed the 30 uA that one side carries at a 0 dBFS peak with vin_ref returned to ground, so only MPD and MPY (30 uA) are bias overhead. In the DAC, 30 of its 53 uA are reference branches at the unit current, and in the bias block 45 of its 52 uA are the master, its copy into R_REF and the NMOS diode. Halving every reference branch would save about 100 uA (0.18 mW), and each halved branch needs its mirror rebuilt from repeated units, because in these models a device with fewer fingers does not carry a proportional current (DAC2 level 5 to 11% off, above). The 0.63 mW from 5.43 to 4.8 mW therefore needs resonator 2's scale, with its switch and dummy charge scaled with its MIM, as the pole-radius rows now require.
 
