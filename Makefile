@@ -9,6 +9,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
+# memory-cell positions of resonator 1, MIM widths cmim_w and ccas_w in um
+POSITIONS := memcell_r1_a1 memcell_r1_a2 memcell_r1_b1
+widths_memcell_r1_a1 := 22.6 2
+widths_memcell_r1_a2 := 30.2 8.5
+widths_memcell_r1_b1 := 7.1 2
+NETLISTS += $(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS)))
+
 # one bench at one corner while designing: make sim BENCH=tb_memcell CORNER=slow_cold
 BENCH ?= tb_modulator
 CORNER ?= typical
@@ -39,6 +46,13 @@ netlists: $(NETLISTS)
 
 # a cell's symbol carries its subcircuit parameters
 $(NETLISTS): $(wildcard cells/*.sym)
+
+# A position is memcell_r1 renamed, with its widths written in, so that a drawn
+# cell with no parameters can take its place and inner net names stay as they are.
+$(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS))): build/netlist/%.spice: build/netlist/memcell_r1.spice Makefile
+	set -- $(widths_$*); sed -e 's/^\.subckt memcell_r1 \(.*\) cmim_w=[0-9.]* ccas_w=[0-9.]*$$/.subckt $* \1/' \
+	  -e 's/^\.ends.*/.ends $*/' -e "s/=cmim_w/=$$1/g" -e "s/=ccas_w/=$$2/g" $< > $@
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'cmim_w\|ccas_w' $@ || { echo "error: position $* not written"; exit 1; }
 
 # xschem needs a ~/.xschem folder and a private undo store when runs start together
 build/netlist/%.spice: cells/%.sch

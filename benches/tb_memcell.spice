@@ -14,20 +14,23 @@ Fib2 ib2 vss Vref_sense 1
 
 * phases
 * Bench-side pulses with 0.3 ns edges behind 100 ohm until the clock drivers
-* are joined. The DC values only serve the operating points below.
+* are joined. The memory phases meet at e0 and e4 as the drivers order them:
+* one memory phase falls, the steering phases change half a gap later and the
+* other memory phase rises a gap later. The DC values only serve the
+* operating points below.
 .param slot = {clk4x_period / 2}
 .param period = {8 * slot}
 .param start = 100n
 .param edge = 0.3n
 .param gap = 1n
-Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + slot} {edge} {edge} {3 * slot - edge} {period})
-Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + slot} {edge} {edge} {3 * slot - edge} {period})
-Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
-Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
-Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
+Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {4 * slot - gap - edge} {period})
+Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {4 * slot - gap - edge} {period})
+Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {4 * slot - gap - edge} {period})
+Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {4 * slot - gap - edge} {period})
+Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + gap / 2} {edge} {edge} {4 * slot - edge} {period})
+Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap / 2} {edge} {edge} {4 * slot - edge} {period})
+Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap / 2} {edge} {edge} {4 * slot - edge} {period})
+Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap / 2} {edge} {edge} {4 * slot - edge} {period})
 Rp1m p1m_source p1m 100
 Rp1m_b p1m_b_source p1m_b 100
 Rp2m p2m_source p2m 100
@@ -46,8 +49,9 @@ Rp2s_b p2s_b_source p2s_b 100
 * same state again from a settled start.
 .param step = {start + 4 * period}
 Vshape shape vss DC 0 PWL(0 0
-+ {step + gap} 0 {step + gap + 1n} -0.8 {step + 5 * slot - 1n} -0.8 {step + 5 * slot} 0
-+ {step + period + gap} 0 {step + period + gap + 1n} 1.52 {step + period + 5 * slot - 1n} 1.52 {step + period + 5 * slot} 0)
++ {step + gap / 2} 0 {step + gap / 2 + 0.5n} -0.8 {step + 4 * slot} -0.8 {step + 4 * slot + gap / 2} 0
++ {step + period + gap / 2} 0 {step + period + gap / 2 + 0.5n} 1.52 {step + period + 4 * slot} 1.52
++ {step + period + 4 * slot + gap / 2} 0)
 Vjbias jbias vss 96u
 Bin_p vss a_p I = v(jbias, vss) * v(shape, vss)
 Bin_n vss a_n I = -v(jbias, vss) * v(shape, vss)
@@ -69,16 +73,16 @@ Rhold2_p hold2_p ga2_p 1T
 Rhold2_n hold2_n ga2_n 1T
 
 * integrator A of resonator 1 with its copies
-XA1 a_p a_n ga1_p ga1_n ca1_p ca1_n vcm_a1 p1m p1m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=22.6
-XA2 a_p a_n ga2_p ga2_n ca2_p ca2_n vcm_a2 p2m p2m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=30.2
+XA1 a_p a_n ga1_p ga1_n ca1_p ca1_n vcm_a1 p1m p1m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1_a1
+XA2 a_p a_n ga2_p ga2_n ca2_p ca2_n vcm_a2 p2m p2m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1_a2
 XM ga1_p ga1_n ca1_p ca1_n vcm_a1 gb1_p gb1_n cb1_p cb1_n vcm_b1 a_p a_n b_n b_p b_n b_p
 + p1s p1s_b p2s p2s_b ib0 ib1 ib2 vbn vref vbf vdd vss mirror_r1
 
 * B stand-ins
 * B1 samples its own bias for good, so the k1 copies load A with zero signal.
 * A second cell sampling for good takes the k2 and output copies.
-XB1 hb_p hb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=7.1
-XB b_p b_n gb_p gb_n cb_p cb_n vcm_b vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1 cmim_w=30.2
+XB1 hb_p hb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1_b1
+XB b_p b_n gb_p gb_n cb_p cb_n vcm_b vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1_a2
 
 .control
 set num_threads=1
@@ -200,7 +204,7 @@ meas tran a2p_2 find @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a2n_2 find @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a1p_2 find @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a1n_2 find @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
-let t0 = t1 - 3 * slot
+let t0 = t1 - 4 * slot + 1n
 meas tran cascode_before find v(ca2_p) at=$&t0
 meas tran cascode_after find v(ca2_p) at=$&t1
 let bias = (a2p_2 + a2n_2) / 2

@@ -389,6 +389,12 @@ Both were taken in the sampling state only. The holding state and B1 with its th
 
 Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 draws 1.19 mA with the dump at J/4 and about 1.26 mA with the dump at J as landed, resonator 2 about 0.42 mA, 1.68 mA (3.0 mW) together, inside the plan's 2.06 mA for both resonators with their regulation, CMFB and local bias.
 
+### Position cells and the 73 ns window in tb_memcell
+
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 22.6, ccas_w 2), memcell_r1_a2 (30.2 and 8.5, also used for B2) and memcell_r1_b1 (7.1 and 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net names that tb_loops and the state monitor probe stay as they were. tb_memcell's A1 and B1 now carry ccas_w 2, which they lacked before. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+
+tb_memcell's bench pulses now give the new window: the memory phases meet at e0 and e4, 1 ns apart, with the steering phases changing halfway between. At slow_cold with 85 C it reads 0.011% settling at A2 (against 0.236% with the 56 ns window and the old MIM), ratio error 0.019% and node loss 0.288% (signoff sim, tb_memcell, schematic, one run of about 1 min). The settling margin is large, so the MIM can grow for noise, which is not yet done. B1's settling row, the mismatch rows, the MIM resizing and the tb_noise rows are not done.
+
 ### Design failures of the memory cells and resonators
 
 **Voltage-sensing CMFB pulled J at full scale.** With ±0.8 J forced into one sampling cell, J fell from 96 to 72 µA and the low side cut off. The first cut's pair (both io gates on one tail against vref) follows the higher io voltage, and io is not linear in current anyway. The CMFB now senses the common-mode current with memory replicas on io (loop gain about 4), and J stays within 1% from -0.8 J to +0.8 J.
