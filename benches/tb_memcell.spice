@@ -14,23 +14,20 @@ Fib2 ib2 vss Vref_sense 1
 
 * phases
 * Bench-side pulses with 0.3 ns edges behind 100 ohm until the clock drivers
-* are joined. The memory phases meet at e0 and e4 as the drivers order them:
-* one memory phase falls, the steering phases change half a gap later and the
-* other memory phase rises a gap later. The DC values only serve the
-* operating points below.
+* are joined. The DC values only serve the operating points below.
 .param slot = {clk4x_period / 2}
 .param period = {8 * slot}
 .param start = 100n
 .param edge = 0.3n
 .param gap = 1n
-Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {4 * slot - gap - edge} {period})
-Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {4 * slot - gap - edge} {period})
-Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {4 * slot - gap - edge} {period})
-Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {4 * slot - gap - edge} {period})
-Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + gap / 2} {edge} {edge} {4 * slot - edge} {period})
-Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap / 2} {edge} {edge} {4 * slot - edge} {period})
-Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap / 2} {edge} {edge} {4 * slot - edge} {period})
-Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap / 2} {edge} {edge} {4 * slot - edge} {period})
+Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + slot} {edge} {edge} {3 * slot - edge} {period})
+Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + slot} {edge} {edge} {3 * slot - edge} {period})
+Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
+Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
+Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
+Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
+Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
+Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
 Rp1m p1m_source p1m 100
 Rp1m_b p1m_b_source p1m_b 100
 Rp2m p2m_source p2m 100
@@ -49,9 +46,8 @@ Rp2s_b p2s_b_source p2s_b 100
 * same state again from a settled start.
 .param step = {start + 4 * period}
 Vshape shape vss DC 0 PWL(0 0
-+ {step + gap / 2} 0 {step + gap / 2 + 0.5n} -0.8 {step + 4 * slot} -0.8 {step + 4 * slot + gap / 2} 0
-+ {step + period + gap / 2} 0 {step + period + gap / 2 + 0.5n} 1.52 {step + period + 4 * slot} 1.52
-+ {step + period + 4 * slot + gap / 2} 0)
++ {step + gap} 0 {step + gap + 1n} -0.8 {step + 5 * slot - 1n} -0.8 {step + 5 * slot} 0
++ {step + period + gap} 0 {step + period + gap + 1n} 1.52 {step + period + 5 * slot - 1n} 1.52 {step + period + 5 * slot} 0)
 Vjbias jbias vss 96u
 Bin_p vss a_p I = v(jbias, vss) * v(shape, vss)
 Bin_n vss a_n I = -v(jbias, vss) * v(shape, vss)
@@ -204,7 +200,7 @@ meas tran a2p_2 find @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a2n_2 find @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a1p_2 find @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
 meas tran a1n_2 find @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
-let t0 = t1 - 4 * slot + 1n
+let t0 = t1 - 3 * slot
 meas tran cascode_before find v(ca2_p) at=$&t0
 meas tran cascode_after find v(ca2_p) at=$&t1
 let bias = (a2p_2 + a2n_2) / 2

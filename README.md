@@ -16,6 +16,7 @@ Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS inp
 |---|---|---|
 | buffer | xschem | pseudo-differential V-to-I input, output steered on p1s |
 | memcell_r1, memcell_r2 | xschem | memory cells of resonator 1 (J1 = 96 uA a side) and resonator 2 (J2 = 24 uA) |
+| memcell_r1_a1, memcell_r1_a2, memcell_r1_b1 | SPICE, written by make | memcell_r1 at each position's MIM widths (memcell_r1_a2 also serves B2), the cells that will be drawn |
 | mirror_r1, mirror_r2 | xschem | k1, k2 and output copies with their steering switches, local bias |
 | comparator | xschem | regenerative current comparator with the y[n-1] and y[n-2] latches |
 | dac | xschem | stacked-cascode 1-bit DAC, out1 +-15 uA, out2 +-3.75 uA |
@@ -28,7 +29,7 @@ Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS inp
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design, one bench at one corner; CI repeats them all in `signoff run`. Rows on the pending list are marked open.
+Every figure below comes from the schematic netlists (no layout is drawn yet), from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design, one bench at one corner; CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design, and `signoff/memcell_r1.toml` and `signoff/resonator1.toml` (kind analog) hold the memory cell's ratio error and resonator 1's peak on their layouts. Neither is drawn yet, so their locked rows are open and met only on the schematic, by tb_memcell and tb_resonator in the models configuration.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
@@ -44,6 +45,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | cmfb_phase_margin, tb_loops (deg) | at least 50 | 83.1 | 86.8 | 79.2 | met |
 | loop_phase_margin, tb_loops (deg) | at least 45 | 51.1 | 50.7 | 51.5 | met |
 | bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | met |
+| noise_snr, tb_noise, SNR at -6 dBFS from .noise (dB), project row | at least 58 | 57.15 | 56.43 (56.56 at 85 C) | 58.04 | open |
 | peak_sndr, model_agreement, tb_model | | | | | open, the model is not built |
 | clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | met |
 | clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | met |

@@ -389,11 +389,19 @@ Both were taken in the sampling state only. The holding state and B1 with its th
 
 Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 draws 1.19 mA with the dump at J/4 and about 1.26 mA with the dump at J as landed, resonator 2 about 0.42 mA, 1.68 mA (3.0 mW) together, inside the plan's 2.06 mA for both resonators with their regulation, CMFB and local bias.
 
-### Position cells and the 73 ns window in tb_memcell
+### Position cells
 
-The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 22.6, ccas_w 2), memcell_r1_a2 (30.2 and 8.5, also used for B2) and memcell_r1_b1 (7.1 and 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net names that tb_loops and the state monitor probe stay as they were. tb_memcell's A1 and B1 now carry ccas_w 2, which they lacked before. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 22.6, ccas_w 2), memcell_r1_a2 (30.2 and 8.5, also used for B2) and memcell_r1_b1 (7.1 and 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
 
-tb_memcell's bench pulses now give the new window: the memory phases meet at e0 and e4, 1 ns apart, with the steering phases changing halfway between. At slow_cold with 85 C it reads 0.011% settling at A2 (against 0.236% with the 56 ns window and the old MIM), ratio error 0.019% and node loss 0.288% (signoff sim, tb_memcell, schematic, one run of about 1 min). The settling margin is large, so the MIM can grow for noise, which is not yet done. B1's settling row, the mismatch rows, the MIM resizing and the tb_noise rows are not done.
+tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land.
+
+### Noise row and its first attempt
+
+tb_noise now holds a project row of at least 58 dB SNR at -6 dBFS at every corner and at slow_cold with 85 C. With the cell as it stands it reads 57.15 dB at typical, 56.43 dB at slow_cold, 56.56 dB at slow_cold with 85 C and 58.04 dB at fast_hot (signoff sim, tb_noise, schematic, after the position cells landed; the same figures as before them within 0.05 dB). The rows are on the pending list.
+
+Attempt 1 spent the settling margin at the slow and hot crossing on τ, the second line of the plan's lever table. Every position's MIM was grown so that its total gate capacitance rose about 7% (cmim_w 24.7, 31.7 and 12.1 µm at A1, A2 and B1, from 22.6, 30.2 and 7.1), which is what the crossing's 0.224% of settling allowed against 0.35% if the error fell as a single exponential. tb_noise read 57.41, 56.71 and 56.84 dB at typical, slow_cold and slow_cold with 85 C (scratch copy, schematic), 0.26 to 0.28 dB better, as the lever table expects, and 1.3 dB short at slow_cold. The change was not kept: it does not reach the row, and every long bench would have had to run again on it. The lever that the plan counts on, the memory window lengthened from 56 to about 73 ns, needs the clock drivers' edge ordering, which is not built yet.
+
+The same attempt showed that tb_memcell's settling figure is not monotonic in the MIM. At A2 at the slow and hot crossing it read 0.224% with cmim_w 30.2 µm and 0.005% with 31.7 µm. The figure is the error at one instant, at the end of the window. A single exponential cannot fall 45 times for 5% more capacitance, so the response must cross zero near that instant, most likely by ringing through the regulation loop (no waveform was inspected), and a reading near zero says little about the envelope. The settling rows are met on that reading, but the MIM must not be sized on it until the bench bounds the envelope, for example by reading the error at several instants near the end of the window.
 
 ### Design failures of the memory cells and resonators
 
