@@ -194,13 +194,13 @@ Findings on the first whole circuit
    * - R1
      - The noise budget took a channel-noise factor near 1, where the kit's nfet_01v8 has 2.1 to 2.3, so tb_noise read 57.1 dB at -6 dBFS at typical and 56.4 dB at slow_cold and the peak near 58.9 dB at slow_cold.
      - fatal
-     - Budget redone with the kit's factors; longer memory window and resized MIM; a target of 58 dB at -6 dBFS at every corner and at slow and hot.
-     - tb_noise (snr_m6dbfs project rows at every corner and at slow_cold with 85 C); tb_model (peak_sndr), not built yet and on the pending list
+     - Budget redone with the kit's factors and a target of 58 dB at -6 dBFS at every corner and at slow and hot. Not met yet: the longer memory window is not built, and spending the crossing's settling margin on MIM gave 0.28 dB (attempt 1, not kept).
+     - tb_noise (noise_snr, noise_snr_hot, project rows on the pending list: 57.15, 56.43 and 58.04 dB, 56.56 dB at slow and hot); tb_model (peak_sndr), not built yet
    * - R2
      - Power was 5.43 mW at typical against 5 mW.
      - serious
-     - Current taken from resonator 2's and the overhead blocks' bias first, towards 4.8 mW.
-     - tb_modulator (power) in CI
+     - Current to come from resonator 2 and the overhead blocks first, towards 4.8 mW. Not met yet: resonator 2's bias lines at half current cost it 0.010 of pole radius at fast_hot and were undone (third attempt).
+     - tb_modulator (power, on the pending list at 5.43 mW)
    * - R3
      - A half-scale resonator 2 kept its switch size while its MIM halved and grew (pole radius 1.0012 at fast_hot), and the 0.997 floor passed it.
      - serious
@@ -214,8 +214,8 @@ Findings on the first whole circuit
    * - R5
      - The supply-tone reading with no input is set by hops between period-8 idle patterns, so one reading does not show the margin.
      - serious
-     - No circuit change. tb_supply prints its largest state ratio in both mismatch samples.
-     - tb_supply (supply_state, project row); the spread over 20 seeds waits for the model
+     - No circuit change. tb_supply is to print its largest state ratio in both mismatch samples; scripts/tone.tcl prints it for a supply run that saved the states, but the bench with the state monitor attached has not finished a run yet.
+     - supply_state on the pending list; the spread over 20 seeds waits for the model
    * - R6
      - One layout cannot carry memcell_r1's per-position parameters, and extraction renames the devices that benches read by name.
      - serious
@@ -229,8 +229,8 @@ Findings on the first whole circuit
    * - R8
      - The steering switches' channel noise reads NaN in the kit's nfet_03v3_nvt and is left out of tb_noise.
      - minor
-     - One recorded run bounds it with a device whose model gives a number.
-     - doc/design_notes.md, Noise per sampling node
+     - One recorded run with the switches swapped for nfet_01v8_lvt of the same size: the SNR at -6 dBFS moved by less than 0.05 dB at typical and slow_cold.
+     - doc/design_notes.md, Steering-switch noise
    * - R9
      - y[n-2] took y[n-1] through a hold race with 0.21 ns of margin at fast_hot.
      - serious
@@ -252,8 +252,8 @@ Findings on the changes after the first circuit
    * - P6
      - The incremental levers give about 0.93 dB at slow_cold against the 1.6 dB needed within 4.8 mW.
      - serious
-     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window near 73 ns, and the MIM grows with it.
-     - tb_noise rows; tb_memcell (memcell_settle_hot at A2 and B1); tb_clocks
+     - The memory phases are to meet at e0 and e4, kept apart by the drivers' interlocks, for a window near 73 ns, and the MIM to grow with it. Not built yet.
+     - tb_noise rows and memory_window on the pending list; tb_clocks, tb_memcell once built
    * - P7
      - lvt memory devices close the memory drain's window (sum near 61 mV at fast_hot).
      - serious
@@ -272,8 +272,8 @@ Findings on the changes after the first circuit
    * - P10
      - One drawn memcell_r1 cannot take tb_memcell's per-position widths.
      - serious
-     - Position cells memcell_r1_a1, memcell_r1_a2 (also B2) and memcell_r1_b1 with literal widths; resonator1 and tb_memcell instantiate them without parameters.
-     - tb_memcell, tb_resonator; memcell_r1 configuration
+     - Position cells memcell_r1_a1, memcell_r1_a2 (also B2) and memcell_r1_b1 with literal widths, written by make from memcell_r1's netlist so that probed names stay; resonator1 and tb_memcell instantiate them without parameters.
+     - tb_memcell, tb_resonator; memcell_r1 configuration (open until drawn)
    * - P11
      - A resonance 1% low moves the NTF zeros 16.7 kHz, not 14 kHz.
      - minor
@@ -292,5 +292,5 @@ Findings on the changes after the first circuit
    * - P14
      - B1's cascode gate carries three copies' cascodes, but the crossing settling row ran at A2 only.
      - minor
-     - The crossing settling row runs at A2 and at B1.
-     - tb_memcell (memcell_settle_hot)
+     - The crossing settling row is to run at A2 and at B1. Not built yet at B1.
+     - tb_memcell (memcell_settle_hot at A2); memcell_settle_b1 on the pending list

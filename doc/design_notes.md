@@ -483,6 +483,10 @@ This is 2.5 dB below the plan's 59 to 60 dB at -6 dBFS. The node count matches t
 
 The kit's nfet_03v3_nvt reads NaN channel noise in some of resonator 1's steering switches (the k1 pair), a known trap of the kit's thick-oxide models. The total is unaffected (it equals the sum of the other devices within 1e-5), so those switches are left in "rest". The bench names every grouped device, so a renamed or removed device stops the run, while an added device lands in "rest"; on an extracted layout the names change and the bench needs the schematic.
 
+### Steering-switch noise (R8)
+
+The kit's nfet_03v3_nvt gives NaN channel noise in the steering switches that carry copy current, so tb_noise leaves them out. To bound them, a scratch copy swapped every steering switch of mirror_r1 (MSK1, MSK2 and MSK3, on and dump sides) for an nfet_01v8_lvt of the same size, whose model gives a number, and ran tb_noise at typical and slow_cold. The in-band noise moved from 7.339 to 7.317 nA at typical and from 6.863 to 6.834 nA at slow_cold (SNR at -6 dBFS 57.15 to 57.18 dB and 56.43 to 56.47 dB, schematic). The swap lowers the copies' share slightly, through the lvt switch's lower resistance, more than its own noise adds to the rest (0.08 to 0.12 nA at A1), so the switches in series with the cascoded copies are worth less than 0.05 dB either way.
+
 ## Whole modulator
 
 tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated clock generator, the aggressor on, a -6 dBFS tone 5 kHz above fs/4 through the source network, and the state monitor of benches/common/states.spice. The bench's ngspice linearizes the bitstream and the held state ratios to one row a clock, a quarter clk4x period after each e0, and scripts/tone.tcl reads the tone over clocks 80 to 399 (Blackman-Harris window, DFT at the known frequency) and the largest state ratio over the same clocks. The state monitor is outside the IP: each replica of a memory device sees its cell's gate and memory drain against the chip's vss through VCVS, the ratio |i_p - i_n|/(i_p + i_n) is tracked while the pair holds and its partner samples, and held for the reading.
