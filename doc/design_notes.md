@@ -152,6 +152,10 @@ Noise (scratch .noise run, typical): the differential output current noise at 1.
 - Mismatch leaves 0.4 µA σ of differential and 0.6 µA σ of common-mode DC at resonator 1's input, which the memory cell's CMFB and the resonator's finite DC gain must absorb.
 - The bias block and the buffer together draw about 180 µA of their own, besides the 195 µA of outputs that run through the consumers, against 0.30 mA budgeted for the buffer, DAC, comparator and bias.
 
+### New phase map, not landed
+
+A first cut of the clock generator with the plan's new phase map (p1m and p1s from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and a new shift phase from e6 to e7) passed tb_clock_gen in Icarus with 0 errors and 0 unknowns, and the latch fault, widened to e3 to e7, gave 160 errors there. It was not merged. Its memory phases meet at e0 and e4, so clock_drivers must order the edges there (memory falls, the steering pair changes making before it breaks, the other memory phase rises), and neither that chain, nor the comparator's y[n-1] gate on the buffered complement of p1m, nor y[n-2] on the shift phase, nor the sixth bridge output was built. The flow's constraints also need the new output: with shift missing from the output-delay list, check_setup was not clean and tb_clock_flow gave no figure. Merged alone, the generator would have let the memory phases overlap at the switch gates. The memory window stays at 56 ns and the work is on the pending list (memory_window).
+
 ## Clock generator through OpenROAD
 
 `bash scripts/clock_flow.sh` takes rtl/clock_gen.sv through the stock OpenROAD-flow-scripts flow on sky130hd (flow/clock_gen/config.mk and constraint.sdc) into build/clock_flow, or $SIGNOFF_DIR when signoff runs it, from scratch each time. The flow repairs at two corners (ss_n40C_1v60 and ff_n40C_1v95, the cold fast corner being the worst for hold) with a hold margin of 0.1 ns. The script then opens 6_final.odb once per corner, extracts it with the kit's OpenRCX rules (max at slow, min at fast), reads the committed SDC with a 5% derate (late 1.05, early 0.95) and takes the worst setup and hold slack. It fails if check_setup finds an unconstrained endpoint, and the violation count adds the router's report to check_antennas on the final database; because a clean run leaves the report empty, the script also fails if the report and the router's own count disagree.
@@ -493,6 +497,10 @@ tb_modulator runs the top level eurus_if for 400 clocks with the co-simulated cl
 
 ### Run time
 A 40-clock pilot of the whole modulator at slow_cold took 425 s of one core, which puts a 400-clock run near 70 minutes. ngspice cuts trtol from 7 to 1 as soon as a circuit holds XSPICE devices; with `.option xtrtol=7` the same pilot took 166 s (13,935 accepted time points against 30,657) and printed the same power within 3%, and a debug run of the loop gave the same comparator decisions at both settings (a later study, below, showed that the trapezoidal rule at trtol 7 does make wrong decisions). Gear integration took 207 s, and KLU stopped with a time step too small at the first point. The long benches therefore restore the analog default in benches/common/modulator.spice. The 400-clock tb_modulator at typical took 1,565 s of CPU, about 26 minutes, against the 12 minutes that the plan budgets for a long run (B4); `minutes = 50` is set on tb_modulator and tb_supply so that signoff does not stop them, and the 12-minute budget is not met.
+
+### Run time on a slower machine
+
+On the machine of the latest runs every bench took about 1.7 times the CPU recorded above. tb_resonator's three corners, side by side, took 1,126 s of wall time (652 s when the configuration was first tried), tb_resonator at typical 1,313 s of CPU on a loaded machine and 889 to 1,185 s on a lighter load, and a 400-clock tb_modulator at typical and both tb_supply samples, on the netlists that had run in 1,380 to 1,810 s before, were stopped by signoff's 50-minute time-out after 44 minutes of CPU each without a figure. For part of that run the machine carried 14 simulations on 8 cores, which adds to the CPU of each, but tb_resonator was slow on a light load too. The configurations now set `patience = 2`, which doubles every time-out, so that a long run on such a machine still ends with its figures; no row or record length changed.
 
 ### Trapezoidal integration made wrong decisions
 A study of the 40-clock pilot at typical (scratch decks, `signoff sim`, 25 settings) found that the first setting of the long benches, trapezoidal integration with trtol restored to 7, does not converge on the comparator's decision. Against a tight reference (gear, reltol 2e-4, trtol 1) it departs from clock 3, and 9 of 40 decisions go against the sign of the settled comparator input 1 ns before e4 (inputs of up to 40 mV); at slow_cold 3 and at fast_hot 6. The latch regeneration at 0.13 ns steps rings under the trapezoidal rule: the latch overshoots to 1.98 V, the strobe dips to -0.21 V and p1m rings by ±40 mV. Seven tighter settings (trtol 1, 3 or 4, gear at trtol 7, gear with maxord 3, chgtol 1e-15, xmu 0.3) all give the reference bitstream with state ratios within 0.003 and no wrong decisions.
