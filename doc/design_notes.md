@@ -52,6 +52,10 @@ The PMOS main device sat at the edge of triode (0.28 V across it), because the c
 ### Benches that printed nothing
 tb_clocks and tb_dac printed no figures, because a `let` vector belongs to the plot that is current when it is made, so `linearize` and each `dc` hid the constants. Both decks now carry them across (tb_dac runs two DAC instances in one sweep).
 
+### New phase map, not landed
+
+A first cut of the clock generator with the plan's new phase map (p1m and p1s from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and a new shift phase from e6 to e7) passed tb_clock_gen in Icarus with 0 errors and 0 unknowns, and the latch fault, widened to e3 to e7, gave 160 errors there. It was not merged. Its memory phases meet at e0 and e4, so clock_drivers must order the edges there (memory falls, the steering pair changes making before it breaks, the other memory phase rises), and neither that chain, nor the comparator's y[n-1] gate on the buffered complement of p1m, nor y[n-2] on the shift phase, nor the sixth bridge output was built. The flow's constraints also need the new output: with shift missing from the output-delay list, check_setup was not clean and tb_clock_flow gave no figure. Merged alone, the generator would have let the memory phases overlap at the switch gates. The memory window stays at 56 ns and the work is on the pending list (memory_window).
+
 ## Input buffer and bias block
 
 ### Bias block
@@ -151,10 +155,6 @@ Noise (scratch .noise run, typical): the differential output current noise at 1.
 - tb_bias_start takes 2 to 2.5 minutes per corner, over the 1 minute budgeted. Most of it is the aggressor's edges over 60 µs.
 - Mismatch leaves 0.4 µA σ of differential and 0.6 µA σ of common-mode DC at resonator 1's input, which the memory cell's CMFB and the resonator's finite DC gain must absorb.
 - The bias block and the buffer together draw about 180 µA of their own, besides the 195 µA of outputs that run through the consumers, against 0.30 mA budgeted for the buffer, DAC, comparator and bias.
-
-### New phase map, not landed
-
-A first cut of the clock generator with the plan's new phase map (p1m and p1s from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and a new shift phase from e6 to e7) passed tb_clock_gen in Icarus with 0 errors and 0 unknowns, and the latch fault, widened to e3 to e7, gave 160 errors there. It was not merged. Its memory phases meet at e0 and e4, so clock_drivers must order the edges there (memory falls, the steering pair changes making before it breaks, the other memory phase rises), and neither that chain, nor the comparator's y[n-1] gate on the buffered complement of p1m, nor y[n-2] on the shift phase, nor the sixth bridge output was built. The flow's constraints also need the new output: with shift missing from the output-delay list, check_setup was not clean and tb_clock_flow gave no figure. Merged alone, the generator would have let the memory phases overlap at the switch gates. The memory window stays at 56 ns and the work is on the pending list (memory_window).
 
 ## Clock generator through OpenROAD
 
