@@ -4,7 +4,8 @@
 + ib0 ib1 ib2 vdd vss
 
 * integrator A, both cells on the input node
-* MIM by position: A1 carries one copy, A2 none, so A2 gets the most MIM.
+* MIM by position (position cells, widths in the Makefile): A1 carries one
+* copy, A2 none, so A2 gets the most MIM.
 * The cascode-gate MIM (ccas_w) stands in for the copies' gates on A2 and B2,
 * which carry none, so their regulation loops cross over as low as A1's and B1's.
 XA1 in_p in_n ga1_p ga1_n ca1_p ca1_n vcm_a1 p1m p1m_b vref vbn ib0 ib1 vbf vdd vss memcell_r1_a1
