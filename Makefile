@@ -34,12 +34,20 @@ sim: all
 	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The configurations run side by side: the drawn cells' short benches fill the
+# cores that the models configuration's 400-clock runs leave idle.
 test: all
 	tclsh tests/tone_test.tcl
+	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  (signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1; \
+	   echo $$? > build/test/$$(basename $$config .toml).status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending
 
 netlists: $(NETLISTS)
