@@ -34,21 +34,32 @@ sim: all
 	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The configurations run side by side: the drawn cells' short benches fill the
-# cores that the models configuration's 400-clock runs leave idle.
+# The models configuration runs beside the drawn cells' two, which share two
+# cores one after the other. The split keeps every ngspice run on a core of
+# its own, because oversubscribed runs stretch past their time-outs.
+CORES := $(shell nproc)
+DRAWN_CORES := 2
+MODEL_CORES := $(shell echo $$(( $(CORES) > $(DRAWN_CORES) + 1 ? $(CORES) - $(DRAWN_CORES) : 1 )))
+DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 test: all
 	tclsh tests/tone_test.tcl
 	@mkdir -p build/test
-	@for config in $(CONFIGS); do \
-	  (signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1; \
-	   echo $$? > build/test/$$(basename $$config .toml).status) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
+	@(signoff run $(CONFIG) -j $(MODEL_CORES) > build/test/$(notdir $(basename $(CONFIG))).log 2>&1; \
+	  echo $$? > build/test/$(notdir $(basename $(CONFIG))).status) & \
+	 (for config in $(DRAWN_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(DRAWN_CORES) > build/test/$$name.log 2>&1; \
+	    echo $$? > build/test/$$name.status; \
+	  done) & \
+	 wait
+	@status=0; for config in $(CONFIG) $(DRAWN_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/test/$$name.log; \
 	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; exit $$status
-	@echo "== signoff/pending"; grep -v '^#' signoff/pending
+	done; \
+	echo "== signoff/pending"; grep -v '^#' signoff/pending; \
+	exit $$status
 
 netlists: $(NETLISTS)
 

@@ -623,3 +623,7 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 | latest, beside the lock | "Run-time ranges agree across README, notes, review and pending" | gear | SIGNOFF OPEN, lock 2 of 2, spec 31 of 38, faults 2 of 2, 20 Tcl tests passed | 41 min 29 s | 13,122 s |
 
 The run "with gear" shared the machine with two scratch 400-clock runs of the supply-tone study; the last two ran alone. The "alone" run's clone had no lock beside it, so signoff compared none; the latest was cloned beside the lock, which it compared (2 of 2 files), and its spec stage took 1,769 s and its fault stage 718 s of wall time. Their figures are the same as the single-bench runs in the Results table of the README. All stay well inside the 120 minutes that a submission may take, but over the specification's aim of 30 minutes, because the five 400-clock runs each take 23 to 31 minutes of one core (the modulator_run_time row of the pending list).
+
+On the slower machine two more clean-clone runs were made. With the three configurations one after another (commit "patience = 2", 8b08316), the models configuration passed its spec stage in 4,262 s and its faults in 1,133 s, and the whole run took about 95 minutes of wall time and 32,614 s of user CPU; resonator1 then failed at once on an unknown subcircuit, which its configuration's cell list caused. With the three configurations side by side (8a85464), every configuration took all 8 cores, so up to 24 simulations shared them. tb_resonator then did not finish within its 40-minute time-out in either the models or the resonator1 configuration, so resonator1_peak had no value, and the k1 fault, whose catch was that row, could catch nothing. That run failed after 6,486 s.
+
+Two changes followed. `make test` now gives the models configuration all cores but two (`-j`) and runs the two drawn cells' configurations one after the other on the other two, so no simulation waits for a core. The planted k1 fault was a missing unit device, caught by tb_resonator at three corners, which cost the fault stage 10 to 20 minutes. A missing device also voids tb_copies, which probes each unit's drain current by name. The fault is now the same unit drawn at half width (W=20 for W=40), a slip that leaves every probe in place, and tb_copies' k1 k2 mean catches it in 12 s of wall time: a scratch run of the patched copy read -12.9% at typical against the ±1.2% row. tb_resonator alone at typical took 531 s of wall time and 528 s of CPU on an idle machine on the day of this change.
