@@ -23,9 +23,9 @@ BENCHES = $(shell sed -n 's/^name = "\(tb_[a-z0-9_]*\)"/\1/p' $(CONFIG))
 CORNERS := typical slow_cold fast_hot
 
 .DEFAULT_GOAL := sim
-.PHONY: all sim test netlists rtl benchdata clean
+.PHONY: all sim test netlists rtl benchdata layout clean
 
-all: netlists rtl benchdata
+all: netlists rtl benchdata layout
 
 sim: all
 	@if ! grep -qx '$(BENCH)' <<< "$$(printf '%s\n' $(BENCHES))"; then \
@@ -79,6 +79,20 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
+
+# One Magic script draws every position of resonator 1's memory cell from the
+# kit's device generators, with the position's MIM widths as arguments.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(POSITIONS)))
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl Makefile
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null
+	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
+	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
 
 rtl: build/rtl/clock_gen.vvp
 
