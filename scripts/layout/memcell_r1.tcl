@@ -64,8 +64,10 @@ proc netx {name side} {
 
 # Channel tracks on metal 2, bottom to top: nets of the n row first, shared
 # nets, then nets of the p row, so that vertical metal 3 from the two rows
-# meets only on the shared ones. The gate tracks sit next to the vss rail.
-set tracks {gate_p gate_n phi phi_b xp xn vbn io_p io_n cascode_p cascode_n vcm sense fp fn spp spn vbp vbpc vbf vref}
+# meets only on the shared ones. The gate tracks sit between the vss rail and
+# a vss shield track, which keeps the held gates off the phase lines (3.4 to
+# 3.7 fF from phi onto each gate when the phase tracks were their neighbours).
+set tracks {gate_p gate_n shield phi phi_b xp xn vbn io_p io_n cascode_p cascode_n vcm sense fp fn spp spn vbp vbpc vbf vref}
 set pitch 0.8
 set y_vss 0.2
 for {set i 0} {$i < [llength $tracks]} {incr i} {
@@ -225,6 +227,32 @@ set x [mim XCCP $ccas_w $x_mim down cascode_p]
 set x [mim XCCN $ccas_w [expr {$x + 2.0}] down cascode_n]
 set x_end [expr {max($x_end, $x)}]
 
+# The shield runs wherever a gate or phase track does and is tied down to the
+# vss rail on metal 3 near both of its ends, where no other stub passes.
+proc free_x {x step y1 y2} {
+    global stubs
+    for {set k 0} {$k < 400} {incr k} {
+        set ok 1
+        foreach st $stubs {
+            lassign $st layer xs ys1 ys2 netname
+            if {$layer eq "m3" && abs($xs - $x) < 0.75 && $ys1 < $y2 + 0.5 && $y1 < $ys2 + 0.5} {
+                set ok 0; break
+            }
+        }
+        if {$ok} {return $x}
+        set x [expr {$x + $step}]
+    }
+    puts stderr "error: no room to tie the shield down"
+    exit 1
+}
+set xs {}
+foreach netname {gate_p gate_n phi phi_b} {lappend xs {*}[dict get $span $netname]}
+set xs [lsort -real $xs]
+set ties [list [free_x [lindex $xs 0] 0.1 $y_vss $ty(shield)] \
+    [free_x [lindex $xs end] -0.1 $y_vss $ty(shield)]]
+foreach x $ties {stub m3 $x $y_vss shield}
+dict lappend span shield [lindex $xs 0] [lindex $xs end]
+
 # vertical stubs of one layer must not meet unless they share a net
 set clashes 0
 foreach a $stubs {
@@ -247,6 +275,8 @@ foreach st $stubs {
         via2 $x $yt
     }
 }
+
+foreach x $ties {via2 $x $y_vss}
 
 # tracks from their first stub to their last; vref has none
 set xl_all [lindex $row_extent(p) 0]
