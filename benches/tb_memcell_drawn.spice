@@ -83,29 +83,37 @@ XB b_p b_n gb_p gb_n cb_p cb_n vcm_b vddd vss vref vbn ib0 ib1 vbf vdd vss memce
 * replicas of the memory devices
 * The extraction renumbers devices, so each memory device is read through a
 * replica of the kit's device on its gate and drain voltages (nets probed by
-* name), which carries the same current and gm. The replica is the device as
-* Magic extracts it, four 10 um fingers with no nrd or nrs: the schematic's
-* diffusion squares (0.29 um / W) cost 0.09% of gm, which a replica that kept
-* them would read as ratio error that the drawn cell does not have. A replica
-* draws no mismatch of its own cell's device, so this deck runs without
-* samples; tb_memcell reads the devices themselves on the schematic for the
-* mismatch rows.
+* name), which carries the same current and gm; a 0 V source in its drain
+* reads the current. The replica is the device as Magic extracts it: four
+* 10 um fingers, each its own instance, with no nrd or nrs. The schematic's
+* diffusion squares (0.29 um / W) cost 0.09% of gm at typical, and the kit's
+* model gives one nf=4 instance 0.04 to 0.23% less gm than four single
+* fingers at fast_hot; a replica with either would read ratio error that the
+* drawn cell does not have. A replica draws no mismatch of its own cell's
+* device, so this deck runs without samples; tb_memcell reads the devices
+* themselves on the schematic for the mismatch rows.
+.subckt memory_replica d g s
+Xf1 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf2 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf3 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf4 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
 Erep_a1p_g rg_a1p vss ga1_p vss 1
 Erep_a1p_d rd_a1p vss xa1.xp vss 1
-XRa1p rd_a1p rg_a1p vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1
+Vrep_a1p rd_a1p rs_a1p 0
+XRa1p rs_a1p rg_a1p vss memory_replica
 Erep_a1n_g rg_a1n vss ga1_n vss 1
 Erep_a1n_d rd_a1n vss xa1.xn vss 1
-XRa1n rd_a1n rg_a1n vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1
+Vrep_a1n rd_a1n rs_a1n 0
+XRa1n rs_a1n rg_a1n vss memory_replica
 Erep_a2p_g rg_a2p vss ga2_p vss 1
 Erep_a2p_d rd_a2p vss xa2.xp vss 1
-XRa2p rd_a2p rg_a2p vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1
+Vrep_a2p rd_a2p rs_a2p 0
+XRa2p rs_a2p rg_a2p vss memory_replica
 Erep_a2n_g rg_a2n vss ga2_n vss 1
 Erep_a2n_d rd_a2n vss xa2.xn vss 1
-XRa2n rd_a2n rg_a2n vss vss sky130_fd_pr__nfet_01v8 L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' sa=0 sb=0 sd=0 mult=1 m=1
+Vrep_a2n rd_a2n rs_a2n 0
+XRa2n rs_a2n rg_a2n vss memory_replica
 
 .control
 set num_threads=1
@@ -132,7 +140,7 @@ alter Vp2m_b dc = 0
 alter Rhold1_p resistance = 1e3
 alter Rhold1_n resistance = 1e3
 op
-let bias = (@m.xra2p.msky130_fd_pr__nfet_01v8[id] + @m.xra2n.msky130_fd_pr__nfet_01v8[id]) / 2
+let bias = (i(vrep_a2p) + i(vrep_a2n)) / 2
 set bias = "$&bias"
 alter Vjbias dc = $bias
 echo "J of A2 is $bias A"
@@ -181,10 +189,14 @@ foreach case 1 2
       alter Vp1s_b dc = 0
     end
     op
-    let gm_p = @m.xra1p.msky130_fd_pr__nfet_01v8[gm]
-    let gm_n = @m.xra1n.msky130_fd_pr__nfet_01v8[gm]
-    let id_p = @m.xra1p.msky130_fd_pr__nfet_01v8[id]
-    let id_n = @m.xra1n.msky130_fd_pr__nfet_01v8[id]
+    let gm_p = 0
+    let gm_n = 0
+    foreach f 1 2 3 4
+      let gm_p = gm_p + @m.xra1p.xf{$f}.msky130_fd_pr__nfet_01v8[gm]
+      let gm_n = gm_n + @m.xra1n.xf{$f}.msky130_fd_pr__nfet_01v8[gm]
+    end
+    let id_p = i(vrep_a1p)
+    let id_n = i(vrep_a1n)
     set gm_p = "$&gm_p"
     set gm_n = "$&gm_n"
     echo "case $case, k1 copies steered $steered: A1 memory currents $&id_p, $&id_n A"
@@ -198,6 +210,7 @@ let ratio_one = abs($loss_01)
 let ratio_two = abs($loss_02)
 let node_one = abs($loss_11)
 let node_two = abs($loss_12)
+echo "signed conductance ratio error: $loss_01, $loss_02 %; signed node loss: $loss_11, $loss_12 %"
 echo "conductance ratio error by sign: $&ratio_one, $&ratio_two %"
 echo "node loss by sign: $&node_one, $&node_two %"
 let ratio_worst = ratio_one
@@ -225,21 +238,20 @@ alter Vp1s dc = 0
 alter Vp1s_b dc = $vdig
 alter Rhold2_p resistance = 1e12
 alter Rhold2_n resistance = 1e12
-save @m.xra2p.msky130_fd_pr__nfet_01v8[id] @m.xra2n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xra1p.msky130_fd_pr__nfet_01v8[id] @m.xra1n.msky130_fd_pr__nfet_01v8[id] cb1_p ca2_p ca2_n
+save vrep_a2p#branch vrep_a2n#branch vrep_a1p#branch vrep_a1n#branch cb1_p ca2_p ca2_n
 tran 0.1n 1.2u
 let slot = 18.7406n
 let period = 8 * slot
 let t1 = 100n + 5 * period + 8 * slot - 0.5n
 let t2 = 100n + 6 * period + 8 * slot - 0.5n
-meas tran a2p_1 find @m.xra2p.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a2n_1 find @m.xra2n.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a1p_1 find @m.xra1p.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a1n_1 find @m.xra1n.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a2p_2 find @m.xra2p.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a2n_2 find @m.xra2n.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a1p_2 find @m.xra1p.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a1n_2 find @m.xra1n.msky130_fd_pr__nfet_01v8[id] at=$&t2
+meas tran a2p_1 find i(vrep_a2p) at=$&t1
+meas tran a2n_1 find i(vrep_a2n) at=$&t1
+meas tran a1p_1 find i(vrep_a1p) at=$&t1
+meas tran a1n_1 find i(vrep_a1n) at=$&t1
+meas tran a2p_2 find i(vrep_a2p) at=$&t2
+meas tran a2n_2 find i(vrep_a2n) at=$&t2
+meas tran a1p_2 find i(vrep_a1p) at=$&t2
+meas tran a1n_2 find i(vrep_a1n) at=$&t2
 let t0 = t1 - 3 * slot
 meas tran cascode_before find v(ca2_p) at=$&t0
 meas tran cascode_after find v(ca2_p) at=$&t1
