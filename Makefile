@@ -23,7 +23,7 @@ BENCHES = $(shell sed -n 's/^name = "\(tb_[a-z0-9_]*\)"/\1/p' $(CONFIG))
 CORNERS := typical slow_cold fast_hot
 
 .DEFAULT_GOAL := sim
-.PHONY: all sim test netlists rtl benchdata layout clean
+.PHONY: all sim test netlists rtl benchdata layout plots clean
 
 all: netlists rtl benchdata layout
 
@@ -93,6 +93,13 @@ $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl Makefile
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null
 	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
+
+# The datasheet's layout plot of the A2 position, drawn by KLayout from the
+# GDS (not part of all, so that a build needs no KLayout)
+plots: doc/memcell_r1_a2_layout.png
+
+doc/memcell_r1_a2_layout.png: build/layout/memcell_r1_a2.gds scripts/layout/snapshot.py
+	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/clock_gen.vvp
 
