@@ -610,6 +610,67 @@ The attempt shows how little the overhead blocks hold that does not touch the lo
 ### A cheaper CMFB broke the settling row
 Sense replicas at a sixteenth of the memory device instead of an eighth, with the sink halved, would have saved about 100 uA over both resonators. The settling error of the A2 position went from 0.011% to 0.155% at typical and to 0.523% at slow_cold and 85 C, against 0.35%. The CMFB's crossover scales with the sensed current over J, while the capacitance on the CMFB node (the gates of the J sources and of every copy's source) stays the same; a sense mirror with a gain of two still gave 0.41 to 0.49%. The change was undone. The narrow replicas had also moved J by +3.9% in resonator 1 and -7.1% in resonator 2 through narrow-width effects, so any later change of their size needs the sink trimmed with it.
 
+## Layout
+
+### Memory cell of resonator 1, drawn
+
+scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell from the kit's device generators, with the position's MIM widths (cmim_w, ccas_w) passed as arguments from the Makefile's widths_memcell_r1_* lines, so the drawn cells follow the same widths as the position netlists. The n row (memory device, cascode, switches, fold and CMFB sense devices) sits below a channel of metal-2 tracks and the p row (PMOS sources, fold source, CMFB loads) above it. In each row the p half is mirrored about the cell's axis onto the n half. The gate and cascode-gate MIMs sit to the right, top plate on its own node. Every terminal reaches its track through one vertical metal-3 stub, and the script writes no cell where two stubs of different nets would meet. `make layout` writes build/layout/CELL.gds, `signoff run signoff/memcell_r1.toml -j 2` judges the three cells, and `make plots` draws doc/memcell_r1_a2_layout.png from the A2 GDS with scripts/layout/snapshot.py.
+
+| Position | cmim_w, ccas_w (µm) | Area (µm²) | Wiring, all nets (fF) | DRC (Magic full, KLayout) | LVS (netgen) |
+|---|---|---|---|---|---|
+| memcell_r1_a1 | 22.6, 2 | 15,540 | 869 | clean | unique match |
+| memcell_r1_a2 | 30.2, 8.5 | 18,360 | 957 | clean | unique match |
+| memcell_r1_b1 | 7.1, 2 | 13,141 | 781 | clean | unique match |
+
+Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
+
+| Node | A1 | A2 | B1 |
+|---|---|---|---|
+| gate_p | 95.0 (82.1) | 131.2 (117.7) | 51.8 (39.1) |
+| gate_n | 86.9 (74.9) | 123.9 (111.6) | 41.6 (30.0) |
+| io_p | 59.1 (9.4) | 59.1 (9.4) | 59.1 (9.4) |
+| io_n | 60.3 (9.5) | 60.3 (9.5) | 60.3 (9.5) |
+| cascode_p | 37.1 (11.2) | 44.7 (18.7) | 37.2 (11.1) |
+| cascode_n | 26.1 (8.8) | 34.5 (16.8) | 26.3 (9.0) |
+| phi onto gate_p, gate_n | 0.41, 0.49 | 0.41, 0.49 | 0.41, 0.49 |
+
+A gate's capacitance to vss grows with its MIM: about 37 fF of tracks and devices plus 0.089 fF/µm² of MIM area. That is the extraction rules' metal 4 over metal 3 (84 aF/µm² plus fringe), counted between the top plate's metal-4 connection and its own metal-3 bottom plate, in parallel with the MIM's own model. A lone 20 µm MIM extracted in a scratch run gave 35.8 fF this way, on top of its roughly 800 fF. The MIM plate lies between the two metals, so this is probably counted twice: the extracted gate is about 4.5% heavier than the drawn one, which is pessimistic for settling and optimistic for kT/C noise.
+
+### Schematic against extracted
+
+Schematic: `signoff sim signoff/eurus_if.toml tb_memcell --corner C` (tb_memcell, which reads the memory devices by name; about 2 minutes a corner with its mismatch samples). Extracted: `signoff run signoff/memcell_r1.toml -j 2` (tb_memcell_drawn on the three extracted positions with mirror_r1's schematic; 1 min 43 s to 2 min 15 s of wall time and 161 to 204 s of user CPU for the whole run over two runs, 102 to 134 s of it the spec stage). The figures are at A2 (ratio, settling) and at A1's sampling node (node loss), worst of both signs:
+
+| Figure (%) | typical, sch | typical, ext | slow_cold, sch | slow_cold, ext | fast_hot, sch | fast_hot, ext |
+|---|---|---|---|---|---|---|
+| conductance-ratio error (row: at most 0.5) | 0.0849 | 0.0396 | 0.0956 | 0.0353 | 0.0587 | 0.0599 |
+| node loss, k1 copies steered in | 0.162 | 0.286 | 0.122 | 0.252 | 0.340 | 0.459 |
+| settling at A2, one instant | 0.0034 | 0.069 | 0.025 | 0.091 | 0.012 | 0.038 |
+
+The locked row holds on the extracted positions at every corner, at 0.060% worst against 0.5%. The extracted ratio and node-loss readings are positive at both signs (the bench prints them signed).
+
+Wiring did not move the ratio and the node loss. With every wiring capacitor removed from the extracted positions (scratch copy, fast_hot) the ratio moved by 0.0002%, since both are read at the operating point and at 100 kHz. What moved them is how Magic writes the devices. First, it writes no nrd or nrs, so the schematic's diffusion squares (0.29 µm / W), which cost the memory device about 0.09% of gm, are gone. The schematic's position cells with nrd and nrs removed read what the extraction reads (typical 0.1017% against 0.1018% in the first replica bench, fast_hot 0.0604% against 0.0599%). Second, each finger is an instance of its own, which the kit's model treats differently from one nf=4 instance at fast_hot (below). Both figures are small remainders of a balance between a cell's high-current and low-current halves: at typical the p side's memory device takes 0.7% less than its test current and the n side 0.6% more. A 0.1% change in one device's gm therefore moves them by a similar amount. The schematic's diffusion squares are an estimate, and the drawn device has contact and diffusion resistance of its own, so the truth probably lies between the two columns. The node loss is a row of the models configuration, already on the pending list on the schematic figure.
+
+The settling moved most, and there wiring does count (the gate's extra 4.5% and the cascode nodes' 26 to 45 fF). It is the single-instant reading that memcell_settle_reading on the pending list already distrusts, and the settling rows belong to the models configuration. They were not run extracted at slow_cold with 85 C.
+
+### Design failures of the layout
+
+**Held gates beside the phase lines.** In the first cut the gate tracks ran next to the phi and phi_b tracks at the 0.8 µm pitch, and the extraction read 3.4 fF from phi onto gate_p and 3.7 fF onto gate_n. That is more than the sampling switch's own overlap, and the dummy does not cancel it: about 3 mV of common-mode step on A2's 1.9 pF gate at each phase edge, and 0.2 mV differential from the 7% imbalance. A vss shield track now runs between the gate tracks and the phase tracks, tied down to the vss rail on metal 3 near both ends (the script looks for a place that no stub uses). The coupling is 0.41 and 0.49 fF, and the cells grew 0.8 µm in height.
+
+**Replicas with the schematic's diffusion squares.** The drawn bench reads each memory device through a replica on its gate and drain nets, because the extraction renumbers devices. With the schematic's nrd and nrs the replicas read 0.102% of ratio error at typical, where the drawn devices themselves (read by their extracted names in a scratch copy) read 0.039%. The replicas' gm was 0.09% low. The replicas now have no nrd or nrs, as Magic writes the device.
+
+**Replicas as one nf=4 instance.** With that fixed, the extracted run still read 0.196% at fast_hot, against 0.060% for the drawn devices. At fast_hot the kit's model gives one W=40 nf=4 instance 0.04% (high-current side) to 0.23% (low-current side) less gm than four W=10 single fingers, though not at typical. Splitting only the schematic's memory device into single fingers reproduced the 0.197%. Each replica is now four single-finger instances, read through a 0 V source for its current, so it is the device as Magic extracts it at every corner.
+
+**The configuration listed a cell that no bench uses.** memcell_r1.toml listed the base memcell_r1 besides its positions. No bench instantiates it (the positions are full netlists of their own), so it is off the list.
+
+No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each), both on the first run and after the shield.
+
+### Open items of the layout
+
+- The plan's matching table is not met yet. The p and n memory devices sit 48 µm apart, mirrored about the cell's axis, and the CMFB sense replicas 14.6 µm apart, instead of interdigitated in one row. No row has end dummies.
+- The row stays open in signoff, because tb_memcell_drawn instantiates mirror_r1 (the copies and the local bias), which has no layout: "met on the schematic" until mirror_r1 is drawn.
+- The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
+- The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
+
 ## CI
 
 `bash .ci/run` on a clean clone with an empty HOME took 35 min 39 s of wall time on the 8-core machine (peak memory 0.6 GB), against the specification's aim of 30 minutes. The five 400-clock runs (tb_modulator at three corners, tb_supply's two mismatch samples) run side by side and set that time; the planted k1 fault then reruns tb_resonator at the three corners. That first run ended in SIGNOFF FAIL because the k1 fault's patch changes a schematic and the copy was never netlisted again, so no row moved; the fault now rebuilds the netlists (`build = "make netlists"`), as a manual run of the patched copy had shown resonator 1's peak at -10.1% at typical.
