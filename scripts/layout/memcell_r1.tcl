@@ -25,13 +25,14 @@ proc via3 {x y} {at $x $y 0.16 0.16; sky130::via3_draw}
 # Devices, from the schematic: name, kit device, finger width, length, fingers,
 # row (n below the channel, p above), drain, gate, source. The n half is the p
 # half mirrored about the cell's axis; the sense and common-mode devices sit on it.
+# The CMFB's tail (MCMT, 30/2) is drawn as two 15/2 halves, one in each half.
 set half_n {
     MW nfet_03v3_nvt 2 0.5 1 io phi gate
     MD nfet_03v3_nvt 1 0.5 1 gate phi_b gate
     MS nfet_01v8 9.6 2 1 cascode vbn vss
+    MT nfet_01v8 15 2 1 vcm vbn vss
     MA nfet_01v8_lvt 12 1 1 f x vss
     MC nfet_01v8_lvt 10 0.5 6 io cascode x
-    MM nfet_01v8 10 4 4 x gate vss
 }
 set half_p {
     MF pfet_01v8_lvt 9.6 0.5 1 cascode vbf f
@@ -39,10 +40,19 @@ set half_p {
     MP1 pfet_01v8_lvt 12 2 8 sp vcm vdd
     MP2 pfet_01v8_lvt 12 1 16 io vbpc sp
 }
+# The centre of the n row, left to right: the two memory devices split into
+# two-finger halves in a common centroid (P N . . N P) about the two CMFB sense
+# replicas, which share the axis, and a shorted dummy at each end, so that
+# every matched finger has a neighbour of the same length on both sides.
 set mid_n {
+    MDL nfet_01v8 10 4 1 vss vss vss
+    MMPA nfet_01v8 10 4 2 xp gate_p vss
+    MMNA nfet_01v8 10 4 2 xn gate_n vss
     MCMP nfet_01v8 5 4 1 sense io_p vss
-    MCMT nfet_01v8 30 2 1 vcm vbn vss
     MCMN nfet_01v8 5 4 1 sense io_n vss
+    MMNB nfet_01v8 10 4 2 xn gate_n vss
+    MMPB nfet_01v8 10 4 2 xp gate_p vss
+    MDR nfet_01v8 10 4 1 vss vss vss
 }
 set mid_p {
     MCMS pfet_01v8_lvt 24 2 1 sense sense vdd
