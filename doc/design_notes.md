@@ -614,43 +614,44 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 
 ### Memory cell of resonator 1, drawn
 
-scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell from the kit's device generators, with the position's MIM widths (cmim_w, ccas_w) passed as arguments from the Makefile's widths_memcell_r1_* lines, so the drawn cells follow the same widths as the position netlists. The n row (memory device, cascode, switches, fold and CMFB sense devices) sits below a channel of metal-2 tracks and the p row (PMOS sources, fold source, CMFB loads) above it. In each row the p half is mirrored about the cell's axis onto the n half. The gate and cascode-gate MIMs sit to the right, top plate on its own node. Every terminal reaches its track through one vertical metal-3 stub, and the script writes no cell where two stubs of different nets would meet. `make layout` writes build/layout/CELL.gds, `signoff run signoff/memcell_r1.toml -j 2` judges the three cells, and `make plots` draws doc/memcell_r1_a2_layout.png from the A2 GDS with scripts/layout/snapshot.py.
+scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell from the kit's device generators, with the position's MIM widths (cmim_w, ccas_w) passed as arguments from the Makefile's widths_memcell_r1_* lines, so the drawn cells follow the same widths as the position netlists. The n row (memory devices, cascodes, switches, fold and CMFB devices) sits below a channel of metal-2 tracks and the p row (PMOS sources, fold sources, CMFB loads) above it. In each row the p half is mirrored about the cell's axis onto the n half. The n row's centre follows the plan's matching table: the p and n memory devices, each split into two two-finger halves, in a common centroid (P N, sense pair, N P) about the two CMFB sense replicas, which sit either side of the axis 9.3 µm apart, with a shorted dummy of the memory device's length at each end. The CMFB tail is drawn as two halves, one in each half of the row. The gate and cascode-gate MIMs sit to the right, top plate on its own node. Every terminal reaches its track through one vertical metal-3 stub, and the script writes no cell where two stubs of different nets would meet. `make layout` writes build/layout/CELL.gds, `signoff run signoff/memcell_r1.toml -j 2` judges the three cells, and `make plots` draws doc/memcell_r1_a2_layout.png from the A2 GDS with scripts/layout/snapshot.py.
 
 | Position | cmim_w, ccas_w (µm) | Area (µm²) | Wiring, all nets (fF) | DRC (Magic full, KLayout) | LVS (netgen) |
 |---|---|---|---|---|---|
-| memcell_r1_a1 | 22.6, 2 | 15,540 | 869 | clean | unique match |
-| memcell_r1_a2 | 30.2, 8.5 | 18,360 | 957 | clean | unique match |
-| memcell_r1_b1 | 7.1, 2 | 13,141 | 781 | clean | unique match |
+| memcell_r1_a1 | 22.6, 2 | 14,366 | 920 | clean | unique match |
+| memcell_r1_a2 | 30.2, 8.5 | 17,185 | 1,008 | clean | unique match |
+| memcell_r1_b1 | 7.1, 2 | 12,429 | 832 | clean | unique match |
 
 Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
 
 | Node | A1 | A2 | B1 |
 |---|---|---|---|
-| gate_p | 95.0 (82.1) | 131.2 (117.7) | 51.8 (39.1) |
-| gate_n | 86.9 (74.9) | 123.9 (111.6) | 41.6 (30.0) |
-| io_p | 59.1 (9.4) | 59.1 (9.4) | 59.1 (9.4) |
-| io_n | 60.3 (9.5) | 60.3 (9.5) | 60.3 (9.5) |
-| cascode_p | 37.1 (11.2) | 44.7 (18.7) | 37.2 (11.1) |
-| cascode_n | 26.1 (8.8) | 34.5 (16.8) | 26.3 (9.0) |
+| gate_p | 102.1 (84.7) | 138.3 (120.3) | 58.9 (41.7) |
+| gate_n | 97.3 (80.4) | 134.2 (117.1) | 51.9 (35.5) |
+| io_p | 62.0 (10.3) | 62.0 (10.3) | 62.0 (10.3) |
+| io_n | 63.2 (10.0) | 63.2 (10.0) | 63.2 (10.0) |
+| cascode_p | 39.8 (11.1) | 47.4 (18.7) | 39.9 (11.1) |
+| cascode_n | 27.0 (9.1) | 35.4 (17.1) | 27.2 (9.3) |
+| memory drains xp, xn | 41.0, 40.0 | 41.0, 40.0 | 41.0, 40.0 |
 | phi onto gate_p, gate_n | 0.41, 0.49 | 0.41, 0.49 | 0.41, 0.49 |
 
-A gate's capacitance to vss grows with its MIM: about 37 fF of tracks and devices plus 0.089 fF/µm² of MIM area. That is the extraction rules' metal 4 over metal 3 (84 aF/µm² plus fringe), counted between the top plate's metal-4 connection and its own metal-3 bottom plate, in parallel with the MIM's own model. A lone 20 µm MIM extracted in a scratch run gave 35.8 fF this way, on top of its roughly 800 fF. The MIM plate lies between the two metals, so this is probably counted twice: the extracted gate is about 4.5% heavier than the drawn one, which is pessimistic for settling and optimistic for kT/C noise.
+A gate's capacitance to vss grows with its MIM: about 40 fF of tracks and devices plus 0.089 fF/µm² of MIM area. That is the extraction rules' metal 4 over metal 3 (84 aF/µm² plus fringe), counted between the top plate's metal-4 connection and its own metal-3 bottom plate, in parallel with the MIM's own model. A lone 20 µm MIM extracted in a scratch run gave 35.8 fF this way, on top of its roughly 800 fF. The MIM plate lies between the two metals, so this is probably counted twice: the extracted gate is about 4.5% heavier than the drawn one, which is pessimistic for settling and optimistic for kT/C noise.
 
 ### Schematic against extracted
 
-Schematic: `signoff sim signoff/eurus_if.toml tb_memcell --corner C` (tb_memcell, which reads the memory devices by name; about 2 minutes a corner with its mismatch samples). Extracted: `signoff run signoff/memcell_r1.toml -j 2` (tb_memcell_drawn on the three extracted positions with mirror_r1's schematic; 1 min 43 s to 2 min 15 s of wall time and 161 to 204 s of user CPU for the whole run over two runs, 102 to 134 s of it the spec stage). The figures are at A2 (ratio, settling) and at A1's sampling node (node loss), worst of both signs:
+Schematic: `signoff sim signoff/eurus_if.toml tb_memcell --corner C` (tb_memcell, which reads the memory devices by name; about 2 minutes a corner with its mismatch samples). Extracted: `signoff run signoff/memcell_r1.toml -j 2` (tb_memcell_drawn on the three extracted positions with mirror_r1's schematic; 1 min 41 s of wall time and 159 s of user CPU for the whole run, 100 s of it the spec stage). The figures are at A2 (ratio, settling) and at A1's sampling node (node loss), worst of both signs:
 
 | Figure (%) | typical, sch | typical, ext | slow_cold, sch | slow_cold, ext | fast_hot, sch | fast_hot, ext |
 |---|---|---|---|---|---|---|
-| conductance-ratio error (row: at most 0.5) | 0.0849 | 0.0396 | 0.0956 | 0.0353 | 0.0587 | 0.0599 |
-| node loss, k1 copies steered in | 0.162 | 0.286 | 0.122 | 0.252 | 0.340 | 0.459 |
-| settling at A2, one instant | 0.0034 | 0.069 | 0.025 | 0.091 | 0.012 | 0.038 |
+| conductance-ratio error (row: at most 0.5) | 0.0849 | 0.0380 | 0.0956 | 0.0326 | 0.0587 | 0.0595 |
+| node loss, k1 copies steered in | 0.162 | 0.282 | 0.122 | 0.246 | 0.340 | 0.457 |
+| settling at A2, one instant | 0.0034 | 0.052 | 0.025 | 0.067 | 0.012 | 0.030 |
 
-The locked row holds on the extracted positions at every corner, at 0.060% worst against 0.5%. The extracted ratio and node-loss readings are positive at both signs (the bench prints them signed).
+The locked row holds on the extracted positions at every corner, at 0.059% worst against 0.5%. Before the common-centroid centre (with the shield and the replicas as below) the extracted run read 0.040, 0.035 and 0.060%, so the new centre moved the ratio by 0.003% at most. The extracted ratio and node-loss readings are positive at both signs (the bench prints them signed).
 
-Wiring did not move the ratio and the node loss. With every wiring capacitor removed from the extracted positions (scratch copy, fast_hot) the ratio moved by 0.0002%, since both are read at the operating point and at 100 kHz. What moved them is how Magic writes the devices. First, it writes no nrd or nrs, so the schematic's diffusion squares (0.29 µm / W), which cost the memory device about 0.09% of gm, are gone. The schematic's position cells with nrd and nrs removed read what the extraction reads (typical 0.1017% against 0.1018% in the first replica bench, fast_hot 0.0604% against 0.0599%). Second, each finger is an instance of its own, which the kit's model treats differently from one nf=4 instance at fast_hot (below). Both figures are small remainders of a balance between a cell's high-current and low-current halves: at typical the p side's memory device takes 0.7% less than its test current and the n side 0.6% more. A 0.1% change in one device's gm therefore moves them by a similar amount. The schematic's diffusion squares are an estimate, and the drawn device has contact and diffusion resistance of its own, so the truth probably lies between the two columns. The node loss is a row of the models configuration, already on the pending list on the schematic figure.
+Wiring did not move the ratio and the node loss. With every wiring capacitor removed from the extracted positions of the first cut (scratch copy, fast_hot) the ratio moved by 0.0002%, since both are read at the operating point and at 100 kHz. What moved them is how Magic writes the devices. First, it writes no nrd or nrs, so the schematic's diffusion squares (0.29 µm / W), which cost the memory device about 0.09% of gm, are gone. The schematic's position cells with nrd and nrs removed read what the extraction reads (typical 0.1017% against 0.1018% in the first replica bench, fast_hot 0.0604% against 0.0599%). Second, each finger is an instance of its own, which the kit's model treats differently from one nf=4 instance at fast_hot (below). Both figures are small remainders of a balance between a cell's high-current and low-current halves: at typical the p side's memory device takes 0.7% less than its test current and the n side 0.6% more. A 0.1% change in one device's gm therefore moves them by a similar amount. The schematic's diffusion squares are an estimate, and the drawn device has contact and diffusion resistance of its own, so the truth probably lies between the two columns. The node loss is a row of the models configuration, already on the pending list on the schematic figure.
 
-The settling moved most, and there wiring does count (the gate's extra 4.5% and the cascode nodes' 26 to 45 fF). It is the single-instant reading that memcell_settle_reading on the pending list already distrusts, and the settling rows belong to the models configuration. They were not run extracted at slow_cold with 85 C.
+The settling moved most, and there wiring does count (the gate's extra 4.5% and the cascode nodes' 27 to 47 fF). It is the single-instant reading that memcell_settle_reading on the pending list already distrusts, and the settling rows belong to the models configuration. They were not run extracted at slow_cold with 85 C.
 
 ### Design failures of the layout
 
@@ -660,13 +661,15 @@ The settling moved most, and there wiring does count (the gate's extra 4.5% and 
 
 **Replicas as one nf=4 instance.** With that fixed, the extracted run still read 0.196% at fast_hot, against 0.060% for the drawn devices. At fast_hot the kit's model gives one W=40 nf=4 instance 0.04% (high-current side) to 0.23% (low-current side) less gm than four W=10 single fingers, though not at typical. Splitting only the schematic's memory device into single fingers reproduced the 0.197%. Each replica is now four single-finger instances, read through a 0 V source for its current, so it is the device as Magic extracts it at every corner.
 
+**The first cut did not follow the matching table.** The memory devices were the innermost devices of each half, 48 µm apart about the axis, with the CMFB sense replicas 14.6 µm apart between them and the tail, and no dummies. A gradient along the row reached the p and n memory devices and the sense pair in full. The centre of the n row is now the common centroid above, with its dummies; the cells also became 700 to 1,200 µm² smaller, since the 30 µm tail no longer hangs below the row.
+
 **The configuration listed a cell that no bench uses.** memcell_r1.toml listed the base memcell_r1 besides its positions. No bench instantiates it (the positions are full netlists of their own), so it is off the list.
 
-No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each), both on the first run and after the shield.
+No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each, after the split halves were merged and the shorted dummies dropped), on the first run, after the shield and after the common centroid.
 
 ### Open items of the layout
 
-- The plan's matching table is not met yet. The p and n memory devices sit 48 µm apart, mirrored about the cell's axis, and the CMFB sense replicas 14.6 µm apart, instead of interdigitated in one row. No row has end dummies.
+- The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
 - The row stays open in signoff, because tb_memcell_drawn instantiates mirror_r1 (the copies and the local bias), which has no layout: "met on the schematic" until mirror_r1 is drawn.
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
