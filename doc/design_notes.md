@@ -651,7 +651,16 @@ The locked row holds on the extracted positions at every corner, at 0.059% worst
 
 Wiring did not move the ratio and the node loss. With every wiring capacitor removed from the extracted positions of the first cut (scratch copy, fast_hot) the ratio moved by 0.0002%, since both are read at the operating point and at 100 kHz. What moved them is how Magic writes the devices. First, it writes no nrd or nrs, so the schematic's diffusion squares (0.29 µm / W), which cost the memory device about 0.09% of gm, are gone. The schematic's position cells with nrd and nrs removed read what the extraction reads (typical 0.1017% against 0.1018% in the first replica bench, fast_hot 0.0604% against 0.0599%). Second, each finger is an instance of its own, which the kit's model treats differently from one nf=4 instance at fast_hot (below). Both figures are small remainders of a balance between a cell's high-current and low-current halves: at typical the p side's memory device takes 0.7% less than its test current and the n side 0.6% more. A 0.1% change in one device's gm therefore moves them by a similar amount. The schematic's diffusion squares are an estimate, and the drawn device has contact and diffusion resistance of its own, so the truth probably lies between the two columns. The node loss is a row of the models configuration, already on the pending list on the schematic figure.
 
-The settling moved most, and there wiring does count (the gate's extra 4.5% and the cascode nodes' 27 to 47 fF). It is the single-instant reading that memcell_settle_reading on the pending list already distrusts, and the settling rows belong to the models configuration. They were not run extracted at slow_cold with 85 C.
+The settling moved most, and there wiring does count. The models configuration's two conditions were also run on the drawn positions (`signoff sim signoff/memcell_r1.toml tb_memcell`, about 45 s each):
+
+| Condition | Figure (%) | Row | Schematic | Extracted |
+|---|---|---|---|---|
+| slow_cold with 85 C | settling at A2 | memcell_settle_hot, at most 0.35 | 0.224 | 0.414 |
+| slow_cold with 85 C | ratio error, node loss | | | 0.076, 0.377 |
+| fast_hot on 1.71 V | ratio error | memcell_ratio_low_supply, at most 0.5 | 0.0087 | 0.103 |
+| fast_hot on 1.71 V | node loss | | | 0.502 |
+
+So the drawn cells miss the settling row at the slow and hot crossing. Scratch copies of that run with parts of the wiring taken out of the extracted positions read 0.271% with no wiring capacitors at all, 0.334% without those on io, xp and xn, 0.378% without the gates' capacitance to vss, and 0.414% without those on the cascode gates. The rest of the move from 0.224% is the devices as Magic writes them, as above. The io and memory-drain wiring (62 and 41 fF a node) costs most, and the gates' capacitance to vss (mostly the MIM's metal-4 count) about half as much. The reading is the single instant that memcell_settle_reading on the pending list already distrusts (it fell from 0.224% to 0.005% for 5% more MIM), so this is a miss on the row's own reading, not a measured envelope.
 
 ### Design failures of the layout
 
@@ -672,6 +681,7 @@ No DRC or LVS failure came up. The committed script's three cells were clean in 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
 - The row stays open in signoff, because tb_memcell_drawn instantiates mirror_r1 (the copies and the local bias), which has no layout: "met on the schematic" until mirror_r1 is drawn.
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
+- Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
 
 ## CI
