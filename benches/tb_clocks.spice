@@ -27,10 +27,14 @@ Cwire_p2s_b p2s_b vss 80f
 * comparator gates and routing
 Clatch latch vss 30f
 Clatch_b latch_b vss 20f
+Ctake take vss 20f
+Cshift shift vss 20f
+Cshift_b shift_b vss 20f
 
 .control
 set num_threads=1
-save v(vddd) v(vss) v(p1m) v(p1m_b) v(p2m) v(p2m_b) v(p1s) v(p1s_b) v(p2s) v(p2s_b) v(latch) v(latch_b) i(vvddd) i(vaggressor_supply)
+save v(vddd) v(vss) v(p1m) v(p1m_b) v(p2m) v(p2m_b) v(p1s) v(p1s_b) v(p2s) v(p2s_b) v(latch) v(latch_b) v(take) v(shift)
++ v(shift_b) i(vvddd) i(vaggressor_supply)
 tran 20p 2.05u
 
 * slots
@@ -41,64 +45,84 @@ let supply = v(vddd)[0]
 let half = supply / 2
 let first_sample = 1
 let samples = 10
-foreach node p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b latch latch_b
+foreach node p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b latch latch_b take shift shift_b
   let g_$node = v($node) - v(vss)
 end
 
-* interlock gaps
+* order at the switch gates
 * A memory switch is open once its gate is below 0.75 V, the lowest resonator
-* node, and a steering switch can conduct from the same level. The latch is
-* taken at 0.3 V, below any threshold of the comparator's devices.
+* node, and a steering switch conducts from the same level. take and shift
+* are read at 0.3 V, below any threshold of the comparator's devices. At e4
+* p1m falls, then p1s falls and p2s rises, then p2m rises; e0 is the mirror.
+* take must rise after p1m has fallen, and shift must sit inside the slots
+* where p1s is low, so that both DAC outputs are dumped.
 let switch_level = 0.75
 let latch_level = 0.3
-let gap_memory = 1
-let gap_latch = 1
+let gap_e4_p1s = 1
+let gap_e4_p2s = 1
+let gap_e4_p2m = 1
+let gap_e0_p2s = 1
+let gap_e0_p1s = 1
+let gap_e0_p1m = 1
+let gap_take = 1
+let gap_shift = 1
 let sample = first_sample
 while sample lt first_sample + samples
   let e0 = 0.5n + (10 + 8 * sample) * slot - 3n
   let e4 = e0 + 4 * slot
+  let e8 = e0 + 8 * slot
   meas tran t_p2m_fall when g_p2m=$&switch_level fall=1 td=$&e0
+  meas tran t_p2s_fall when g_p2s=$&switch_level fall=1 td=$&e0
   meas tran t_p1s_rise when g_p1s=$&switch_level rise=1 td=$&e0
+  meas tran t_p1m_rise when g_p1m=$&switch_level rise=1 td=$&e0
   meas tran t_p1m_fall when g_p1m=$&switch_level fall=1 td=$&e4
+  meas tran t_p1s_fall when g_p1s=$&switch_level fall=1 td=$&e4
   meas tran t_p2s_rise when g_p2s=$&switch_level rise=1 td=$&e4
-  meas tran t_latch_rise when g_latch=$&latch_level rise=1 td=$&e4
-  let gap = t_p1s_rise - t_p2m_fall
-  if gap lt gap_memory
-    let gap_memory = gap
-  end
-  let gap = t_p2s_rise - t_p1m_fall
-  if gap lt gap_memory
-    let gap_memory = gap
-  end
-  let gap = t_latch_rise - t_p1m_fall
-  if gap lt gap_latch
-    let gap_latch = gap
-  end
+  meas tran t_p2m_rise when g_p2m=$&switch_level rise=1 td=$&e4
+  meas tran t_take_rise when g_take=$&latch_level rise=1 td=$&e4
+  meas tran t_shift_rise when g_shift=$&latch_level rise=1 td=$&e4
+  meas tran t_shift_fall when g_shift=$&latch_level fall=1 td=$&e4
+  meas tran t_p1s_next when g_p1s=$&switch_level rise=1 td=$&e8
+  let gap_e4_p1s = min(gap_e4_p1s, t_p1s_fall - t_p1m_fall)
+  let gap_e4_p2s = min(gap_e4_p2s, t_p2s_rise - t_p1m_fall)
+  let gap_e4_p2m = min(gap_e4_p2m, min(t_p2m_rise - t_p1s_fall, t_p2m_rise - t_p2s_rise))
+  let gap_e0_p2s = min(gap_e0_p2s, t_p2s_fall - t_p2m_fall)
+  let gap_e0_p1s = min(gap_e0_p1s, t_p1s_rise - t_p2m_fall)
+  let gap_e0_p1m = min(gap_e0_p1m, min(t_p1m_rise - t_p2s_fall, t_p1m_rise - t_p1s_rise))
+  let gap_take = min(gap_take, t_take_rise - t_p1m_fall)
+  let gap_shift = min(gap_shift, min(t_shift_rise - t_p1s_fall, t_p1s_next - t_shift_fall))
   let sample = sample + 1
 end
+let gap_memory = min(min(min(gap_e4_p1s, gap_e4_p2s), min(gap_e4_p2m, gap_e0_p2s)), min(gap_e0_p1s, gap_e0_p1m))
+let gap_latch = min(gap_take, gap_shift)
 
 * wrong edges
 * Every net is read at the middle of each slot against the slot table (bits
-* p1m p2m p1s p2s latch from e0 to e7, complements inverted), and its
+* from e0 to e7, complements inverted), and its
 * crossings of half the supply are counted against two a sample. linearize
 * opens a plot of its own, so the constants are carried over as text.
 set half_text = $&half
 set step_text = "20p"
-linearize g_p1m g_p1m_b g_p2m g_p2m_b g_p1s g_p1s_b g_p2s g_p2s_b g_latch g_latch_b
+* take has no complement, so its own level inverted stands in for one.
+let g_take_b = supply - g_take
+linearize g_p1m g_p1m_b g_p2m g_p2m_b g_p1s g_p1s_b g_p2s g_p2s_b g_latch g_latch_b g_take g_take_b g_shift
++ g_shift_b
 let slot = 1 / (8 * 6.67e6)
 let step = $step_text
 let first_sample = 1
 let samples = 10
-compose table_p1m values 0 1 1 1 0 0 0 0
-compose table_p2m values 0 0 0 0 0 1 1 1
-compose table_p1s values 1 1 1 1 1 0 0 0
-compose table_p2s values 1 0 0 0 1 1 1 1
-compose table_latch values 0 0 0 0 1 0 0 0
+compose table_p1m values 1 1 1 1 0 0 0 0
+compose table_p2m values 0 0 0 0 1 1 1 1
+compose table_p1s values 1 1 1 1 0 0 0 0
+compose table_p2s values 0 0 0 0 1 1 1 1
+compose table_latch values 0 0 0 1 1 0 0 0
+compose table_shift values 0 0 0 0 0 0 1 0
+compose table_take values 0 0 0 0 1 0 0 0
 let wrong_levels = 0
 let wrong_crossings = 0
 let from = floor((0.5n + (10 + 8 * first_sample - 0.5) * slot) / step + 0.5)
 let to = floor((0.5n + (10 + 8 * (first_sample + samples) - 0.5) * slot) / step + 0.5)
-foreach phase p1m p2m p1s p2s latch
+foreach phase p1m p2m p1s p2s latch shift take
   let high_true = g_$phase gt $half_text
   let high_comp = g_$phase{_b} gt $half_text
   let table = table_$phase
@@ -140,7 +164,7 @@ meas tran cross_p2s min upper_p2s from=$&window_start to=$&window_stop
 let low = 0.1 * supply
 let high = 0.9 * supply
 let edge_max = 0
-foreach node p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b latch latch_b
+foreach node p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b latch latch_b take shift shift_b
   let g = v($node) - v(vss)
   meas tran t_rise trig g val=$&low rise=2 td=$&window_start targ g val=$&high rise=2 td=$&window_start
   meas tran t_fall trig g val=$&high fall=2 td=$&window_start targ g val=$&low fall=2 td=$&window_start
@@ -166,6 +190,10 @@ let iddd_ua = iddd_avg * 1e6
 echo "min_gap_ns = $&min_gap_ns"
 echo "gap_memory_ns = $&gap_memory_ns"
 echo "gap_latch_ns = $&gap_latch_ns"
+foreach gap gap_e4_p1s gap_e4_p2s gap_e4_p2m gap_e0_p2s gap_e0_p1s gap_e0_p1m gap_take gap_shift
+  let gap_ns = $gap * 1e9
+  echo "$gap{_ns} = $&gap_ns"
+end
 echo "wrong_edges = $wrong_edges_text"
 echo "wrong_levels = $wrong_levels_text"
 echo "cross_p1s_v = $&cross_p1s"

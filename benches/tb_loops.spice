@@ -47,7 +47,7 @@ Xres1 a_p a_n c_p c_n p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b ib_r1_0 ib_r1_1 ib
 + resonator1
 Xres2 c_p c_n q_p q_n p1m p1m_b p2m p2m_b p1s p1s_b p2s p2s_b ib_r2_0 ib_r2_1 ib_r2_2 vdd vss
 + resonator2
-Xcomparator q_p q_n latch latch_b cy1 cy1_b cy2 cy2_b bs isnk_c isrc_c vdd vss comparator
+Xcomparator q_p q_n latch latch_b latch latch latch_b p1s p1s_b cy1 cy1_b cy2 cy2_b bs isnk_c isrc_c vdd vss comparator
 * DAC outputs crossed, as in the top level
 Xdac y1 y1_b y2 y2_b p1s p1s_b a_n a_p c_n c_p isnk_d1 isrc_d1 isnk_d2 isrc_d2 vdd vss dac
 Cbs bs vss 10f

@@ -8,6 +8,11 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=cmp_p}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=cmp_n}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=latch}
 C {devices/ipin.sym} -400 60 0 0 {name=p4 lab=latch_b}
+C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=take}
+C {devices/ipin.sym} -400 280 0 0 {name=p15 lab=shift}
+C {devices/ipin.sym} -400 300 0 0 {name=p16 lab=shift_b}
+C {devices/ipin.sym} -400 320 0 0 {name=p17 lab=p1s}
+C {devices/ipin.sym} -400 340 0 0 {name=p18 lab=p1s_b}
 C {devices/opin.sym} -400 80 0 0 {name=p5 lab=y1}
 C {devices/opin.sym} -400 100 0 0 {name=p6 lab=y1_b}
 C {devices/opin.sym} -400 120 0 0 {name=p7 lab=y2}
@@ -135,7 +140,7 @@ C {devices/lab_pin.sym} 1420 470 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l66 lab=x_p}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l67 lab=set}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l68 lab=vdd}
-T {weak, so y1 moves only after the y2 pass gate has shut} 1340 550 0 0 0.2 0.2 {}
+T {weak: set and reset settle inside e3 to e4, before take} 1340 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=MNR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 470 0 1 {name=l69 lab=reset}
@@ -149,7 +154,7 @@ C {devices/lab_pin.sym} 220 720 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l74 lab=x_n}
 C {devices/lab_pin.sym} 220 780 0 1 {name=l75 lab=reset}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l76 lab=vdd}
-T {weak, so y1 moves only after the y2 pass gate has shut} 140 800 0 0 0.2 0.2 {}
+T {weak: set and reset settle inside e3 to e4, before take} 140 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=MP1A W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l77 lab=vdd}
@@ -168,7 +173,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 750 0 0 {name=MN1A W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 720 0 1 {name=l85 lab=y1}
 C {devices/lab_pin.sym} 1080 750 0 0 {name=l86 lab=reset}
-C {devices/lab_pin.sym} 1120 780 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1120 780 0 1 {name=l87 lab=y1_r}
 C {devices/lab_pin.sym} 1120 750 0 1 {name=l88 lab=vss}
 T {minimum} 1040 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=MN1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -196,7 +201,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MN2A W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 970 0 1 {name=l101 lab=y1_b}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l102 lab=set}
-C {devices/lab_pin.sym} 520 1030 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 520 1030 0 1 {name=l103 lab=y1_b_r}
 C {devices/lab_pin.sym} 520 1000 0 1 {name=l104 lab=vss}
 T {minimum} 440 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN2B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -206,48 +211,48 @@ C {devices/lab_pin.sym} 780 1000 0 0 {name=l106 lab=y1}
 C {devices/lab_pin.sym} 820 1030 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 820 1000 0 1 {name=l108 lab=vss}
 T {minimum} 740 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MNG W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MN1T W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 970 0 1 {name=l109 lab=held}
-C {devices/lab_pin.sym} 1080 1000 0 0 {name=l110 lab=latch_b}
-C {devices/lab_pin.sym} 1120 1030 0 1 {name=l111 lab=y1}
+C {devices/lab_pin.sym} 1120 970 0 1 {name=l109 lab=y1_r}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l110 lab=take}
+C {devices/lab_pin.sym} 1120 1030 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1120 1000 0 1 {name=l112 lab=vss}
-T {master pass gate, open while latch is low} 1040 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MPG W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {y1 takes reset only once p1m is off} 1040 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MP1T W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l113 lab=held}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l114 lab=latch}
-C {devices/lab_pin.sym} 1420 1030 0 1 {name=l115 lab=y1}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l114 lab=take}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l115 lab=y1_s}
 C {devices/lab_pin.sym} 1420 1000 0 1 {name=l116 lab=vdd}
-T {master pass gate, equal to the NMOS to cancel injection} 1340 1050 0 0 0.2 0.2 {}
+T {beside MP1A, so y1 pulls up freely outside take} 1340 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1000 0 0 {name=MPC1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 970 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 1680 1000 0 0 {name=l118 lab=held}
+C {devices/lab_pin.sym} 1680 1000 0 0 {name=l118 lab=m}
 C {devices/lab_pin.sym} 1720 1030 0 1 {name=l119 lab=y2_c1}
 C {devices/lab_pin.sym} 1720 1000 0 1 {name=l120 lab=vdd}
-T {clocked inverter, beats the keeper} 1640 1050 0 0 0.2 0.2 {}
+T {slave inverter on shift, beats the keeper} 1640 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1250 0 0 {name=MPC2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1220 0 1 {name=l121 lab=y2_c1}
-C {devices/lab_pin.sym} 180 1250 0 0 {name=l122 lab=latch_b}
+C {devices/lab_pin.sym} 180 1250 0 0 {name=l122 lab=shift_b}
 C {devices/lab_pin.sym} 220 1280 0 1 {name=l123 lab=y2_b}
 C {devices/lab_pin.sym} 220 1250 0 1 {name=l124 lab=vdd}
-T {clocked inverter, beats the keeper} 140 1300 0 0 0.2 0.2 {}
+T {slave inverter on shift, beats the keeper} 140 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=MNC2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1220 0 1 {name=l125 lab=y2_b}
-C {devices/lab_pin.sym} 480 1250 0 0 {name=l126 lab=latch}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l126 lab=shift}
 C {devices/lab_pin.sym} 520 1280 0 1 {name=l127 lab=y2_c2}
 C {devices/lab_pin.sym} 520 1250 0 1 {name=l128 lab=vss}
-T {clocked inverter, beats the keeper} 440 1300 0 0 0.2 0.2 {}
+T {slave inverter on shift, beats the keeper} 440 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MNC1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1220 0 1 {name=l129 lab=y2_c2}
-C {devices/lab_pin.sym} 780 1250 0 0 {name=l130 lab=held}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l130 lab=m}
 C {devices/lab_pin.sym} 820 1280 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 820 1250 0 1 {name=l132 lab=vss}
-T {clocked inverter, beats the keeper} 740 1300 0 0 0.2 0.2 {}
+T {slave inverter on shift, beats the keeper} 740 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1250 0 0 {name=MNY2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1220 0 1 {name=l133 lab=y2}
@@ -304,4 +309,88 @@ C {devices/lab_pin.sym} 1380 1500 0 0 {name=l162 lab=latch_b}
 C {devices/lab_pin.sym} 1420 1530 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1420 1500 0 1 {name=l164 lab=vss}
 T {minimum, releases the tail at once} 1340 1550 0 0 0.2 0.2 {}
-T {Tail strobe. Precharge releases on latch while the tail is held off on a slow inverter of latch_b, so the copy currents first pull x_p and x_n apart on their own. Started at once, the regeneration outruns the time step of the loop benches and comes out on either side.} 140 1650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1750 0 0 {name=MN2T W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 1720 0 1 {name=l165 lab=y1_b_r}
+C {devices/lab_pin.sym} 1080 1750 0 0 {name=l166 lab=take}
+C {devices/lab_pin.sym} 1120 1780 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 1120 1750 0 1 {name=l168 lab=vss}
+T {y1_b takes set only once p1m is off} 1040 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1750 0 0 {name=MP2T W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1720 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 1380 1750 0 0 {name=l170 lab=take}
+C {devices/lab_pin.sym} 1420 1780 0 1 {name=l171 lab=y1_b_s}
+C {devices/lab_pin.sym} 1420 1750 0 1 {name=l172 lab=vdd}
+T {beside MP2A, so y1_b pulls up freely outside take} 1340 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MPM1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1970 0 1 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l174 lab=y1}
+C {devices/lab_pin.sym} 220 2030 0 1 {name=l175 lab=m_c1}
+C {devices/lab_pin.sym} 220 2000 0 1 {name=l176 lab=vdd}
+T {master inverter, open only from e0 to e3} 140 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2000 0 0 {name=MPM2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 1970 0 1 {name=l177 lab=m_c1}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l178 lab=p1s_b}
+C {devices/lab_pin.sym} 520 2030 0 1 {name=l179 lab=m_c2}
+C {devices/lab_pin.sym} 520 2000 0 1 {name=l180 lab=vdd}
+T {master inverter, open only from e0 to e3} 440 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPM3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1970 0 1 {name=l181 lab=m_c2}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l182 lab=latch}
+C {devices/lab_pin.sym} 820 2030 0 1 {name=l183 lab=m_b}
+C {devices/lab_pin.sym} 820 2000 0 1 {name=l184 lab=vdd}
+T {master inverter, shut a slot before take} 740 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2000 0 0 {name=MNM3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=l185 lab=m_b}
+C {devices/lab_pin.sym} 1080 2000 0 0 {name=l186 lab=latch_b}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=l187 lab=m_c3}
+C {devices/lab_pin.sym} 1120 2000 0 1 {name=l188 lab=vss}
+T {master inverter, shut a slot before take} 1040 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2000 0 0 {name=MNM2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1970 0 1 {name=l189 lab=m_c3}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l190 lab=p1s}
+C {devices/lab_pin.sym} 1420 2030 0 1 {name=l191 lab=m_c4}
+C {devices/lab_pin.sym} 1420 2000 0 1 {name=l192 lab=vss}
+T {master inverter, open only from e0 to e3} 1340 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2000 0 0 {name=MNM1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 1970 0 1 {name=l193 lab=m_c4}
+C {devices/lab_pin.sym} 1680 2000 0 0 {name=l194 lab=y1}
+C {devices/lab_pin.sym} 1720 2030 0 1 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 1720 2000 0 1 {name=l196 lab=vss}
+T {master inverter, open only from e0 to e3} 1640 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2250 0 0 {name=MNMI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 2220 0 1 {name=l197 lab=m}
+C {devices/lab_pin.sym} 180 2250 0 0 {name=l198 lab=m_b}
+C {devices/lab_pin.sym} 220 2280 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 220 2250 0 1 {name=l200 lab=vss}
+T {minimum} 140 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2250 0 0 {name=MPMI W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 2220 0 1 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 480 2250 0 0 {name=l202 lab=m_b}
+C {devices/lab_pin.sym} 520 2280 0 1 {name=l203 lab=m}
+C {devices/lab_pin.sym} 520 2250 0 1 {name=l204 lab=vdd}
+T {minimum} 440 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2250 0 0 {name=MNMK W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 2220 0 1 {name=l205 lab=m_b}
+C {devices/lab_pin.sym} 780 2250 0 0 {name=l206 lab=m}
+C {devices/lab_pin.sym} 820 2280 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 820 2250 0 1 {name=l208 lab=vss}
+T {weak keeper, long so the master inverter wins} 740 2300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2250 0 0 {name=MPMK W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 2220 0 1 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1080 2250 0 0 {name=l210 lab=m}
+C {devices/lab_pin.sym} 1120 2280 0 1 {name=l211 lab=m_b}
+C {devices/lab_pin.sym} 1120 2250 0 1 {name=l212 lab=vdd}
+T {weak keeper, long so the master inverter wins} 1040 2300 0 0 0.2 0.2 {}
+T {Tail strobe. Precharge releases on latch while the tail is held off on a slow inverter of latch_b, so the copy currents first pull x_p and x_n apart on their own. Started at once, the regeneration outruns the time step of the loop benches and comes out on either side.} 140 2350 0 0 0.3 0.3 {}

@@ -15,7 +15,7 @@ set_timing_derate -late 1.05
 
 # drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk4x rst_n}]
-set phases [get_ports {p1m p2m p1s p2s latch}]
+set phases [get_ports {p1m p2m p1s p2s latch shift}]
 set_load 0.02 $phases
 
 # reset

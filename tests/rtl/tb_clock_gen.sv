@@ -8,7 +8,7 @@ module tb_clock_gen;
 
     logic clk4x = 1'b0;
     logic rst_n = 1'b0;
-    logic p1m, p2m, p1s, p2s, latch;
+    logic p1m, p2m, p1s, p2s, latch, shift;
 
     clock_gen dut (
         .clk4x(clk4x),
@@ -17,7 +17,8 @@ module tb_clock_gen;
         .p2m(p2m),
         .p1s(p1s),
         .p2s(p2s),
-        .latch(latch)
+        .latch(latch),
+        .shift(shift)
     );
 
     always #(period / 2.0) clk4x = !clk4x;
@@ -30,37 +31,37 @@ module tb_clock_gen;
     initial verbose = $test$plusargs("verbose");
 
     // slot table
-    // Bits are p1m p2m p1s p2s latch for the slot that starts at edge eN.
-    function automatic logic [4:0] expected_slot(int slot);
+    // Bits are p1m p2m p1s p2s latch shift for the slot that starts at edge eN.
+    function automatic logic [5:0] expected_slot(int slot);
         case (slot)
-            0: return 5'b00110;
-            1: return 5'b10100;
-            2: return 5'b10100;
-            3: return 5'b10100;
-            4: return 5'b00111;
-            5: return 5'b01010;
-            6: return 5'b01010;
-            7: return 5'b01010;
-            default: return 5'bxxxxx;
+            0: return 6'b101000;
+            1: return 6'b101000;
+            2: return 6'b101000;
+            3: return 6'b101010;
+            4: return 6'b010110;
+            5: return 6'b010100;
+            6: return 6'b010101;
+            7: return 6'b010100;
+            default: return 6'bxxxxxx;
         endcase
     endfunction
 
-    localparam logic [4:0] reset_state = 5'b11000;
+    localparam logic [5:0] reset_state = 6'b110000;
 
     // unknowns at every edge after the release
     logic released = 1'b0;
 
     always @(posedge clk4x or negedge clk4x)
-        if (released && (^{p1m, p2m, p1s, p2s, latch} === 1'bx)) begin
+        if (released && (^{p1m, p2m, p1s, p2s, latch, shift} === 1'bx)) begin
             unknowns++;
-            if (verbose) $display("%t unknown output %b", $realtime, {p1m, p2m, p1s, p2s, latch});
+            if (verbose) $display("%t unknown output %b", $realtime, {p1m, p2m, p1s, p2s, latch, shift});
         end
 
     // outputs that move away from a clock edge
     realtime last_edge = 0.0;
     always @(posedge clk4x or negedge clk4x) last_edge = $realtime;
 
-    always @(p1m or p2m or p1s or p2s or latch)
+    always @(p1m or p2m or p1s or p2s or latch or shift)
         if (released && $realtime - last_edge > 2.0) begin
             errors++;
             if (verbose) $display("%t output moved %0.2f ns after a clock edge", $realtime, $realtime - last_edge);
@@ -74,24 +75,22 @@ module tb_clock_gen;
         released = 1'b1;
         while (rising < 3) begin
             #0.1;
-            if ({p1m, p2m, p1s, p2s, latch} !== reset_state) begin
+            if ({p1m, p2m, p1s, p2s, latch, shift} !== reset_state) begin
                 errors++;
-                if (verbose) $display("%t before e0: %b, expected reset state", $realtime, {p1m, p2m, p1s, p2s, latch});
+                if (verbose) $display("%t before e0: %b, expected reset state", $realtime, {p1m, p2m, p1s, p2s, latch, shift});
             end
             @(clk4x);
             if (clk4x) rising++;
         end
         for (int sample = 0; sample < sample_count; sample++)
             for (int slot = 0; slot < 8; slot++) begin
-                logic [4:0] want;
+                logic [5:0] want;
                 want = expected_slot(slot);
-                // p2s has no earlier sample to carry over at the first e0
-                if (sample == 0 && slot == 0) want[1] = 1'b0;
                 #(period / 4.0);
-                if ({p1m, p2m, p1s, p2s, latch} !== want) begin
+                if ({p1m, p2m, p1s, p2s, latch, shift} !== want) begin
                     errors++;
                     if (verbose) $display("%t sample %0d slot %0d: %b, expected %b", $realtime, sample, slot,
-                             {p1m, p2m, p1s, p2s, latch}, want);
+                             {p1m, p2m, p1s, p2s, latch, shift}, want);
                 end
                 @(clk4x);
             end
@@ -100,9 +99,9 @@ module tb_clock_gen;
     initial begin
         // power-up reset, released between edges
         #(3.3 * period);
-        if ({p1m, p2m, p1s, p2s, latch} !== reset_state) begin
+        if ({p1m, p2m, p1s, p2s, latch, shift} !== reset_state) begin
             errors++;
-            if (verbose) $display("%t in reset: %b", $realtime, {p1m, p2m, p1s, p2s, latch});
+            if (verbose) $display("%t in reset: %b", $realtime, {p1m, p2m, p1s, p2s, latch, shift});
         end
         @(negedge clk4x) #(period / 5.0) rst_n = 1'b1;
         run_after_release(samples);
@@ -112,9 +111,9 @@ module tb_clock_gen;
         released = 1'b0;
         rst_n = 1'b0;
         #1;
-        if ({p1m, p2m, p1s, p2s, latch} !== reset_state) begin
+        if ({p1m, p2m, p1s, p2s, latch, shift} !== reset_state) begin
             errors++;
-            if (verbose) $display("%t asynchronous reset: %b", $realtime, {p1m, p2m, p1s, p2s, latch});
+            if (verbose) $display("%t asynchronous reset: %b", $realtime, {p1m, p2m, p1s, p2s, latch, shift});
         end
         repeat (5) @(posedge clk4x);
         @(negedge clk4x) #(period / 2.0 - 0.2) rst_n = 1'b1;
