@@ -234,8 +234,8 @@ Findings on the first whole circuit
    * - R9
      - y[n-2] took y[n-1] through a hold race with 0.21 ns of margin at fast_hot.
      - serious
-     - y[n-1] takes the decision after p1m has fallen and y[n-2] takes y[n-1] on a shift phase of its own at e6.
-     - tb_comparator, tb_clocks (clock_gap, clock_edges)
+     - y[n-1] takes the decision on take, latch gated by p1m_b at the memory switches; y[n-2] is a master open from e0 to e3 and a slave on a shift phase of its own at e6, so each latch shuts a slot before its input moves.
+     - signoff sim signoff/eurus_if.toml tb_comparator at typical, slow_cold and fast_hot, schematic (comparator_register_hold: 19.37 ns least, lag and decision errors 0), and tb_clocks at the same corners (clock_take_gap: 0.285 ns least, clock_gap, clock_edges)
 
 Findings on the changes after the first circuit
 -----------------------------------------------
@@ -252,8 +252,8 @@ Findings on the changes after the first circuit
    * - P6
      - The incremental levers give about 0.93 dB at slow_cold against the 1.6 dB needed within 4.8 mW.
      - serious
-     - The memory phases are to meet at e0 and e4, kept apart by the drivers' interlocks, for a window near 73 ns, and the MIM to grow with it. Not built yet.
-     - tb_noise rows and memory_window on the pending list; tb_clocks, tb_memcell once built
+     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window of 73.4 to 74.1 ns; the MIM is still to grow with it.
+     - signoff sim signoff/eurus_if.toml tb_clocks at typical, slow_cold and fast_hot, schematic (clock_gap 0.285 ns least, clock_edges 0) for the window; tb_noise rows and memory_window on the pending list for the noise
    * - P7
      - lvt memory devices close the memory drain's window (sum near 61 mV at fast_hot).
      - serious

@@ -4,21 +4,29 @@ These notes keep what each block's benches showed while it was designed, and eve
 
 ## Clock path, comparator and DAC
 
-The clock generator is checked in Icarus by tests/rtl/tb_clock_gen.sv through `scripts/clock_gen_check.sh`: two resets (one released between clk4x edges, one 0.2 ns before a rising edge) and 40 samples after each give `errors = 0` and `unknowns = 0`. In a scratch copy the bench failed on two planted changes (the latch phase without its falling-edge term gave 80 errors, an unknown reset value of the slot counter 640 errors and 640 unknowns). Yosys maps the module to 13 flip-flops, three of them on the falling edge, and 13 gates.
+The phase map gives each memory phase half a sample: p1m and p1s are high from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and shift from e6 to e7. The memory phases meet at e0 and e4, and clock_gen gives one edge there; clock_drivers orders it at the switch gates. At e4 p1m falls at once, p1s falls and p2s rises once p1m is down at the gates (each steering pair making before it breaks), and p2m rises once p1s is off and p2s on, read back at the gates through an inverter each; e0 is the mirror. A steering phase therefore stays on until its own memory phase is off, and a memory phase rises only once both steering pairs have changed, so the routed generator's spread between phases (up to 0.9 ns at slow) moves the edges but not their order. The comparator's take phase, on which y[n-1] takes the decision, is latch gated by p1m_b, the complement taken at the memory switches. In reset p1m_i and p2m_i are both high; the o211ai of each memory phase lets it rise without the steering change while the other memory input is high, so the drivers start with both memory phases on and both steering phases off.
 
-tb_clocks runs ten samples after reset through the co-simulated generator, the bridges and clock_drivers, with native switch devices of the summed switch width of both resonators and the DAC on each phase as gate loads, plus 80 fF of routing a phase (an estimate until layout). A memory switch counts as open below 0.75 V, a steering switch as closed above it, and the latch counts from 0.3 V.
+The clock generator is checked in Icarus by tests/rtl/tb_clock_gen.sv through `scripts/clock_gen_check.sh`: two resets (one released between clk4x edges, one 0.2 ns before a rising edge) and 40 samples after each, against the slot table of the six outputs, give `errors = 0` and `unknowns = 0` (signoff sim, tb_clock_gen). The planted fault tests/faults/latch_two_slots.patch keeps latch high from e3 to e6 and gives 80 errors (applied by hand with git apply and reverted; the configuration's fault run was not made). p1m is rise_first alone, which is set in reset, so p1m does not move at the first e0 where the hold flag falls; p1s is rise_first gated by the hold flag, latch a single falling-edge flag and shift a rising-edge flag gated by a falling-edge one.
+
+tb_clocks runs ten samples after reset through the co-simulated generator, the bridges and clock_drivers, with native switch devices of the summed switch width of both resonators and the DAC on each phase as gate loads, plus 80 fF of routing a phase (an estimate until layout). A memory switch counts as open below 0.75 V, a steering switch as closed above it, and take and shift count from 0.3 V. Figures from `signoff sim signoff/eurus_if.toml tb_clocks`, schematic:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| least gap, memory fall to steering or latch rise (ns) | 0.382 | 0.568 | 0.307 |
-| memory fall to opposite steering rise (ns) | 0.539 | 0.782 | 0.444 |
-| p1m fall to latch rise (ns) | 0.382 | 0.568 | 0.307 |
+| least gap of the order (ns, row clock_gap) | 0.357 | 0.528 | 0.285 |
+| e4: p1m fall to p1s fall (ns) | 0.731 | 1.018 | 0.605 |
+| e4: p1m fall to p2s rise (ns) | 0.601 | 0.875 | 0.492 |
+| e4: p1s fall or p2s rise to p2m rise (ns) | 0.382 | 0.528 | 0.311 |
+| e0: p2m fall to p2s fall (ns) | 0.692 | 0.978 | 0.568 |
+| e0: p2m fall to p1s rise (ns) | 0.594 | 0.848 | 0.484 |
+| e0: p2s fall or p1s rise to p1m rise (ns) | 0.385 | 0.533 | 0.310 |
+| p1m fall to take rise (ns, row clock_take_gap) | 0.357 | 0.536 | 0.285 |
+| shift inside p1s low (ns) | 19.44 | 19.72 | 19.32 |
 | wrong edges | 0 | 0 | 0 |
-| lowest crossing of the steering pairs p1s, p2s (V) | 1.757, 1.654 | 1.686, 1.606 | 1.835, 1.695 |
-| slowest edge, 10 to 90% (ns) | 0.374 | 0.508 | 0.333 |
-| clock-path current, aggressor excluded (uA) | 12.6 | 11.8 | 13.7 |
+| lowest crossing of the steering pairs p1s, p2s (V) | 1.757, 1.668 | 1.686, 1.620 | 1.835, 1.715 |
+| slowest edge, 10 to 90% (ns) | 0.369 | 0.504 | 0.328 |
+| clock-path current, aggressor excluded (uA) | 13.9 | 12.9 | 15.1 |
 
-The steering pairs never both go low, so the steering is make-before-break at every corner.
+p1m is above 0.75 V for 73.9 ns at typical, 73.4 ns at slow_cold and 74.1 ns at fast_hot of the 75 ns sample (from the edge times of the same runs), against 56 ns with whole slots. The steering pairs never both go low, so the steering is make-before-break at every corner. tb_clocks took 223 s of CPU at typical. tb_clock_flow with the new output in the SDC's output-delay list gave `violations = 0`, `slack_slow_ns = 0.626` and `slack_fast_ns = 0.151`, the same as before (signoff sim, tb_clock_flow).
 
 tb_dac sweeps both codes with the outputs held from 0.75 to 0.95 V, the range of resonator 1's input node, with I_REF from a bench-side copy of the bias (vdd/4 over a res_high_po copy of R_REF) because the bias block had not joined yet.
 
@@ -30,18 +38,25 @@ tb_dac sweeps both codes with the outputs held from 0.75 to 0.95 V, the range of
 | steepest output conductance (nS) | 135 | 108 | 229 |
 | I_REF (uA) | 14.95 | 12.88 | 17.63 |
 
-tb_comparator drives the latch phase from a bench source through 100 ohm and steps the input current every sample over a pattern from 5 nA to 12 uA.
+The comparator decides at e3 on resonator 2's B1 copy, which holds through p1m, and holds its decision regenerated until its precharge at e5. y[n-1] (y1) is a NOR latch whose set and reset pass through a series device on take, so it takes the decision only once p1m is off at the gates, about 1 ns after e4. y[n-2] (y2) is a master and a slave: the master is a clocked inverter from y1 that is open only while p1s is high and latch low (e0 to e3), and the slave takes the master on shift (e6 to e7), while both DAC outputs are dumped. The master shuts a slot before take can move y1, and the slave shuts at e7, a slot before the master can open again at e0, so neither register races. The input stage, the precharge, the cross-coupled pair and the strobe are unchanged, so the offset is too.
+
+tb_comparator drives latch, take (0.8 ns after latch would rise at e4, as from the drivers), shift and p1s through kit inverters, and steps the input current 1 ns after e4, where B1 begins to sample and its copy moves while the comparator still holds, over a pattern from 5 nA to 12 uA. Figures from `signoff sim signoff/eurus_if.toml tb_comparator`, schematic:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 0 | 0 | 0 |
+| wrong y2 against the y1 of the sample before | 0 | 0 | 0 |
 | smallest input resolved (nA) | 5 | 5 | 5 |
 | hysteresis bound (nA) | below 5 | below 5 | below 5 |
-| latch to y1 / y2 (ns) | 1.006 / 0.866 | 1.451 / 2.347 | 0.784 / 0.587 |
-| hold margin of the y2 register (ns) | 0.336 | 0.515 | 0.213 |
-| input node range (V) | 0.645 to 0.926 | 0.644 to 0.913 | 0.656 to 0.952 |
+| latch to set or reset, inputs of 20 nA and more (ns) | 0.796 | 1.265 | 0.571 |
+| take to y1 / shift to y2 (ns) | 0.534 / 0.750 | 0.735 / 2.617 | 0.420 / 0.464 |
+| hold margin of the master at e3 / the slave at e7 (ns) | 19.71 / 19.40 | 19.76 / 19.37 | 19.69 / 19.42 |
+| wrong decisions at the loop's time step, inputs of 1 uA and more | 0 | 0 | 4 |
+| input node range (V) | 0.646 to 0.871 | 0.644 to 0.866 | 0.657 to 0.888 |
 
-The y2 register takes y1 through a hold race (weak pull-ups slow y1), and its margin is only 0.21 ns at fast_hot. The hysteresis was bounded, not searched for.
+The decision is made well inside e3 to e4 at every corner, and the input step 1 ns after e4 does not move the held decision. The register hold margin, 0.21 ns at fast_hot in the first circuit, is now about a slot at every corner (row comparator_register_hold). Each run took 4 to 5 minutes of one core. The hysteresis was bounded, not searched for.
+
+A 40-clock scratch pilot of the whole modulator at typical (tb_modulator cut to 40 clocks, scratch configuration, schematic, the y2 master at its first width of 1 um, see below) ran in 278 s of analysis time and 281 s of CPU, read 5.42 mW, and kept every memory pair's state ratio below 0.60 (resonator 1 at most 0.49, resonator 2 at most 0.60), so the loop stays bounded under the new phase map over those clocks. Its tone was not read: 40 clocks are too few for the tone reader, and no 400-clock run was made.
 
 ### DAC2 level 5 to 11% off
 With every bias port fed I_REF, the 1:4 scaling of DAC2 came from a W=8 reference of two or four fingers against a W=2 single-finger output, which gave +5% on the PMOS side and -11% on the NMOS side. In these models a multi-finger device is not the same as that many repeated single devices, even at equal finger width. The reference is now four repeated instances of the output device, and the error is 0.28% at typical.
@@ -52,9 +67,17 @@ The PMOS main device sat at the edge of triode (0.28 V across it), because the c
 ### Benches that printed nothing
 tb_clocks and tb_dac printed no figures, because a `let` vector belongs to the plot that is current when it is made, so `linearize` and each `dc` hid the constants. Both decks now carry them across (tb_dac runs two DAC instances in one sweep).
 
-### New phase map, not landed
+### The plan's shift phase would have fed y[n-1] to both DAC outputs
+The phase map lets y[n-1] take the decision once p1m has fallen (e4) and y[n-2] take y[n-1] on shift (e6). Taken as written, y2 would copy y1 after y1 already holds the new decision, so from e6 to the next e4 both bits would be the same, and in the next p1s window DAC out1 would feed resonator 1 with y[n-1] instead of y[n-2] (the loop equations need d1·y[n-2] into resonator 1 and d2·y[n-1] into resonator 2, Whole modulator). y2 is therefore a master and a slave: the master copies y1 while p1s is high and latch low (e0 to e3), when y1 still holds the previous decision, and the slave takes the master on shift. Both registers still shut a slot before their input can move, which is what the plan asks of shift.
 
-A first cut of the clock generator with the plan's new phase map (p1m and p1s from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and a new shift phase from e6 to e7) passed tb_clock_gen in Icarus with 0 errors and 0 unknowns, and the latch fault, widened to e3 to e7, gave 160 errors there. It was not merged. Its memory phases meet at e0 and e4, so clock_drivers must order the edges there (memory falls, the steering pair changes making before it breaks, the other memory phase rises), and neither that chain, nor the comparator's y[n-1] gate on the buffered complement of p1m, nor y[n-2] on the shift phase, nor the sixth bridge output was built. The flow's constraints also need the new output: with shift missing from the output-delay list, check_setup was not clean and tb_clock_flow gave no figure. Merged alone, the generator would have let the memory phases overlap at the switch gates. The memory window stays at 56 ns and the work is on the pending list (memory_window).
+### The y2 master lost to its keeper at slow_cold
+With three series pfet_01v8 of 1 um in the master's clocked inverter, the first tb_comparator runs gave no wrong y2 at typical and fast_hot but 7 at slow_cold (of 15 cycles compared): y2 stayed high, because the stack could not pull the master node up against the 0.42/1 keeper at ss, -20 C and 1.71 V. The three PMOS are now 2 um wide, and slow_cold gives 0 (the figures above are from the widened master at all three corners).
+
+### More wrong decisions at the loop's time step at fast_hot
+At the 1 ns time step of the loop benches the comparator made 4 wrong decisions at fast_hot on inputs of 1 uA and more (5 with the first master width), against 1 before the phase map changed; typical and slow_cold give 0, and with the bench's 20 ps step every corner decides right down to 5 nA. The decision itself did not change (same input stage and strobe); what changed is that the latch now rises at e3 and the bench's input steps 1 ns after e4, while the comparator holds. We did not find which of the two the coarse step gets wrong. The row comparator_loop_step stays on the pending list.
+
+### Benches whose phases assume the old map
+tb_memcell drives its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots (lines 23 to 30), and its settling steps follow the same slots (lines 49 and 50). tb_resonator runs through the clock path and so has the new map, but it reads the held copies 1 ns before e5 "while p1s is still high" (lines 78 and 88), its impulse runs to 5 ns after e4 into a p1s window that now ends about 1.5 ns after e4 (lines 32 to 39), and its gap reading takes the latch rise after e4 (lines 100 to 130), which now comes at the next sample's e3. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). None of these was rerun, and the MIM capacitances were not grown for the longer window, so the noise and settling rows have not moved.
 
 ## Input buffer and bias block
 
