@@ -44,6 +44,7 @@ DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 test: all
 	tclsh tests/tone_test.tcl
+	tclsh tests/settle_test.tcl
 	@mkdir -p build/test
 	@(signoff run $(CONFIG) -j $(MODEL_CORES) > build/test/$(notdir $(basename $(CONFIG))).log 2>&1; \
 	  echo $$? > build/test/$(notdir $(basename $(CONFIG))).status) & \

@@ -1,4 +1,4 @@
-eurus-if memory cell at the A2 position: conductance ratio, node loss and settling
+eurus-if memory cell at the A2 and B1 positions: conductance ratio, node loss and settling
 
 .include $ROOT/benches/common/env.spice
 
@@ -14,20 +14,30 @@ Fib2 ib2 vss Vref_sense 1
 
 * phases
 * Bench-side pulses with 0.3 ns edges behind 100 ohm until the clock drivers
-* are joined. The DC values only serve the operating points below.
+* are joined. The DC values only serve the operating points below. window is
+* the memory phase's high time: three slots today (e1 to e4), four slots less
+* a gap in the plan's phase map, where the memory phases meet at e0 and e4 and
+* the steering changes half a gap after one falls and half a gap before the
+* other rises. lead is the memory rise after e0 or e4, and the steering rises
+* steer_on after it and falls steer_off after the next one.
 .param slot = {clk4x_period / 2}
 .param period = {8 * slot}
 .param start = 100n
 .param edge = 0.3n
 .param gap = 1n
-Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + slot} {edge} {edge} {3 * slot - edge} {period})
-Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + slot} {edge} {edge} {3 * slot - edge} {period})
-Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
-Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 5 * slot} {edge} {edge} {3 * slot - edge} {period})
-Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
-Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {5 * slot - gap - edge} {period})
+.param window = {3 * slot}
+.param lead = {4 * slot - window}
+.param steer_on = {min(gap, lead - gap / 2)}
+.param steer_off = {lead - max(0, 1.5 * gap - lead)}
+.param steer_high = {4 * slot + steer_off - steer_on - edge}
+Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + lead} {edge} {edge} {window - edge} {period})
+Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + lead} {edge} {edge} {window - edge} {period})
+Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + lead} {edge} {edge} {window - edge} {period})
+Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + lead} {edge} {edge} {window - edge} {period})
+Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + steer_on} {edge} {edge} {steer_high} {period})
+Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + steer_on} {edge} {edge} {steer_high} {period})
+Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + steer_on} {edge} {edge} {steer_high} {period})
+Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + steer_on} {edge} {edge} {steer_high} {period})
 Rp1m p1m_source p1m 100
 Rp1m_b p1m_b_source p1m_b 100
 Rp2m p2m_source p2m 100
@@ -39,15 +49,19 @@ Rp2s_b p2s_b_source p2s_b 100
 
 * input into A, in units of J
 * Vjbias carries J in volts, set from an operating point before the runs.
-* The input is steered in on p1s, as the buffer's and the DAC's will be.
-* After four clocks for the common mode, A1 takes -0.8 J in clock 4 and
-* +1.52 J in clock 5, so A2 steps from +0.8 J to -0.72 J (its p side from
-* 1.8 J down to 0.28 J) in clock 5. Clock 6 adds nothing, so A2 samples the
-* same state again from a settled start.
+* The input is steered in on p1s, as the buffer's and the DAC's will be, and
+* leaves once A1 has opened. After four clocks for the common mode, A1 takes
+* -0.8 J in clock 4 and +1.52 J in clock 5, so A2 steps from +0.8 J to -0.72 J
+* (its p side from 1.8 J down to 0.28 J) in clock 5. Clock 6 adds nothing, so
+* A2 samples the same state again from a settled start.
 .param step = {start + 4 * period}
+.param input_on = {steer_on}
+.param input_off = {4 * slot + max(steer_off - 1n, edge)}
+.param input_end = {4 * slot + steer_off}
 Vshape shape vss DC 0 PWL(0 0
-+ {step + gap} 0 {step + gap + 1n} -0.8 {step + 5 * slot - 1n} -0.8 {step + 5 * slot} 0
-+ {step + period + gap} 0 {step + period + gap + 1n} 1.52 {step + period + 5 * slot - 1n} 1.52 {step + period + 5 * slot} 0)
++ {step + input_on} 0 {step + input_on + 1n} -0.8 {step + input_off} -0.8 {step + input_end} 0
++ {step + period + input_on} 0 {step + period + input_on + 1n} 1.52 {step + period + input_off} 1.52
++ {step + period + input_end} 0)
 Vjbias jbias vss 96u
 Bin_p vss a_p I = v(jbias, vss) * v(shape, vss)
 Bin_n vss a_n I = -v(jbias, vss) * v(shape, vss)
@@ -79,6 +93,53 @@ XM ga1_p ga1_n ca1_p ca1_n vcm_a1 gb1_p gb1_n cb1_p cb1_n vcm_b1 a_p a_n b_n b_p
 * A second cell sampling for good takes the k2 and output copies.
 XB1 hb_p hb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1_b1
 XB b_p b_n gb_p gb_n cb_p cb_n vcm_b vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1_a2
+
+.csparam window_now = {window}
+
+* B1 under test
+* A second circuit like the first, where the cell that samples on p2m is the
+* B1 position with mirror_r1 on its gates as in the resonator: the two k1
+* copies and the output copy on its gate, their cascodes on its cascode gate.
+* Its held partner is the B2 position, and both gates are held at vref in the
+* operating points. The input starts as the partner's memory phase rises: with
+* no copy on this node, an input steered in earlier would push the node into
+* the holding cell's triode before any cell samples. The phases have their own 100 ohm. The copies' outputs go into sources at
+* vref, where a summing node would sit. The circuit has its own bias sinks,
+* because a mirror's diodes would share a sink, and its own ground bond, so
+* that the first circuit's figures do not move with it.
+Lbond_d vss_d bond_d 2n
+Rbond_d bond_d 0 0.5
+Fib0_d ib0_d vss_d Vref_sense 1
+Fib1_d ib1_d vss_d Vref_sense 1
+Fib2_d ib2_d vss_d Vref_sense 1
+Vshape_d shape_d vss DC 0 PWL(0 0
++ {step + lead} 0 {step + lead + 1n} -0.8 {step + input_off} -0.8 {step + input_end} 0
++ {step + period + lead} 0 {step + period + lead + 1n} 1.52 {step + period + input_off} 1.52
++ {step + period + input_end} 0)
+Bin_d_p vss_d d_p I = v(jbias, vss) * v(shape_d, vss)
+Bin_d_n vss_d d_n I = -v(jbias, vss) * v(shape_d, vss)
+Ehold_d1_p hold_d1_p vss_d vref_d vss_d 1
+Ehold_d1_n hold_d1_n vss_d vref_d vss_d 1
+Rhold_d1_p hold_d1_p gd1_p 1T
+Rhold_d1_n hold_d1_n gd1_n 1T
+Ehold_d2_p hold_d2_p vss_d vref_d vss_d 1
+Ehold_d2_n hold_d2_n vss_d vref_d vss_d 1
+Rhold_d2_p hold_d2_p gd2_p 1T
+Rhold_d2_n hold_d2_n gd2_n 1T
+Rp1m_d p1m_source p1m_d 100
+Rp1m_b_d p1m_b_source p1m_b_d 100
+Rp2m_d p2m_source p2m_d 100
+Rp2m_b_d p2m_b_source p2m_b_d 100
+Rp1s_d p1s_source p1s_d 100
+Rp1s_b_d p1s_b_source p1s_b_d 100
+Rp2s_d p2s_source p2s_d 100
+Rp2s_b_d p2s_b_source p2s_b_d 100
+XD1 d_p d_n gd1_p gd1_n cd1_p cd1_n vcm_d1 p1m_d p1m_b_d vref_d vbn_d ib0_d ib1_d vbf_d vdd vss_d memcell_r1_a2
+XD2 d_p d_n gd2_p gd2_n cd2_p cd2_n vcm_d2 p2m_d p2m_b_d vref_d vbn_d ib0_d ib1_d vbf_d vdd vss_d memcell_r1_b1
+XMD gd1_p gd1_n cd1_p cd1_n vcm_d1 gd2_p gd2_n cd2_p cd2_n vcm_d2 e_p e_n e_n e_p e_n e_p
++ p1s_d p1s_b_d p2s_d p2s_b_d ib0_d ib1_d ib2_d vbn_d vref_d vbf_d vdd vss_d mirror_r1
+Esink_p e_p vss_d vref_d vss_d 1
+Esink_n e_n vss_d vref_d vss_d 1
 
 .control
 set num_threads=1
@@ -172,11 +233,17 @@ echo "ratio_error_pct = $&ratio_worst"
 echo "node_loss_pct = $&loss_worst"
 
 * settling
-* A2's state at the end of its window is compared with the state it settles
-* to, which is A1's held state times the static transfer that the settled
-* second window shows. States are half the p-n difference of the memory
-* currents. The phase sources go back to their pulses' starting values first.
+* The state of the cell under test over its window in clock 5 is compared with
+* the state it settles to, its held partner's state at the end of the window
+* times the static transfer that the settled window of clock 6 shows. States
+* are half the p-n difference of the memory currents; errors are in % of
+* 0.8 J. The error at the window's end is printed as settle_end; the figure
+* is the envelope at the end that scripts/settle.tcl fits to the last part of
+* the window from the trace in settle.txt, because a response that rings or
+* crosses zero near the end reads small at one instant. The phase sources go
+* back to their pulses' starting values first.
 alter Vshape dc = 0
+alter Vshape_d dc = 0
 alter Vp1m dc = 0
 alter Vp1m_b dc = $vdig
 alter Vp2m dc = 0
@@ -186,35 +253,60 @@ alter Vp1s_b dc = $vdig
 alter Rhold2_p resistance = 1e12
 alter Rhold2_n resistance = 1e12
 save @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id] cb1_p ca2_p ca2_n
++ @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xd2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd2.xmmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xd1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd1.xmmn.msky130_fd_pr__nfet_01v8[id] ca2_p cd2_p
 tran 0.1n 1.2u
 let slot = 18.7406n
 let period = 8 * slot
+let window = const.window_now
 let t1 = 100n + 5 * period + 8 * slot - 0.5n
 let t2 = 100n + 6 * period + 8 * slot - 0.5n
-meas tran a2p_1 find @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a2n_1 find @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a1p_1 find @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a1n_1 find @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t1
-meas tran a2p_2 find @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a2n_2 find @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a1p_2 find @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] at=$&t2
-meas tran a1n_2 find @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id] at=$&t2
-let t0 = t1 - 3 * slot
-meas tran cascode_before find v(ca2_p) at=$&t0
-meas tran cascode_after find v(ca2_p) at=$&t1
-let bias = (a2p_2 + a2n_2) / 2
-let low_side = a2p_1 / bias
-let held_1 = (a1p_1 - a1n_1) / 2
-let held_2 = (a1p_2 - a1n_2) / 2
-let state_1 = (a2p_1 - a2n_1) / 2
-let state_2 = (a2p_2 - a2n_2) / 2
-let transfer = -state_2 / held_2
-let settle = 100 * abs(state_1 + transfer * held_1) / (0.8 * bias)
-let cascode_step = cascode_after - cascode_before
-echo "A2 low side at $&low_side J of $&bias A, static transfer $&transfer"
-echo "A2 cascode gate step over the window: $&cascode_step V"
-echo "settle_error_pct = $&settle"
+let t0 = t1 - window + 0.5n
+foreach position a2 b1
+  strcmp other $position a2
+  if $other = 0
+    set cell = xa2
+    set partner = xa1
+    set cascode = ca2_p
+  else
+    set cell = xd2
+    set partner = xd1
+    set cascode = cd2_p
+  end
+  let cell_p = @m.{$cell}.xmmp.msky130_fd_pr__nfet_01v8[id]
+  let cell_n = @m.{$cell}.xmmn.msky130_fd_pr__nfet_01v8[id]
+  let partner_p = @m.{$partner}.xmmp.msky130_fd_pr__nfet_01v8[id]
+  let partner_n = @m.{$partner}.xmmn.msky130_fd_pr__nfet_01v8[id]
+  let state = (cell_p - cell_n) / 2
+  foreach device cell_p cell_n partner_p partner_n
+    meas tran current_1 find $device at=$&t1
+    meas tran current_2 find $device at=$&t2
+    let {$device}_1 = current_1
+    let {$device}_2 = current_2
+  end
+  let low_1 = cell_p_1
+  let state_1 = (cell_p_1 - cell_n_1) / 2
+  let state_2 = (cell_p_2 - cell_n_2) / 2
+  let held_1 = (partner_p_1 - partner_n_1) / 2
+  let held_2 = (partner_p_2 - partner_n_2) / 2
+  let bias = (cell_p_2 + cell_n_2) / 2
+  meas tran cascode_before find v($cascode) at=$&t0
+  meas tran cascode_after find v($cascode) at=$&t1
+  let transfer = -state_2 / held_2
+  let err_{$position} = 100 * (state + transfer * held_1) / (0.8 * bias)
+  let settle_end = 100 * abs(state_1 + transfer * held_1) / (0.8 * bias)
+  let low_side = low_1 / bias
+  let cascode_step = cascode_after - cascode_before
+  echo "$position low side at $&low_side J of $&bias A, static transfer $&transfer"
+  echo "$position cascode gate step over the window: $&cascode_step V"
+  echo "settle_{$position}_end_pct = $&settle_end"
+end
+let t_end = err_a2 * 0 + t1
+let window = err_a2 * 0 + window
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt err_a2 err_b1 t_end window
 .endc
 
 .end
