@@ -2,6 +2,9 @@ eurus-if memory cell at the A2 and B1 positions: conductance ratio, node loss an
 
 .include $ROOT/benches/common/env.spice
 
+* holds the aggressor's input low while the settling runs without it
+Raggressor_hold aggressor_in vss 1meg
+
 * bias currents
 * The bias block is not joined yet. I_REF is vdd/4 across a res_high_po copy
 * of R_REF, sensed and mirrored into one sink on each bias input.
@@ -13,31 +16,38 @@ Fib1 ib1 vss Vref_sense 1
 Fib2 ib2 vss Vref_sense 1
 
 * phases
-* Bench-side pulses with 0.3 ns edges behind 100 ohm until the clock drivers
-* are joined. The DC values only serve the operating points below. window is
-* the memory phase's high time: three slots today (e1 to e4), four slots less
-* a gap in the plan's phase map, where the memory phases meet at e0 and e4 and
-* the steering changes half a gap after one falls and half a gap before the
-* other rises. lead is the memory rise after e0 or e4, and the steering rises
-* steer_on after it and falls steer_off after the next one.
+* Bench-side pulses with 0.3 ns edges behind 100 ohm, on the plan's phase map:
+* p1m and p1s high from e0 to e4, p2m and p2s from e4 to e8. At each boundary
+* the memory phase that was high falls first, the steering pair changes (the
+* incoming phase rising before the outgoing one falls, make-before-break) and
+* the other memory phase rises last. The gaps are the longest that tb_clocks
+* measures through clock_gen and clock_drivers, those of slow_cold (at slow
+* and hot they are 0.03 ns shorter), at every corner, so the window is never
+* longer than the drivers give. Each boundary starts path after a clk4x edge,
+* where the clock path puts the memory fall (0.87 ns from the edge to 0.75 V
+* at the switch gate at slow and hot in tb_clocks), so the aggressor, which
+* toggles on clk4x edges, kicks the cells where it will in the modulator.
+* window is the memory phase's high time.
 .param slot = {clk4x_period / 2}
 .param period = {8 * slot}
-.param start = 100n
+.param path = 0.7n
+.param start = {0.5n + 6 * slot + path}
 .param edge = 0.3n
-.param gap = 1n
-.param window = {3 * slot}
-.param lead = {4 * slot - window}
-.param steer_on = {min(gap, lead - gap / 2)}
-.param steer_off = {lead - max(0, 1.5 * gap - lead)}
-.param steer_high = {4 * slot + steer_off - steer_on - edge}
-Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + lead} {edge} {edge} {window - edge} {period})
-Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + lead} {edge} {edge} {window - edge} {period})
-Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + lead} {edge} {edge} {window - edge} {period})
-Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + lead} {edge} {edge} {window - edge} {period})
-Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + steer_on} {edge} {edge} {steer_high} {period})
-Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + steer_on} {edge} {edge} {steer_high} {period})
-Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + steer_on} {edge} {edge} {steer_high} {period})
-Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + steer_on} {edge} {edge} {steer_high} {period})
+* memory fall to the incoming steering rise (make) and to the outgoing
+* steering fall (break), and to the other memory rise (gap), slow_cold
+.param make = 0.875n
+.param break = 1.018n
+.param gap = {break + 0.528n}
+.param window = {4 * slot - gap}
+.param steer_high = {4 * slot + break - make - edge}
+Vp1m p1m_source vss DC 0 PULSE(0 {vddd} {start + gap} {edge} {edge} {window - edge} {period})
+Vp1m_b p1m_b_source vss DC {vddd} PULSE({vddd} 0 {start + gap} {edge} {edge} {window - edge} {period})
+Vp2m p2m_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + gap} {edge} {edge} {window - edge} {period})
+Vp2m_b p2m_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + gap} {edge} {edge} {window - edge} {period})
+Vp1s p1s_source vss DC 0 PULSE(0 {vddd} {start + make} {edge} {edge} {steer_high} {period})
+Vp1s_b p1s_b_source vss DC {vddd} PULSE({vddd} 0 {start + make} {edge} {edge} {steer_high} {period})
+Vp2s p2s_source vss DC 0 PULSE(0 {vddd} {start + 4 * slot + make} {edge} {edge} {steer_high} {period})
+Vp2s_b p2s_b_source vss DC {vddd} PULSE({vddd} 0 {start + 4 * slot + make} {edge} {edge} {steer_high} {period})
 Rp1m p1m_source p1m 100
 Rp1m_b p1m_b_source p1m_b 100
 Rp2m p2m_source p2m 100
@@ -49,18 +59,19 @@ Rp2s_b p2s_b_source p2s_b 100
 
 * input into A, in units of J
 * Vjbias carries J in volts, set from an operating point before the runs.
-* The input is steered in on p1s, as the buffer's and the DAC's will be, and
-* leaves once A1 has opened. After four clocks for the common mode, A1 takes
-* -0.8 J in clock 4 and +1.52 J in clock 5, so A2 steps from +0.8 J to -0.72 J
-* (its p side from 1.8 J down to 0.28 J) in clock 5. Clock 6 adds nothing, so
-* A2 samples the same state again from a settled start.
+* The input is steered in on p1s, as the buffer's and the DAC's will be: it
+* rises with p1s and falls over one edge that ends as p1s falls, after A1's
+* switch is off. After four clocks for the common mode, A1 takes -0.8 J in
+* clock 4 and +1.52 J in clock 5, so A2 steps from +0.8 J to -0.72 J (its p
+* side from 1.8 J down to 0.28 J) in clock 5. Clock 6 adds nothing, so A2
+* samples the same state again from a settled start.
 .param step = {start + 4 * period}
-.param input_on = {steer_on}
-.param input_off = {4 * slot + max(steer_off - 1n, edge)}
-.param input_end = {4 * slot + steer_off}
+.param input_on = {make}
+.param input_off = {4 * slot + break - edge}
+.param input_end = {4 * slot + break}
 Vshape shape vss DC 0 PWL(0 0
-+ {step + input_on} 0 {step + input_on + 1n} -0.8 {step + input_off} -0.8 {step + input_end} 0
-+ {step + period + input_on} 0 {step + period + input_on + 1n} 1.52 {step + period + input_off} 1.52
++ {step + input_on} 0 {step + input_on + edge} -0.8 {step + input_off} -0.8 {step + input_end} 0
++ {step + period + input_on} 0 {step + period + input_on + edge} 1.52 {step + period + input_off} 1.52
 + {step + period + input_end} 0)
 Vjbias jbias vss 96u
 Bin_p vss a_p I = v(jbias, vss) * v(shape, vss)
@@ -95,6 +106,8 @@ XB1 hb_p hb_n gb1_p gb1_n cb1_p cb1_n vcm_b1 vddd vss vref vbn ib0 ib1 vbf vdd v
 XB b_p b_n gb_p gb_n cb_p cb_n vcm_b vddd vss vref vbn ib0 ib1 vbf vdd vss memcell_r1_a2
 
 .csparam window_now = {window}
+.csparam settle_end_now = {start + 5 * period + 8 * slot}
+.csparam period_now = {period}
 
 * B1 under test
 * A second circuit like the first, where the cell that samples on p2m is the
@@ -113,8 +126,8 @@ Fib0_d ib0_d vss_d Vref_sense 1
 Fib1_d ib1_d vss_d Vref_sense 1
 Fib2_d ib2_d vss_d Vref_sense 1
 Vshape_d shape_d vss DC 0 PWL(0 0
-+ {step + lead} 0 {step + lead + 1n} -0.8 {step + input_off} -0.8 {step + input_end} 0
-+ {step + period + lead} 0 {step + period + lead + 1n} 1.52 {step + period + input_off} 1.52
++ {step + gap} 0 {step + gap + edge} -0.8 {step + input_off} -0.8 {step + input_end} 0
++ {step + period + gap} 0 {step + period + gap + edge} 1.52 {step + period + input_off} 1.52
 + {step + period + input_end} 0)
 Bin_d_p vss_d d_p I = v(jbias, vss) * v(shape_d, vss)
 Bin_d_n vss_d d_n I = -v(jbias, vss) * v(shape_d, vss)
@@ -237,10 +250,14 @@ echo "node_loss_pct = $&loss_worst"
 * the state it settles to, its held partner's state at the end of the window
 * times the static transfer that the settled window of clock 6 shows. States
 * are half the p-n difference of the memory currents; errors are in % of
-* 0.8 J. The error at the window's end is printed as settle_end; the figure
-* is the envelope at the end that scripts/settle.tcl fits to the last part of
-* the window from the trace in settle.txt, because a response that rings or
-* crosses zero near the end reads small at one instant. The phase sources go
+* 0.8 J. The transient runs twice. With the aggressor toggling, the error at
+* the window's end is printed as settle_POSITION_end_pct, and its difference
+* from the second run's, with the aggressor held low, is the aggressor's kick
+* at that instant. The figure is the envelope at the end that
+* scripts/settle.tcl fits to the last part of the held run's window (from
+* settle.txt), because a response that rings or crosses zero near the end
+* reads small at one instant, plus that kick: the kicks land on every clk4x
+* edge that the pattern toggles and would spoil the fit. The phase sources go
 * back to their pulses' starting values first.
 alter Vshape dc = 0
 alter Vshape_d dc = 0
@@ -256,57 +273,79 @@ save @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmmn.msky130_fd_pr__nfet_01
 + @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xd2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd2.xmmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xd1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd1.xmmn.msky130_fd_pr__nfet_01v8[id] ca2_p cd2_p
-tran 0.1n 1.2u
-let slot = 18.7406n
-let period = 8 * slot
-let window = const.window_now
-let t1 = 100n + 5 * period + 8 * slot - 0.5n
-let t2 = 100n + 6 * period + 8 * slot - 0.5n
-let t0 = t1 - window + 0.5n
-foreach position a2 b1
-  strcmp other $position a2
-  if $other = 0
-    set cell = xa2
-    set partner = xa1
-    set cascode = ca2_p
-  else
-    set cell = xd2
-    set partner = xd1
-    set cascode = cd2_p
+* t1 is e8 of clock 5, where A2's and B1's memory phase starts to fall and
+* the switch is still fully on; t2 the same instant a clock later; t0 the
+* rise of the memory phase.
+foreach aggressor toggling held
+  strcmp toggling $aggressor toggling
+  if $toggling ne 0
+    alter Raggressor_drive resistance = 1e12
   end
-  let cell_p = @m.{$cell}.xmmp.msky130_fd_pr__nfet_01v8[id]
-  let cell_n = @m.{$cell}.xmmn.msky130_fd_pr__nfet_01v8[id]
-  let partner_p = @m.{$partner}.xmmp.msky130_fd_pr__nfet_01v8[id]
-  let partner_n = @m.{$partner}.xmmn.msky130_fd_pr__nfet_01v8[id]
-  let state = (cell_p - cell_n) / 2
-  foreach device cell_p cell_n partner_p partner_n
-    meas tran current_1 find $device at=$&t1
-    meas tran current_2 find $device at=$&t2
-    let {$device}_1 = current_1
-    let {$device}_2 = current_2
+  tran 0.1n 1.2u
+  let window = const.window_now
+  let t1 = const.settle_end_now
+  let t2 = t1 + const.period_now
+  let t0 = t1 - window
+  foreach position a2 b1
+    strcmp other $position a2
+    if $other = 0
+      set cell = xa2
+      set partner = xa1
+      set cascode = ca2_p
+    else
+      set cell = xd2
+      set partner = xd1
+      set cascode = cd2_p
+    end
+    let cell_p = @m.{$cell}.xmmp.msky130_fd_pr__nfet_01v8[id]
+    let cell_n = @m.{$cell}.xmmn.msky130_fd_pr__nfet_01v8[id]
+    let partner_p = @m.{$partner}.xmmp.msky130_fd_pr__nfet_01v8[id]
+    let partner_n = @m.{$partner}.xmmn.msky130_fd_pr__nfet_01v8[id]
+    let state = (cell_p - cell_n) / 2
+    foreach device cell_p cell_n partner_p partner_n
+      meas tran current_1 find $device at=$&t1
+      meas tran current_2 find $device at=$&t2
+      let {$device}_1 = current_1
+      let {$device}_2 = current_2
+    end
+    let state_1 = (cell_p_1 - cell_n_1) / 2
+    let state_2 = (cell_p_2 - cell_n_2) / 2
+    let held_1 = (partner_p_1 - partner_n_1) / 2
+    let held_2 = (partner_p_2 - partner_n_2) / 2
+    let bias = (cell_p_2 + cell_n_2) / 2
+    let transfer = -state_2 / held_2
+    let err_{$position} = 100 * (state + transfer * held_1) / (0.8 * bias)
+    let end = 100 * (state_1 + transfer * held_1) / (0.8 * bias)
+    if $toggling = 0
+      if $other = 0
+        set end_a2 = "$&end"
+      else
+        set end_b1 = "$&end"
+      end
+      let settle_end = abs(end)
+      let low_side = cell_p_1 / bias
+      meas tran cascode_before find v($cascode) at=$&t0
+      meas tran cascode_after find v($cascode) at=$&t1
+      let cascode_step = cascode_after - cascode_before
+      echo "$position low side at $&low_side J of $&bias A, static transfer $&transfer"
+      echo "$position cascode gate step over the window: $&cascode_step V"
+      echo "settle_{$position}_end_pct = $&settle_end"
+    else
+      if $other = 0
+        let kick = abs($end_a2 - end)
+      else
+        let kick = abs($end_b1 - end)
+      end
+      let kick_{$position} = err_a2 * 0 + kick
+      echo "$position aggressor kick at the window's end: $&kick %"
+    end
   end
-  let low_1 = cell_p_1
-  let state_1 = (cell_p_1 - cell_n_1) / 2
-  let state_2 = (cell_p_2 - cell_n_2) / 2
-  let held_1 = (partner_p_1 - partner_n_1) / 2
-  let held_2 = (partner_p_2 - partner_n_2) / 2
-  let bias = (cell_p_2 + cell_n_2) / 2
-  meas tran cascode_before find v($cascode) at=$&t0
-  meas tran cascode_after find v($cascode) at=$&t1
-  let transfer = -state_2 / held_2
-  let err_{$position} = 100 * (state + transfer * held_1) / (0.8 * bias)
-  let settle_end = 100 * abs(state_1 + transfer * held_1) / (0.8 * bias)
-  let low_side = low_1 / bias
-  let cascode_step = cascode_after - cascode_before
-  echo "$position low side at $&low_side J of $&bias A, static transfer $&transfer"
-  echo "$position cascode gate step over the window: $&cascode_step V"
-  echo "settle_{$position}_end_pct = $&settle_end"
 end
 let t_end = err_a2 * 0 + t1
 let window = err_a2 * 0 + window
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt err_a2 err_b1 t_end window
+wrdata settle.txt err_a2 err_b1 kick_a2 kick_b1 t_end window
 .endc
 
 .end

@@ -220,7 +220,9 @@ proc settle::envelope {times values t_end window} {
 }
 
 # Figures of one tb_memcell run. The table holds time, t_end, window and one
-# error column per position whose name starts with err_.
+# error column per position whose name starts with err_, and may hold a
+# kick_ column per position: the aggressor's kick at the window's end, which
+# the bench takes out of the traced run and which is added to the envelope.
 proc settle::figures {table} {
     foreach name {time t_end window} {
         if {![dict exists $table $name]} {
@@ -241,6 +243,9 @@ proc settle::figures {table} {
         }
         set position [string range $name 4 end]
         lassign [envelope $times [dict get $table $name] $t_end $window] bound fitted
+        if {[dict exists $table kick_$position]} {
+            set bound [expr {$bound + abs([lindex [dict get $table kick_$position] 0])}]
+        }
         if {$position eq "a2"} {
             lappend lines "settle_error_pct = [format %.6g $bound]"
         } else {

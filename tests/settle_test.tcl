@@ -68,6 +68,17 @@ set lines [settle::figures [settle::read_table $path]]
 regexp {settle_error_pct = (\S+)} [join $lines "\n"] -> reading
 check "single decay: its value at the end" {abs($reading - 0.3) < 0.003} "read $reading"
 
+# the aggressor's kick at the end adds to the envelope
+set rows {}
+foreach row [trace "-0.3 * exp(-(\$t - 100e-9) / 7e-9)"] {
+    lappend rows [linsert $row 2 0.05]
+}
+set path [file join $scratch settle_kick.txt]
+write_trace $path "time err_a2 kick_a2 t_end window" $rows
+set lines [settle::figures [settle::read_table $path]]
+regexp {settle_error_pct = (\S+)} [join $lines "\n"] -> reading
+check "kick: added to the envelope" {abs($reading - 0.35) < 0.0035} "read $reading"
+
 # garbled inputs must fail
 set rows [trace $ringing]
 lset rows 500 1 "nan-ish"
