@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @cmim_w=30.2 @ccas_w=8.5 @symname"
-template="name=x1 cmim_w=30.2 ccas_w=8.5"}
+format="@name @pinlist @cmim_w=35.7 @ccas_w=8.5 @symname"
+template="name=x1 cmim_w=35.7 ccas_w=8.5"}
 V {}
 S {}
 E {}

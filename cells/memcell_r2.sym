@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @cmim_w=17.5 @ccas_w=4.2 @symname"
-template="name=x1 cmim_w=17.5 ccas_w=4.2"}
+format="@name @pinlist @cmim_w=20.5 @ccas_w=4.2 @symname"
+template="name=x1 cmim_w=20.5 ccas_w=4.2"}
 V {}
 S {}
 E {}

@@ -77,7 +77,7 @@ With three series pfet_01v8 of 1 um in the master's clocked inverter, the first 
 At the 1 ns time step of the loop benches the comparator made 4 wrong decisions at fast_hot on inputs of 1 uA and more (5 with the first master width), against 1 before the phase map changed; typical and slow_cold give 0, and with the bench's 20 ps step every corner decides right down to 5 nA. The decision itself did not change (same input stage and strobe); what changed is that the latch now rises at e3 and the bench's input steps 1 ns after e4, while the comparator holds. We did not find which of the two the coarse step gets wrong. The row comparator_loop_step stays on the pending list.
 
 ### Benches whose phases assume the old map
-tb_memcell drives its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots (lines 23 to 30), and its settling steps follow the same slots (lines 49 and 50). tb_resonator runs through the clock path and so has the new map, but it reads the held copies 1 ns before e5 "while p1s is still high" (lines 78 and 88), its impulse runs to 5 ns after e4 into a p1s window that now ends about 1.5 ns after e4 (lines 32 to 39), and its gap reading takes the latch rise after e4 (lines 100 to 130), which now comes at the next sample's e3. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). None of these was rerun, and the MIM capacitances were not grown for the longer window, so the noise and settling rows have not moved.
+tb_memcell drove its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots, and its settling steps followed the same slots; it now runs on the new map (Memory cells, Settling on the new phase map). tb_resonator runs through the clock path and so has the new map, but it reads the held copies 1 ns before e5 "while p1s is still high" (lines 78 and 88), its impulse runs to 5 ns after e4 into a p1s window that now ends about 1.5 ns after e4 (lines 32 to 39), and its gap reading takes the latch rise after e4 (lines 100 to 130), which now comes at the next sample's e3. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). tb_resonator and tb_loops were not rerun here. The MIM capacitances have since grown for the longer window, and tb_noise was rerun on them (Noise attempt 2).
 
 ## Input buffer and bias block
 
@@ -418,9 +418,9 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 
 ### Position cells
 
-The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 22.6, ccas_w 2), memcell_r1_a2 (30.2 and 8.5, also used for B2) and memcell_r1_b1 (7.1 and 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 29.5, ccas_w 2), memcell_r1_a2 (35.7 and 8.5, also used for B2) and memcell_r1_b1 (20.6 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (Noise attempt 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
 
-tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land.
+tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land. It has since moved to the new map, and the settling figure is now an envelope (Settling on the new phase map).
 
 ### Noise row and its first attempt
 
@@ -429,6 +429,70 @@ tb_noise now holds a project row of at least 58 dB SNR at -6 dBFS at every corne
 Attempt 1 spent the settling margin at the slow and hot crossing on τ, the second line of the plan's lever table. Every position's MIM was grown so that its total gate capacitance rose about 7% (cmim_w 24.7, 31.7 and 12.1 µm at A1, A2 and B1, from 22.6, 30.2 and 7.1), which is what the crossing's 0.224% of settling allowed against 0.35% if the error fell as a single exponential. tb_noise read 57.41, 56.71 and 56.84 dB at typical, slow_cold and slow_cold with 85 C (scratch copy, schematic), 0.26 to 0.28 dB better, as the lever table expects, and 1.3 dB short at slow_cold. The change was not kept: it does not reach the row, and every long bench would have had to run again on it. The lever that the plan counts on, the memory window lengthened from 56 to about 73 ns, needs the clock drivers' edge ordering, which is not built yet.
 
 The same attempt showed that tb_memcell's settling figure is not monotonic in the MIM. At A2 at the slow and hot crossing it read 0.224% with cmim_w 30.2 µm and 0.005% with 31.7 µm. The figure is the error at one instant, at the end of the window. A single exponential cannot fall 45 times for 5% more capacitance, so the response must cross zero near that instant, most likely by ringing through the regulation loop (no waveform was inspected), and a reading near zero says little about the envelope. The settling rows are met on that reading, but the MIM must not be sized on it until the bench bounds the envelope, for example by reading the error at several instants near the end of the window.
+
+### Settling on the new phase map
+
+tb_memcell drives its phases from bench pulses (0.3 ns edges behind 100 Ω) on the plan's map: p1m and p1s high from e0 to e4, p2m and p2s from e4 to e8. At each boundary the memory phase that was high starts to fall, the incoming steering phase rises 0.875 ns later and the outgoing one falls 1.018 ns later (make-before-break), and the other memory phase rises 0.528 ns after that, 1.546 ns after the boundary. These are the gaps that tb_clocks measures at slow_cold, the longest of its runs (at slow_cold with 85 C they are 0.817, 0.975 and 0.539 ns: signoff sim tb_clocks, schematic, 125 s of CPU). Every corner uses them, so the memory window is 73.42 ns, never longer than the drivers give. The boundaries sit 0.7 ns after a clk4x edge, so that the memory fall crosses 0.75 V about 0.87 ns after the edge, as through the clock path at slow and hot, and the aggressor, which toggles on clk4x edges, kicks the cells where it will in the modulator. A's input rises with p1s and falls over one edge that ends as p1s falls, after A1's switch is off. The error is read at e8 of clock 5, where the memory phase starts to fall.
+
+A second circuit measures the B1 position with mirror_r1 on its gates, as in the resonator (the two k1 copies and the output copy on its gate, their cascodes on its cascode gate), with the B2 position as its held partner. Its input starts as the partner's memory phase rises, because with no copy on that node an input steered in earlier would push it into the holding cell's triode.
+
+The settling figure is the envelope of the error at the end of the window plus the aggressor's kick there. The transient runs twice: with the aggressor toggling, which gives the error at the end (settle_a2_end_pct, settle_b1_end_pct), and with its input held low. scripts/settle.tcl fits two modes by linear prediction (or one, if it fits as well) to the last 40% of the held run's window and takes their magnitudes at the end, and the kick is the difference of the two runs' errors at the end. tests/settle_test.tcl checks the fit against known answers: a ringing and two real decays that cross zero at the end, a single decay, and a kick.
+
+Figures from `signoff sim signoff/eurus_if.toml tb_memcell` (schematic, the MIM widths of noise attempt 2; envelope, with the error at the end in brackets), in %:
+
+| Figure | typical | slow_cold | fast_hot | slow_cold at 85 C | fast_hot at 1.71 V | 10 mismatch samples, typical |
+|---|---|---|---|---|---|---|
+| ratio_error_pct | 0.084 | 0.095 | 0.058 | 0.017 | 0.008 | 0.065 to 0.099 |
+| node_loss_pct | 0.163 | 0.124 | 0.341 | 0.290 | 0.393 | 0.139 to 0.202 |
+| A2 settling | 0.022 (0.006) | 0.021 (0.001) | 0.027 (0.003) | 0.101 (0.086) | 0.040 (0.008) | 0.017 to 0.041 (0.001 to 0.011) |
+| B1 settling | 0.094 (0.078) | 0.086 (0.061) | 0.102 (0.089) | 0.292 (0.283) | 0.141 (0.134) | 0.077 to 0.144 (0.062 to 0.134) |
+
+The rows read memcell_settle_hot 0.101% and memcell_settle_b1_hot 0.292% against 0.35%, and memcell_settle_mismatch at most 0.041% against 0.1%. The 15 runs took 688 s of CPU together, about 46 s each. `signoff sim signoff/memcell_r1.toml tb_memcell` reads the same ratio error at the three corners on the schematic. With the first MIM widths the bench read 0.055% at A2 and 0.137% at B1 at slow_cold with 85 C (0.008 and 0.116% at the end), and 0.016 and 0.047% at typical.
+
+Without the aggressor, the error at slow and hot falls fast at first, crosses zero about 35 ns into the window and comes back as a slow, damped swing. The fit finds a pole pair that decays in 9.7 ns at A2 and 14.0 ns at B1 (about 14 and 10 MHz of ringing), far slower than the first fall. A scratch run with the window stretched to 111 ns (slots 1.5 times as long, aggressor held, first MIM widths) showed the rest of the swing: A2 +0.010% at 73.4 ns, peaking at +0.015% at 78 ns; B1 -0.145% at 73.4 ns, crossing zero at 99 ns. The fit read 0.045 and 0.153% at 73.4 ns on that trace, so it bounds the swing that follows. The swing, not the first fall, sets the error at the end, and it slows as the gate capacitance grows: B1 read 0.137, 0.250, 0.292, 0.394 and 0.510% at 1.0, 1.22, 1.28, 1.4 and 1.5 times the first total gate capacitance. B1 swings slower than A2. Its CMFB node also carries the three copies' sources, which is the likeliest cause (see "A cheaper CMFB broke the settling row"), but it was not tested.
+
+### Noise attempt 2
+
+Two things changed: the memory window is 73.4 ns instead of 56 ns, and every MIM grew. Each position's total gate capacitance at the slow and hot crossing is now 1.28 times the first circuit's, the same at the four positions of a resonator, so they settle with the same time constant there. The totals are estimates from the kit's tables: cap_mim_m3_1 with capacitors high at 2.231 fF/µm² and 0.35 fF/µm of edge, and 0.91 pF of gate a resonator 1 unit (40/4) and 0.23 pF a resonator 2 unit (10/4). The cascode-gate MIMs (ccas_w) did not change.
+
+| Position | cmim_w before (µm) | after (µm) | total gate at the crossing (pF) |
+|---|---|---|---|
+| resonator 1, A1 (two units) | 22.6 | 29.5 | 2.99 to 3.80 |
+| resonator 1, A2 and B2 (one unit) | 30.2 | 35.7 | 2.99 to 3.80 |
+| resonator 1, B1 (3.1 units) | 7.1 | 20.6 | 2.95 to 3.80 |
+| resonator 2, A1 (two units) | 14.3 | 17.9 | 0.93 to 1.20 |
+| resonator 2, A2 and B2 (one unit) | 17.5 | 20.5 | 0.94 to 1.20 |
+| resonator 2, B1 (four units) | 3.6 | 11.1 | 0.94 to 1.20 |
+
+The growth stops at 1.28 times, not the 1.3 to 1.5 times that the plan's lever table counted on. At 1.28 times B1's settling at slow and hot reads 0.292% against the row's 0.35%, and at 1.4 times it reads 0.394% (Settling on the new phase map). A2's settling there reads 0.101%, against the 0.224 to 0.244% that the old window gave at one instant with the first widths. Resonator 2's settling is still not measured. Its MIMs grew in the same ratio, so its time constants keep their ratio to resonator 1's.
+
+tb_noise, `signoff sim`, schematic (first circuit in brackets):
+
+| | typical | slow_cold | fast_hot | slow_cold at 85 C |
+|---|---|---|---|---|
+| in-band noise (nA rms) | 6.59 (7.34) | 6.14 (6.86) | 7.07 (7.83) | 5.72 (6.42) |
+| -6 dBFS tone a side (µA) | 7.47 | 6.44 | 8.84 | 6.11 |
+| SNR at -6 dBFS (dB) | 58.08 (57.15) | 57.41 (56.43) | 58.92 (58.04) | 57.56 (56.56) |
+| analysis time (s) | 21 | 22 | 16 | 13 |
+
+The SNR gained 0.88 to 1.00 dB. The 1/C count alone gives 1.07 dB. The rest is probably capacitance on each node that did not grow (io node, switch), which was not checked. noise_snr is met at typical and fast_hot and missed at slow_cold by 0.59 dB; noise_snr_hot is missed by 0.44 dB. The change adds no current. Power was not measured in these runs: the last figure, 5.43 mW at typical, is tb_modulator's from before the change. tb_resonator, tb_loops, tb_copies, tb_modulator and tb_supply have not been run on the grown MIMs. The larger gates narrow each sampling loop, which moves the loss a transfer, the resonators' pole radii and the loop margins.
+
+### A third noise attempt: what is left
+
+This is analysis only; nothing below was simulated. At slow_cold, 57.41 dB leaves 0.59 dB to the row. The in-band power must fall 13% (6.14 to 5.72 nA), and at the slow and hot crossing it must fall 0.44 dB. Resonator 1 carries all but 0.04% of it. At slow_cold the tb_noise groups of resonator 1, weighted as in the in-band sum, are: held partners 35.8%, memory pairs 25.3%, copies 22.3%, PMOS sources 9.6%, buffer 3.6%, DAC 1.0%, and regulation, CMFB, switches and bias lines 2.3%. By node they are A1 28.6%, A2 12.3%, B1 34.7% and B2 24.4% (the B nodes counted twice).
+
+The plan's levers, with what this circuit leaves of each:
+
+| Lever | What is left at slow_cold | Cost |
+|---|---|---|
+| τ to the crossing settling row's edge | about 0.2 dB: B1's settling grows from 0.292 to 0.394% between 1.28 and 1.4 times, which puts the row's edge near 1.35 times | all of that row's margin |
+| B1's slow swing damped, so that all four positions reach 1.5 times | about 0.6 dB more by the 1/C count (the plan's scratch runs gave 58.1 dB at slow_cold for 1.5 times) | B1's CMFB or its copies' sources changed, in the cell and the mirror; B1 cannot simply grow less, since it carries 35% of the in-band power |
+| lower gm/J in memory devices and copies | up to about 0.43 dB | the drain window at fast_hot (window sum 148 mV, 161 mV on 1.71 V), to its floors |
+| lower gm/J in the PMOS sources | up to about 0.26 dB | the source stack at fast_hot on 1.71 V |
+
+The first and the last two together reach the row on paper, with every margin spent. None of them adds current, so none of them closes the 4.8 mW target: that needs about 0.6 mW cut from the 5.43 mW of typical by its own levers (resonator 2 and the overhead blocks, whose attempts are recorded under Whole modulator).
+
+A cell with PMOS memory devices, from the kit's tables. The memory devices, held partners and copies are one device type and carry 83.4% of the in-band power. nfet_01v8 40/4 has γ = 2.11 at ss and -20 C (2.18 at typical), and pfet_01v8_lvt 96/2 has 0.95 at about the same gm at 96 µA (0.682 against 0.670 mS at typical). At the same gm and capacitance, and so the same τ, that share falls to 0.45 of itself, 37.5%. The J sources become NMOS. A long nfet_01v8 20/4 at 96 µA has gm 0.452 mS and γ 2.10, so 0.95 mS of γ·gm, against 0.65 mS for today's pfet_01v8_lvt 96/2 (γ 0.95, gm 0.682 mS), and the sources' 9.6% becomes about 14%. With the other 7% unchanged, the in-band power falls to about 58.5% of today's: +2.3 dB, or about 59.7 dB at slow_cold and 59.9 dB at slow and hot, at the same J and power. The costs are new memory cells, copies and DAC, with the signal's polarity reversed. A PMOS copy matches worse than an NMOS one: pfet_01v8_lvt 48/4 (192 µm²) gives σ 0.32% against 0.26% for nfet_01v8 32/4 (128 µm²), so the unit needs more length for the 0.25% copy budget. The tables give γ for PMOS at typical only, no Cgg for PMOS, and no window sum for a PMOS memory device under a 1.71 V supply.
 
 ### Design failures of the memory cells and resonators
 
@@ -448,6 +512,10 @@ The same attempt showed that tb_memcell's settling figure is not monotonic in th
 
 **The dump node collapsed under mismatch.** With a J/4 dump bias, 5 of 30 mismatch samples read k1·k2 between -5% and -43%. The copies' summed offsets exceeded the dump bias, the dump node fell to 0.31 V and put the copies in triode. The dump is biased at J again, and the same samples read within ±0.93%.
 
+**Bench: the settling envelope fitted the aggressor's kicks.** The first envelope was a fit to the run with the aggressor toggling. On the new map it read 0.140% at A2 and 0.318% at B1 at slow and hot, where the error at the end was 0.008 and 0.116%. The aggressor's kicks on clk4x edges inside the fitted part (about 0.09% each at A2) left a fit misfit of 0.05 to 0.07%, which the envelope adds, and pushed the fit from two modes to one. With the aggressor held, the same cells fit cleanly (misfit 0.0003%) and read 0.046 and 0.135%. The bench now fits the held run and adds the kick at the end.
+
+**The window's τ did not fit B1's settling row.** The plan let τ grow 30 to 50% with the 73 ns window. With every position grown 1.4 and 1.5 times, B1 read 0.394 and 0.510% at slow and hot against 0.35%. Its error at the end comes from a slow damped swing that slows as the gate grows, not from the first fall. The MIMs stop at 1.28 times (0.292%).
+
 **Bench: the input stopped before the memory switch opened.** tb_memcell first showed a 4 to 8% loss per transfer because the input ramped down 1 ns before A1's switch opened. The input now follows p1s, as the buffer's and the DAC's currents will.
 
 **Bench: the k1 copies cancelled the input of tb_copies.** With the k1 copies steered into A, the B input returned to A and A1 saw almost no signal, so k2 was a ratio of two small differences. Every copy is dumped in that bench now.
@@ -462,6 +530,7 @@ The same attempt showed that tb_memcell's settling figure is not monotonic in th
 - min_gap_ns is 0.103 to 0.181 ns at the 0.75 V threshold with the real clock path. That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
+- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. Its cause (the CMFB node with the copies' sources is the likeliest) is not tested.
 
 ## Loop stability
 
