@@ -194,8 +194,8 @@ Findings on the first whole circuit
    * - R1
      - The noise budget took a channel-noise factor near 1, where the kit's nfet_01v8 has 2.1 to 2.3, so tb_noise read 57.1 dB at -6 dBFS at typical and 56.4 dB at slow_cold and the peak near 58.9 dB at slow_cold.
      - fatal
-     - Budget redone with the kit's factors and a target of 58 dB at -6 dBFS at every corner and at slow and hot. Not met yet: the longer memory window is not built, and spending the crossing's settling margin on MIM gave 0.28 dB (attempt 1, not kept).
-     - tb_noise (noise_snr, noise_snr_hot, project rows on the pending list: 57.15, 56.43 and 58.04 dB, 56.56 dB at slow and hot); tb_model (peak_sndr), not built yet
+     - Budget redone with the kit's factors and a target of 58 dB at -6 dBFS at every corner and at slow and hot. Not met yet: spending the crossing's settling margin on MIM gave 0.28 dB (attempt 1, not kept); the 73.4 ns memory window with every MIM grown for 1.28 times the gate capacitance gave 0.88 to 1.00 dB (attempt 2), 0.59 dB short at slow_cold, where B1's settling at slow and hot stops the MIM.
+     - tb_noise (noise_snr, noise_snr_hot, project rows on the pending list: 58.08, 57.41 and 58.92 dB, 57.56 dB at slow and hot); tb_model (peak_sndr), not built yet
    * - R2
      - Power was 5.43 mW at typical against 5 mW.
      - serious
@@ -252,7 +252,7 @@ Findings on the changes after the first circuit
    * - P6
      - The incremental levers give about 0.93 dB at slow_cold against the 1.6 dB needed within 4.8 mW.
      - serious
-     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window of 73.4 to 74.1 ns; the MIM is still to grow with it.
+     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window of 73.4 to 74.1 ns; the MIM grew 1.28 times with it (tb_memcell on the new map: B1's settling 0.292% of 0.35% at slow and hot).
      - signoff sim signoff/eurus_if.toml tb_clocks at typical, slow_cold and fast_hot, schematic (clock_gap 0.285 ns least, clock_edges 0) for the window; tb_noise rows and memory_window on the pending list for the noise
    * - P7
      - lvt memory devices close the memory drain's window (sum near 61 mV at fast_hot).

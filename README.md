@@ -33,7 +33,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.085 | 0.096 | 0.059 | met |
+| memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.084 | 0.095 | 0.058 | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.078 | -0.067 | -0.046 | met |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.107 | -0.115 | -0.082 | met |
 | modulator_tone_typical, tb_modulator (dB) | within 1 | -0.17 | | | met |
@@ -42,15 +42,15 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | modulator_state, tb_modulator | at most 0.8 | 0.472 | 0.606 | 0.547 | met |
 | power, tb_modulator (mW), judged at typical | at most 5 | 5.43 | 4.44 | 6.72 | open |
 | supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -60.1, -68.7 | | | met |
-| cmfb_phase_margin, tb_loops (deg) | at least 50 | 83.1 | 86.8 | 79.2 | met |
-| loop_phase_margin, tb_loops (deg) | at least 45 | 51.1 | 50.7 | 51.5 | met |
+| cmfb_phase_margin, tb_loops (deg) | at least 50 | 82.0 | 86.4 | 78.1 | met |
+| loop_phase_margin, tb_loops (deg) | at least 45 | 53.5 | 53.3 | 53.6 | met |
 | bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | met |
-| noise_snr, tb_noise, SNR at -6 dBFS from .noise (dB), project row | at least 58 | 57.15 | 56.43 (56.56 at 85 C) | 58.04 | open |
+| noise_snr, tb_noise, SNR at -6 dBFS from .noise (dB), project row | at least 58 | 58.08 | 57.41 (57.56 at 85 C) | 58.92 | open |
 | peak_sndr, model_agreement, tb_model | | | | | open, the model is not built |
 | clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | met |
 | clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | met |
 
-The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.61 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7, because the trapezoidal rule made wrong comparator decisions (doc/design_notes.md). Power is 5.43 mW at typical against 5 mW and is on the pending list, as is the 12-minute budget of a 400-clock run, which takes 23 to 31 minutes of one core. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 57.1 dB at typical and 56.4 dB at slow_cold, 2.5 dB under the plan's estimate, so the 60 dB peak-SNDR row is at risk before the model is built. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
+The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.61 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7, because the trapezoidal rule made wrong comparator decisions (doc/design_notes.md). Power is 5.43 mW at typical against 5 mW and is on the pending list, as is the 12-minute budget of a 400-clock run, which takes 23 to 31 minutes of one core. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 58.1 dB at typical and 57.4 dB at slow_cold with the 73.4 ns memory window and the MIMs grown for it, so the 60 dB peak-SNDR row is at risk before the model is built. tb_memcell, tb_noise and tb_loops are from the grown MIMs; tb_resonator, tb_modulator, tb_supply and tb_copies were run before the new phase map and the MIM change. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
 
 ## Commands
 

@@ -475,7 +475,7 @@ tb_noise, `signoff sim`, schematic (first circuit in brackets):
 | SNR at -6 dBFS (dB) | 58.08 (57.15) | 57.41 (56.43) | 58.92 (58.04) | 57.56 (56.56) |
 | analysis time (s) | 21 | 22 | 16 | 13 |
 
-The SNR gained 0.88 to 1.00 dB. The 1/C count alone gives 1.07 dB. The rest is probably capacitance on each node that did not grow (io node, switch), which was not checked. noise_snr is met at typical and fast_hot and missed at slow_cold by 0.59 dB; noise_snr_hot is missed by 0.44 dB. The change adds no current. Power was not measured in these runs: the last figure, 5.43 mW at typical, is tb_modulator's from before the change. tb_resonator, tb_loops, tb_copies, tb_modulator and tb_supply have not been run on the grown MIMs. The larger gates narrow each sampling loop, which moves the loss a transfer, the resonators' pole radii and the loop margins.
+The SNR gained 0.88 to 1.00 dB. The 1/C count alone gives 1.07 dB. The rest is probably capacitance on each node that did not grow (io node, switch), which was not checked. noise_snr is met at typical and fast_hot and missed at slow_cold by 0.59 dB; noise_snr_hot is missed by 0.44 dB. The change adds no current. Power was not measured in these runs: the last figure, 5.43 mW at typical, is tb_modulator's from before the change. tb_loops on the grown MIMs (signoff sim, schematic) meets every row. cmfb_phase_margin reads 82.0, 86.4 and 78.1° at typical, slow_cold and fast_hot (83.1, 86.8 and 79.2° before). loop_phase_margin reads 53.5, 53.3 and 53.6° (51.1, 50.7 and 51.5° before), set by the memory cell's diode loop, which the larger gate slows. The runs took 66, 90 and 62 s of CPU. tb_resonator, tb_copies, tb_modulator and tb_supply have not been run on the grown MIMs. The larger gates move the loss a transfer and the resonators' pole radii.
 
 ### A third noise attempt: what is left
 
