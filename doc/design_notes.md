@@ -531,6 +531,7 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
 - B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. Its cause (the CMFB node with the copies' sources is the likeliest) is not tested.
+- B1's settling at typical reads 0.094% without mismatch and 0.077 to 0.144% over the 10 mismatch samples. That is above the 0.1% that memcell_settle_mismatch holds at A2, and no row holds it at B1.
 
 ## Loop stability
 
