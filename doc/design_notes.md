@@ -449,7 +449,7 @@ Figures from `signoff sim signoff/eurus_if.toml tb_memcell` (schematic, the MIM 
 
 The rows read memcell_settle_hot 0.101% and memcell_settle_b1_hot 0.292% against 0.35%, and memcell_settle_mismatch at most 0.041% against 0.1%. The 15 runs took 688 s of CPU together, about 46 s each. `signoff sim signoff/memcell_r1.toml tb_memcell` reads the same ratio error at the three corners on the schematic. With the first MIM widths the bench read 0.055% at A2 and 0.137% at B1 at slow_cold with 85 C (0.008 and 0.116% at the end), and 0.016 and 0.047% at typical.
 
-Without the aggressor, the error at slow and hot falls fast at first, crosses zero about 35 ns into the window and comes back as a slow, damped swing. The fit finds a pole pair that decays in 9.7 ns at A2 and 14.0 ns at B1 (about 14 and 10 MHz of ringing), far slower than the first fall. A scratch run with the window stretched to 111 ns (slots 1.5 times as long, aggressor held, first MIM widths) showed the rest of the swing: A2 +0.010% at 73.4 ns, peaking at +0.015% at 78 ns; B1 -0.145% at 73.4 ns, crossing zero at 99 ns. The fit read 0.045 and 0.153% at 73.4 ns on that trace, so it bounds the swing that follows. The swing, not the first fall, sets the error at the end, and it slows as the gate capacitance grows: B1 read 0.137, 0.250, 0.292, 0.394 and 0.510% at 1.0, 1.22, 1.28, 1.4 and 1.5 times the first total gate capacitance. B1 swings slower than A2. Its CMFB node also carries the three copies' sources, which is the likeliest cause (see "A cheaper CMFB broke the settling row"), but it was not tested.
+Without the aggressor, the error at slow and hot falls fast at first, crosses zero about 35 ns into the window and comes back as a slow, damped swing. The fit finds a pole pair that decays in 9.7 ns at A2 and 14.0 ns at B1 (about 14 and 10 MHz of ringing), far slower than the first fall. A scratch run with the window stretched to 111 ns (slots 1.5 times as long, aggressor held, first MIM widths) showed the rest of the swing: A2 +0.010% at 73.4 ns, peaking at +0.015% at 78 ns; B1 -0.145% at 73.4 ns, crossing zero at 99 ns. The fit read 0.045 and 0.153% at 73.4 ns on that trace, so it bounds the swing that follows. The swing, not the first fall, sets the error at the end, and it slows as the gate capacitance grows: B1 read 0.137, 0.250, 0.292, 0.394 and 0.510% at 1.0, 1.22, 1.28, 1.4 and 1.5 times the first total gate capacitance. B1 swings slower than A2, because its CMFB node also carries the gates of the three copies' PMOS sources (see "A cheaper CMFB broke the settling row"). Two scratch runs at slow_cold with 85 C gave mirror_r1 a copy of B1's CMFB voltage through an ideal unity buffer, so that the copies' sources no longer load the node. At 1.28 times, B1 then read 0.094% (0.078% at the end) instead of 0.292%, and its swing decayed in 10.3 ns, as A2's does. At 1.5 times, A2 read 0.176% and B1 0.172%, both inside the 0.35% row. These were copies of the signoff deck run with ngspice directly, schematic, 40 s of CPU each.
 
 ### Noise attempt 2
 
@@ -486,11 +486,11 @@ The plan's levers, with what this circuit leaves of each:
 | Lever | What is left at slow_cold | Cost |
 |---|---|---|
 | τ to the crossing settling row's edge | about 0.2 dB: B1's settling grows from 0.292 to 0.394% between 1.28 and 1.4 times, which puts the row's edge near 1.35 times | all of that row's margin |
-| B1's slow swing damped, so that all four positions reach 1.5 times | about 0.6 dB more by the 1/C count (the plan's scratch runs gave 58.1 dB at slow_cold for 1.5 times) | B1's CMFB or its copies' sources changed, in the cell and the mirror; B1 cannot simply grow less, since it carries 35% of the in-band power |
+| the copies' sources taken off B1's CMFB node, so that all four positions reach 1.5 times | about 0.6 dB by the 1/C count from 1.28 to 1.5 times (about 58.0 dB at slow_cold; the plan's scratch runs gave 58.1 dB for 1.5 times); with an ideal buffer on the copies' source gates, B1 settles to 0.172% and A2 to 0.176% at slow and hot at 1.5 times | a real drive for the copies' source gates in mirror_r1 (a follower or a replica of the CMFB output), whose own noise reaches the summing nodes through the copies' sources; B1 cannot simply grow less, since it carries 35% of the in-band power |
 | lower gm/J in memory devices and copies | up to about 0.43 dB | the drain window at fast_hot (window sum 148 mV, 161 mV on 1.71 V), to its floors |
 | lower gm/J in the PMOS sources | up to about 0.26 dB | the source stack at fast_hot on 1.71 V |
 
-The first and the last two together reach the row on paper, with every margin spent. None of them adds current, so none of them closes the 4.8 mW target: that needs about 0.6 mW cut from the 5.43 mW of typical by its own levers (resonator 2 and the overhead blocks, whose attempts are recorded under Whole modulator).
+The first and the last two together reach the row on paper, with every margin spent. The second reaches it about as well with the settling margin kept, if the copies' source drive adds little noise. None of them adds current, so none of them closes the 4.8 mW target: that needs about 0.6 mW cut from the 5.43 mW of typical by its own levers (resonator 2 and the overhead blocks, whose attempts are recorded under Whole modulator).
 
 A cell with PMOS memory devices, from the kit's tables. The memory devices, held partners and copies are one device type and carry 83.4% of the in-band power. nfet_01v8 40/4 has γ = 2.11 at ss and -20 C (2.18 at typical), and pfet_01v8_lvt 96/2 has 0.95 at about the same gm at 96 µA (0.682 against 0.670 mS at typical). At the same gm and capacitance, and so the same τ, that share falls to 0.45 of itself, 37.5%. The J sources become NMOS. A long nfet_01v8 20/4 at 96 µA has gm 0.452 mS and γ 2.10, so 0.95 mS of γ·gm, against 0.65 mS for today's pfet_01v8_lvt 96/2 (γ 0.95, gm 0.682 mS), and the sources' 9.6% becomes about 14%. With the other 7% unchanged, the in-band power falls to about 58.5% of today's: +2.3 dB, or about 59.7 dB at slow_cold and 59.9 dB at slow and hot, at the same J and power. The costs are new memory cells, copies and DAC, with the signal's polarity reversed. A PMOS copy matches worse than an NMOS one: pfet_01v8_lvt 48/4 (192 µm²) gives σ 0.32% against 0.26% for nfet_01v8 32/4 (128 µm²), so the unit needs more length for the 0.25% copy budget. The tables give γ for PMOS at typical only, no Cgg for PMOS, and no window sum for a PMOS memory device under a 1.71 V supply.
 
@@ -530,7 +530,7 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 - min_gap_ns is 0.103 to 0.181 ns at the 0.75 V threshold with the real clock path. That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
-- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. Its cause (the CMFB node with the copies' sources is the likeliest) is not tested.
+- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. It comes from the copies' PMOS source gates on B1's CMFB node: with an ideal buffer there (scratch runs) it settles like A2. The circuit has no real buffer yet.
 - B1's settling at typical reads 0.094% without mismatch and 0.077 to 0.144% over the 10 mismatch samples. That is above the 0.1% that memcell_settle_mismatch holds at A2, and no row holds it at B1.
 
 ## Loop stability
