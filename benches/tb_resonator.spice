@@ -31,16 +31,21 @@ F3_ib2 r3_ib2 vss Vref_sense 1
 .param start = {0.5n + 10 * slot}
 
 * impulses
-* Full scale enters A while p1s of clock 8 is high, from 3 ns after e0 to
-* 5 ns after e4, which covers A1's whole window: 15 uA into resonator 1, and
-* the 0.125 share into the resonator 2 that runs alone. Past e4 the current
-* flows through the switches that short A while both steering phases are high.
+* Full scale enters A in clock 8, steered in on p1s as the buffer's current
+* is: 15 uA into resonator 1, and the 0.125 share into the resonator 2 that
+* runs alone. The window runs from 3 ns after e0 to 5 ns after e4, and the
+* gate on p1s at the switch level of 0.75 V ends it where p1s falls, after
+* p1m has opened A1 and before p2m closes A2, so A1 takes the whole kick and
+* A2 none of it at every corner. A fixed end cannot do that: the memory
+* phases now meet at e4, and p2m rises 1.3 to 2 ns after e4.
 .param kick = {start + 8 * period + 3n}
 .param kick_end = {start + 8 * period + 4 * slot + 5n}
-I1_p vss r1_a_p PWL(0 0 {kick} 0 {kick + 1n} 7.5u {kick_end - 1n} 7.5u {kick_end} 0)
-I1_n vss r1_a_n PWL(0 0 {kick} 0 {kick + 1n} -7.5u {kick_end - 1n} -7.5u {kick_end} 0)
-I3_p vss r3_a_p PWL(0 0 {kick} 0 {kick + 1n} 0.9375u {kick_end - 1n} 0.9375u {kick_end} 0)
-I3_n vss r3_a_n PWL(0 0 {kick} 0 {kick + 1n} -0.9375u {kick_end - 1n} -0.9375u {kick_end} 0)
+Vkick kick_shape vss DC 0 PWL(0 0 {kick} 0 {kick + 1n} 1 {kick_end - 1n} 1 {kick_end} 0)
+Bkick kick vss V = v(kick_shape, vss) * 0.5 * (1 + tanh((v(p1s, vss) - 0.75) / 0.05))
+Bkick1_p vss r1_a_p I = 7.5u * v(kick, vss)
+Bkick1_n vss r1_a_n I = -7.5u * v(kick, vss)
+Bkick3_p vss r3_a_p I = 0.9375u * v(kick, vss)
+Bkick3_n vss r3_a_n I = -0.9375u * v(kick, vss)
 
 * resonator 1 into its own resonator 2
 * The 0 V sources only read the held copies' currents.
@@ -70,12 +75,17 @@ Ib3n vdd r3_load_n 10u
 
 .control
 set num_threads=1
-save i(Vr1_p) i(Vr1_n) i(Vr3_p) i(Vr3_n) v(p1m) v(p2m) v(p1s) v(p2s) v(latch) v(vss) v(vddd)
+save i(Vr1_p) i(Vr1_n) i(Vr3_p) i(Vr3_n) v(p1m) v(p2m) v(p1s) v(p2s) v(take) v(vss) v(vddd) v(kick)
 
 * 64 clocks after the first e0 at 187.9 ns
 tran 0.2n 9.8832u
 
-* held copies, read 1 ns before e5, while p1s is still high
+* held copies
+* Both output copies are B1's, and B1 holds from e0 to e4, while p2m is low.
+* They are read 1 ns before e4, where p1s still steers resonator 1's copy
+* into resonator 2 and p2m has not yet closed B1 (it rises 1.3 to 2 ns after
+* e4). Past e4 the copy is dumped and B1 samples, so the old reading near e5
+* saw a dumped copy and a moving gate.
 let slot = 1 / (8 * 6.67e6)
 let period = 8 * slot
 let start = 0.5n + 10 * slot
@@ -85,7 +95,7 @@ let res1 = vector(clocks)
 let res2 = vector(clocks)
 let n = 0
 while n < clocks
-  let tn = start + n * period + 5 * slot - 1n
+  let tn = start + n * period + 4 * slot - 1n
   meas tran out1_p find i(Vr1_p) at=$&tn
   meas tran out1_n find i(Vr1_n) at=$&tn
   meas tran out3_p find i(Vr3_p) at=$&tn
@@ -96,40 +106,68 @@ while n < clocks
 end
 
 * gaps at the switch gates
-* A memory switch counts as open below 0.75 V, the lowest resonator node, and
-* a steering switch as conducting from the same level. The latch is taken at
-* 0.3 V, below any threshold of the comparator's devices.
+* The order of tb_clocks, under the load of three resonators. A memory switch
+* counts as open below 0.75 V, the lowest resonator node, and a steering
+* switch as conducting from the same level; take is read at 0.3 V, below any
+* threshold of the comparator's devices. At e4 p1m falls, then p1s falls and
+* p2s rises, then p2m rises; e0 is the mirror. The comparator's y[n-1] takes
+* its decision on take, which must rise after p1m has fallen; latch itself
+* now rises at e3, while p1m is high, so its edge bounds nothing here. No
+* comparator loads take in this bench, so its gap is shorter than in the
+* modulator; tb_clocks reads it with the comparator's gates on.
 let g_p1m = v(p1m) - v(vss)
 let g_p2m = v(p2m) - v(vss)
 let g_p1s = v(p1s) - v(vss)
 let g_p2s = v(p2s) - v(vss)
-let g_latch = v(latch) - v(vss)
-let gap_least = 1
+let g_take = v(take) - v(vss)
+let gap_memory = 1
+let gap_take = 1
 let n = 1
 while n < 11
   let e0 = start + n * period - 3n
   let e4 = e0 + 4 * slot
   meas tran t_p2m_fall when g_p2m=0.75 fall=1 td=$&e0
+  meas tran t_p2s_fall when g_p2s=0.75 fall=1 td=$&e0
   meas tran t_p1s_rise when g_p1s=0.75 rise=1 td=$&e0
+  meas tran t_p1m_rise when g_p1m=0.75 rise=1 td=$&e0
   meas tran t_p1m_fall when g_p1m=0.75 fall=1 td=$&e4
+  meas tran t_p1s_fall when g_p1s=0.75 fall=1 td=$&e4
   meas tran t_p2s_rise when g_p2s=0.75 rise=1 td=$&e4
-  meas tran t_latch_rise when g_latch=0.3 rise=1 td=$&e4
-  let gap = t_p1s_rise - t_p2m_fall
-  if gap lt gap_least
-    let gap_least = gap
-  end
-  let gap = t_p2s_rise - t_p1m_fall
-  if gap lt gap_least
-    let gap_least = gap
-  end
-  let gap = t_latch_rise - t_p1m_fall
-  if gap lt gap_least
-    let gap_least = gap
-  end
+  meas tran t_p2m_rise when g_p2m=0.75 rise=1 td=$&e4
+  meas tran t_take_rise when g_take=0.3 rise=1 td=$&e4
+  let gap = min(t_p2s_fall - t_p2m_fall, t_p1s_rise - t_p2m_fall)
+  let gap = min(gap, min(t_p1m_rise - t_p2s_fall, t_p1m_rise - t_p1s_rise))
+  let gap = min(gap, min(t_p1s_fall - t_p1m_fall, t_p2s_rise - t_p1m_fall))
+  let gap = min(gap, min(t_p2m_rise - t_p1s_fall, t_p2m_rise - t_p2s_rise))
+  let gap_memory = min(gap_memory, gap)
+  let gap_take = min(gap_take, t_take_rise - t_p1m_fall)
   let n = n + 1
 end
+let gap_least = min(gap_memory, gap_take)
 let gap_ns = gap_least * 1e9
+let gap_memory_ns = gap_memory * 1e9
+let gap_take_ns = gap_take * 1e9
 echo "min_gap_ns = $&gap_ns"
+echo "gap_memory_ns = $&gap_memory_ns"
+echo "gap_take_ns = $&gap_take_ns"
+
+* the kick against A's memory edges in clock 8
+* Its share left where p1m opens A1 (1 for all of it) and where p2m closes A2
+* (0 for none), and the edges' delays after e4.
+let e4 = start + 8 * period + 4 * slot
+let e4_early = e4 - 3n
+let g_kick = v(kick) - v(vss)
+meas tran t_p1m_fall when g_p1m=0.75 fall=1 td=$&e4_early
+meas tran t_p1s_fall when g_p1s=0.75 fall=1 td=$&e4_early
+meas tran t_p2m_rise when g_p2m=0.75 rise=1 td=$&e4_early
+meas tran kick_at_p1m_fall find g_kick at=$&t_p1m_fall
+meas tran kick_at_p2m_rise find g_kick at=$&t_p2m_rise
+let p1m_fall_ns = (t_p1m_fall - e4) * 1e9
+let p1s_fall_ns = (t_p1s_fall - e4) * 1e9
+let p2m_rise_ns = (t_p2m_rise - e4) * 1e9
+echo "kick_at_p1m_fall = $&kick_at_p1m_fall"
+echo "kick_at_p2m_rise = $&kick_at_p2m_rise"
+echo "e4 to p1m fall, p1s fall, p2m rise (ns): $&p1m_fall_ns $&p1s_fall_ns $&p2m_rise_ns"
 
 * two-pole fit
 * Clock-to-clock differences remove any held offset, and a least-squares fit
