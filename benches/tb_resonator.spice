@@ -34,10 +34,11 @@ F3_ib2 r3_ib2 vss Vref_sense 1
 * Full scale enters A in clock 8, steered in on p1s as the buffer's current
 * is: 15 uA into resonator 1, and the 0.125 share into the resonator 2 that
 * runs alone. The window runs from 3 ns after e0 to 5 ns after e4, and the
-* gate on p1s at the switch level of 0.75 V ends it where p1s falls, after
-* p1m has opened A1 and before p2m closes A2, so A1 takes the whole kick and
-* A2 none of it at every corner. A fixed end cannot do that: the memory
-* phases now meet at e4, and p2m rises 1.3 to 2 ns after e4.
+* gate on p1s at the switch level of 0.75 V ends it where p1s falls (1.2 to
+* 1.6 ns after e4), after p1m has opened A1 and before p2m closes A2, so A1
+* takes the whole kick and A2 none of it at every corner. A fixed end cannot
+* do that: the memory phases now meet at e4, and p2m rises 1.4 to 2.0 ns
+* after e4.
 .param kick = {start + 8 * period + 3n}
 .param kick_end = {start + 8 * period + 4 * slot + 5n}
 Vkick kick_shape vss DC 0 PWL(0 0 {kick} 0 {kick + 1n} 1 {kick_end - 1n} 1 {kick_end} 0)
@@ -83,7 +84,7 @@ tran 0.2n 9.8832u
 * held copies
 * Both output copies are B1's, and B1 holds from e0 to e4, while p2m is low.
 * They are read 1 ns before e4, where p1s still steers resonator 1's copy
-* into resonator 2 and p2m has not yet closed B1 (it rises 1.3 to 2 ns after
+* into resonator 2 and p2m has not yet closed B1 (it rises 1.4 to 2.0 ns after
 * e4). Past e4 the copy is dumped and B1 samples, so the old reading near e5
 * saw a dumped copy and a moving gate.
 let slot = 1 / (8 * 6.67e6)

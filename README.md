@@ -34,8 +34,8 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), f
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
 | memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.085 | 0.096 | 0.059 | met |
-| resonator1_peak, tb_resonator (%) | within 1 | -0.078 | -0.067 | -0.046 | met |
-| resonator2_peak, tb_resonator (%) | within 1 | -0.107 | -0.115 | -0.082 | met |
+| resonator1_peak, tb_resonator (%) | within 1 | -0.077 | -0.077 | -0.072 | met |
+| resonator2_peak, tb_resonator (%) | within 1 | -0.087 | -0.097 | -0.072 | met |
 | modulator_tone_typical, tb_modulator (dB) | within 1 | -0.17 | | | met |
 | modulator_state_typical, tb_modulator | at most 0.8 | 0.472 | | | met |
 | modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.28 | -0.64 | met |

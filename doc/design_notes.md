@@ -76,8 +76,26 @@ With three series pfet_01v8 of 1 um in the master's clocked inverter, the first 
 ### More wrong decisions at the loop's time step at fast_hot
 At the 1 ns time step of the loop benches the comparator made 4 wrong decisions at fast_hot on inputs of 1 uA and more (5 with the first master width), against 1 before the phase map changed; typical and slow_cold give 0, and with the bench's 20 ps step every corner decides right down to 5 nA. The decision itself did not change (same input stage and strobe); what changed is that the latch now rises at e3 and the bench's input steps 1 ns after e4, while the comparator holds. We did not find which of the two the coarse step gets wrong. The row comparator_loop_step stays on the pending list.
 
+### tb_resonator read a dumped copy and kicked A2
+tb_resonator kept its readings on the old map's slots after its phases came from the new clock path. It read both held copies 1 ns before e5, but on the new map p1s falls 1.2 to 1.6 ns after e4 and p2m rises 1.4 to 2.0 ns after e4 (this bench, fast_hot to slow_cold), so at that instant resonator 1's output copy was steered into the dump and B1, of which both outputs are copies, was sampling its next state. Its gap reading took the first latch rise after e4, which is now the next sample's e3, about 130 ns later, so it bounded nothing. The copies are now read 1 ns before e4, where B1 holds and p1s steers, and the gap reading is the order that tb_clocks reads at e0 and e4, with take after p1m's fall in place of the latch. The kick, which ran to 5 ns after e4, also flowed into A for about 3 ns after p1s had fallen, first onto a node that no switch held and then into A2 once p2m had closed it. A2 settles that away long before it opens at e8, so the kick did not reach the figures, but the circuit's own inputs stop with p1s. The kick is now a window from 3 ns after e0 to 5 ns after e4 multiplied by a smooth step of p1s at 0.75 V, and the bench prints its share where p1m falls (1 at every corner) and where p2m rises (below 1e-13).
+
+Figures of the corrected bench on the new map (`signoff sim signoff/eurus_if.toml tb_resonator`, schematic, today's MIM widths), against the same rows on the old map in Bench figures of the memory cells and resonators:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| res1_peak_error_pct (row resonator1_peak, within 1) | -0.077 (-0.058) | -0.077 (-0.067) | -0.072 (-0.046) |
+| res2_peak_error_pct (row resonator2_peak, within 1) | -0.087 (-0.105) | -0.097 (-0.115) | -0.072 (-0.082) |
+| res1_pole_radius (at least 0.997, at most 1) | 0.99658 (0.99623) | 0.99669 (0.99657) | 0.99629 (0.99634) |
+| res2_pole_radius (at least 0.997, at most 1) | 0.99633 (0.99585) | 0.99621 (0.99590) | 0.99623 (0.99630) |
+| gap_memory_ns, least gap of the order, three resonators' load | 0.266 | 0.353 | 0.219 |
+| gap_take_ns, p1m fall to take rise, take unloaded | 0.100 | 0.150 | 0.080 |
+| e4 to p1m fall, p1s fall, p2m rise (ns) | 0.74, 1.31, 1.58 | 0.81, 1.60, 1.96 | 0.69, 1.17, 1.39 |
+| CPU (s) | 594 | 523 | 543 |
+
+Every row that was met stays met, and the pole-radius rows stay missed. The new reading takes the same held sample as the old one did on the old map, and the kick lies before clock 10, where the fit starts, so neither change of the bench explains the pole radii moving by +0.0004 and +0.0005 at typical and -0.0001 at fast_hot, nor resonator 1's peak moving by -0.026 points at fast_hot. The move belongs to the new map (the memory window of about 73 ns, the drivers' edge order and rates); which part of it moves the loss a transfer the other way at fast_hot is not found. The gap of take is shorter here than tb_clocks' 0.29 to 0.54 ns because no comparator loads take in this bench; min_gap_ns, their least, gates no row.
+
 ### Benches whose phases assume the old map
-tb_memcell drives its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots (lines 23 to 30), and its settling steps follow the same slots (lines 49 and 50). tb_resonator runs through the clock path and so has the new map, but it reads the held copies 1 ns before e5 "while p1s is still high" (lines 78 and 88), its impulse runs to 5 ns after e4 into a p1s window that now ends about 1.5 ns after e4 (lines 32 to 39), and its gap reading takes the latch rise after e4 (lines 100 to 130), which now comes at the next sample's e3. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). None of these was rerun, and the MIM capacitances were not grown for the longer window, so the noise and settling rows have not moved.
+tb_memcell drives its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots (lines 23 to 30), and its settling steps follow the same slots (lines 49 and 50); it was not rerun. tb_resonator now reads on the new map (above) and was run at all three corners. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). tb_loops was run at typical with its five mismatch samples side by side (220 s of wall time, 700 s of CPU): CMFB 83.14 degrees, least other margin 51.15 (the memory diode connection), integrator common-mode gain 0.0220, bias loop 81.34 and buffer loop 69.82 degrees, every row met (mismatch samples at least 81.74 and 51.00 degrees). The first four agree with Loop stability within 0.15 degrees; the buffer loop reads 0.9 degrees above that table's 68.9, and no run with the old comparator on this commit was made, so whether the comparator's change or an earlier one moved it is not known. tb_noise was not rerun. tb_copies closes every memory switch and dumps every copy, tb_dac and tb_buffer hold p1s high, and tb_bias_start has no phases, so none of them depends on the map, and they were not rerun. The MIM capacitances were not grown for the longer window, so the noise and settling rows have not moved.
 
 ## Input buffer and bias block
 
@@ -381,17 +399,17 @@ All from `signoff sim` of each bench at one corner with a development configurat
 | tb_memcell | ratio_error_pct | 0.079 | 0.088 | 0.053 | 0.014 | 0.002 | 0.5 (row) |
 | tb_memcell | node_loss_pct | 0.175 | 0.138 | 0.359 | 0.306 | 0.410 | 0.15 |
 | tb_memcell | settle_error_pct | 0.009 | 0.038 | 0.013 | 0.244 | 0.017 | 0.35 at the crossing |
-| tb_resonator, clock path | res1_peak_error_pct | -0.058 | -0.067 | -0.046 | | | ±0.25 (row ±1) |
-| tb_resonator, clock path | res1_pole_radius | 0.99623 | 0.99657 | 0.99634 | | | 0.997 |
-| tb_resonator, clock path | res2_peak_error_pct | -0.105 | -0.115 | -0.082 | | | ±0.25 (row ±1) |
-| tb_resonator, clock path | res2_pole_radius | 0.99585 | 0.99590 | 0.99630 | | | 0.997 |
-| tb_resonator, clock path | min_gap_ns | 0.127 | 0.181 | 0.103 | | | |
+| tb_resonator, clock path, old map | res1_peak_error_pct | -0.058 | -0.067 | -0.046 | | | ±0.25 (row ±1) |
+| tb_resonator, clock path, old map | res1_pole_radius | 0.99623 | 0.99657 | 0.99634 | | | 0.997 |
+| tb_resonator, clock path, old map | res2_peak_error_pct | -0.105 | -0.115 | -0.082 | | | ±0.25 (row ±1) |
+| tb_resonator, clock path, old map | res2_pole_radius | 0.99585 | 0.99590 | 0.99630 | | | 0.997 |
+| tb_resonator, clock path, old map | min_gap_ns | 0.127 | 0.181 | 0.103 | | | |
 | tb_resonator, bench pulses | res1_peak_error_pct | -0.084 | -0.075 | -0.072 | | | |
 | tb_resonator, bench pulses | res1_pole_radius | 0.99665 | 0.99680 | 0.99651 | | | |
 | tb_resonator, bench pulses | res2_peak_error_pct | -0.060 | -0.081 | -0.034 | | | |
 | tb_resonator, bench pulses | res2_pole_radius | 0.99745 | 0.99710 | 0.99754 | | | |
 
-tb_resonator runs resonator 1 into a resonator 2, and a second resonator 2 alone, for 64 clocks, kicks A with a full-scale sample on p1s of clock 8 and reads the held copies 1 ns before e5 of every clock. It fits a pole pair to the clock-to-clock differences from clock 10 on. The landed bench takes its phases from benches/common/clocks.spice (the co-simulated generator and clock_drivers), which arrived during this work; the rows marked bench pulses come from the same resonator 1 driven by bench-side pulses with 0.3 ns edges behind 100 Ω and a 1 ns gap before each steering edge, and from resonator 2 with its earlier MIM widths (A1 11.3, A2 and B2 15.1 µm). The real clock path costs about 0.0004 of pole radius. Giving resonator 2's A1, A2 and B2 more MIM, for a τ equal to its four-unit B1, cost it another 0.0003 at typical (0.99617 to 0.99585). min_gap_ns is the least time from a memory gate falling through 0.75 V to the next steering gate rising through 0.75 V, or the latch through 0.3 V, over ten samples; three resonators load the phases here, more than the modulator will.
+tb_resonator runs resonator 1 into a resonator 2, and a second resonator 2 alone, for 64 clocks, kicks A with a full-scale sample on p1s of clock 8 and reads the held copies of every clock while B1 holds. It fits a pole pair to the clock-to-clock differences from clock 10 on. The rows marked old map were read on the first phase map, 1 ns before e5; the bench on the new map reads 1 ns before e4, and its figures are in tb_resonator read a dumped copy and kicked A2 (Clock path, comparator and DAC). The landed bench takes its phases from benches/common/clocks.spice (the co-simulated generator and clock_drivers), which arrived during this work; the rows marked bench pulses come from the same resonator 1 driven by bench-side pulses with 0.3 ns edges behind 100 Ω and a 1 ns gap before each steering edge, and from resonator 2 with its earlier MIM widths (A1 11.3, A2 and B2 15.1 µm). The real clock path costs about 0.0004 of pole radius. Giving resonator 2's A1, A2 and B2 more MIM, for a τ equal to its four-unit B1, cost it another 0.0003 at typical (0.99617 to 0.99585). On the old map min_gap_ns was the least time from a memory gate falling through 0.75 V to the next steering gate rising through 0.75 V, or the latch through 0.3 V, over ten samples; three resonators load the phases here, more than the modulator will.
 
 tb_memcell holds A2 at ±0.8 J through its gate (1 kΩ to the held voltage in the operating point only) while A1 samples, and reads the share of a 100 kHz test current that A1's memory devices do not take. ratio_error_pct has the k1 copies dumped, node_loss_pct has them steered into A. The settling run steps A2 from +0.8 J to -0.72 J (its low side at 0.28 J of the J that an operating point finds first) and compares the end of the window with the state that a settled second window reaches. The cascode gate of A2 moves 85 mV (typical) to 98 mV (fast_hot at 1.71 V) in that step, and the settling figure includes its slew.
 
@@ -455,11 +473,11 @@ The same attempt showed that tb_memcell's settling figure is not monotonic in th
 ### Open items of the memory cells and resonators
 
 - Node loss with the k1 copies steered in: 0.175% typical, 0.36% fast_hot, 0.31% slow and hot, 0.41% fast and hot on 1.71 V, against 0.15%. The copies' NMOS cascode (gain about 18 at 0.5 µm) and PMOS source dominate on the low-current side. A longer copy cascode would slow the regulation of B1, whose cascode gate carries three copies.
-- Pole radius with the real clock path: 0.9962 to 0.9966 (resonator 1) and 0.9959 to 0.9963 (resonator 2), against 0.997; with bench pulses 0.9965 to 0.9975. The loss a clock is the node loss above plus about 0.26% a transfer that tb_memcell's settled window shows (ratio error, charge injection). A 1 µm switch cut that transfer loss to 0.06% but left A1 unsettled at the slow and hot crossing (6.5%), so the 2 µm switch stays.
+- Pole radius with the real clock path on the new phase map: 0.9963 to 0.9967 (resonator 1) and 0.9962 to 0.9963 (resonator 2), against 0.997 (0.9962 to 0.9966 and 0.9959 to 0.9963 on the old map); with bench pulses 0.9965 to 0.9975. The loss a clock is the node loss above plus about 0.26% a transfer that tb_memcell's settled window shows (ratio error, charge injection). A 1 µm switch cut that transfer loss to 0.06% but left A1 unsettled at the slow and hot crossing (6.5%), so the 2 µm switch stays.
 - Margins at the -6 dBFS peaks: the memory device and its copies keep 63 to 66 mV at fast_hot and MB 54 mV at slow_cold, against 80 mV.
 - Settling to 0.1% at J at every corner is not yet a figure of its own; the lowest-current step above is.
 - Loop margins of the holding state, and of B1 with three copies on its cascode gate, are not covered by these runs; the table above is the sampling state of one cell.
-- min_gap_ns is 0.103 to 0.181 ns at the 0.75 V threshold with the real clock path. That margin belongs to the clock drivers' interlock.
+- tb_resonator's least gap of the phase order is 0.219 to 0.353 ns at the 0.75 V threshold with three resonators on the phases (new map). That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
 
