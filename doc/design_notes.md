@@ -77,7 +77,7 @@ With three series pfet_01v8 of 1 um in the master's clocked inverter, the first 
 At the 1 ns time step of the loop benches the comparator made 4 wrong decisions at fast_hot on inputs of 1 uA and more (5 with the first master width), against 1 before the phase map changed; typical and slow_cold give 0, and with the bench's 20 ps step every corner decides right down to 5 nA. The decision itself did not change (same input stage and strobe); what changed is that the latch now rises at e3 and the bench's input steps 1 ns after e4, while the comparator holds. We did not find which of the two the coarse step gets wrong. The row comparator_loop_step stays on the pending list.
 
 ### tb_resonator read a dumped copy and kicked A2
-tb_resonator kept its readings on the old map's slots after its phases came from the new clock path. It read both held copies 1 ns before e5, but on the new map p1s falls 1.2 to 1.6 ns after e4 and p2m rises 1.4 to 2.0 ns after e4 (this bench, fast_hot to slow_cold), so at that instant resonator 1's output copy was steered into the dump and B1, of which both outputs are copies, was sampling its next state. Its gap reading took the first latch rise after e4, which is now the next sample's e3, about 130 ns later, so it bounded nothing. The copies are now read 1 ns before e4, where B1 holds and p1s steers, and the gap reading is the order that tb_clocks reads at e0 and e4, with take after p1m's fall in place of the latch. The kick, which ran to 5 ns after e4, also flowed into A for about 3 ns after p1s had fallen, first onto a node that no switch held and then into A2 once p2m had closed it. A2 settles that away long before it opens at e8, so the kick did not reach the figures, but the circuit's own inputs stop with p1s. The kick is now a window from 3 ns after e0 to 5 ns after e4 multiplied by a smooth step of p1s at 0.75 V, and the bench prints its share where p1m falls (1 at every corner) and where p2m rises (below 1e-13).
+tb_resonator kept its readings on the old map's slots after its phases came from the new clock path. It read both held copies 1 ns before e5, but on the new map p1s falls 1.2 to 1.6 ns after e4 and p2m rises 1.4 to 2.0 ns after e4 (this bench, fast_hot to slow_cold), so at that instant resonator 1's output copy was steered into the dump and B1, of which both outputs are copies, was sampling its next state. Its gap reading took the first latch rise after e4, which is now the next sample's e3, about 130 ns later, so it bounded nothing. The unchanged deck on the new map (typical, 603 s of CPU, run from a scratch checkout of the same commit) read res1_peak_error_pct 27.4% and res1_pole_radius 0.614, a miss of the locked resonator1_peak row, because it fitted the current of the open output switch (at most 0.23 uA against 1.8 uA of held signal). Resonator 2 alone, whose output copy is not steered, read -0.086% and 0.99632, within 0.001 points and 0.00001 of the corrected bench: late in B1's sampling window its copy already carries the next held state, and a reading one clock on does not move the poles. The copies are now read 1 ns before e4, where B1 holds and p1s steers, and the gap reading is the order that tb_clocks reads at e0 and e4, with take after p1m's fall in place of the latch. The kick, which ran to 5 ns after e4, also flowed into A for about 3 ns after p1s had fallen, first onto a node that no switch held and then into A2 once p2m had closed it. A2 settles that away long before it opens at e8, so the kick did not reach the figures, but the circuit's own inputs stop with p1s. The kick is now a window from 3 ns after e0 to 5 ns after e4 multiplied by a smooth step of p1s at 0.75 V, and the bench prints its share where p1m falls (1 at every corner) and where p2m rises (below 1e-13).
 
 Figures of the corrected bench on the new map (`signoff sim signoff/eurus_if.toml tb_resonator`, schematic, today's MIM widths), against the same rows on the old map in Bench figures of the memory cells and resonators:
 
