@@ -19,17 +19,22 @@
 * nanosecond after its latch rises at e3, where nothing else switches, so the
 * step control crossed the regeneration in steps of up to 0.8 ns and decided
 * against inputs of up to 49 mV (7 of 59 decisions in a 60-clock run at
-* fast_hot). This source has a corner every 25 ps for 2 ns from 0.2 ns after
-* each e3 (e3 of the first sample at 0.5 ns + 5 clk4x periods + 3 slots), and
-* every corner is a breakpoint, so the decision is integrated in steps of
-* 25 ps or less. It drives only its own resistor.
-Vstep_hint step_hint 0 PWL(0p 0 25p 1 50p 0 75p 1 100p 0 125p 1 150p 0 175p 1 200p 0 225p 1 250p 0 
-+ 275p 1 300p 0 325p 1 350p 0 375p 1 400p 0 425p 1 450p 0 475p 1 500p 0 525p 1 550p 0 575p 1 600p 0 
-+ 625p 1 650p 0 675p 1 700p 0 725p 1 750p 0 775p 1 800p 0 825p 1 850p 0 875p 1 900p 0 925p 1 950p 0 
-+ 975p 1 1000p 0 1025p 1 1050p 0 1075p 1 1100p 0 1125p 1 1150p 0 1175p 1 1200p 0 1225p 1 1250p 0 
-+ 1275p 1 1300p 0 1325p 1 1350p 0 1375p 1 1400p 0 1425p 1 1450p 0 1475p 1 1500p 0 1525p 1 1550p 0 
-+ 1575p 1 1600p 0 1625p 1 1650p 0 1675p 1 1700p 0 1725p 1 1750p 0 1775p 1 1800p 0 1825p 1 1850p 0 
-+ 1875p 1 1900p 0 1925p 1 1950p 0 1975p 1 2000p 0 149925.037p 0) r=0 td=244328.186p
+* fast_hot). This source has a corner every 24.3 ps for 2 ns from 0.2137 ns
+* after each e3 (e3 of the first sample at 0.5 ns + 5 clk4x periods + 3
+* slots), and every corner is a breakpoint, so the decision is integrated in
+* steps of 24.3 ps or less. The odd offset and pitch keep its corners off the
+* bridges' edges: with corners at e3 + 0.2 ns + 25 ps multiples, one fell on
+* a bridge's breakpoint and the run stopped on a time step of 2e-19 s. It
+* drives only its own resistor.
+Vstep_hint step_hint 0 PWL(0p 0 24.3p 1 48.6p 0 72.9p 1 97.2p 0 121.5p 1 145.8p 0 170.1p 1 194.4p 0 
++ 218.7p 1 243p 0 267.3p 1 291.6p 0 315.9p 1 340.2p 0 364.5p 1 388.8p 0 413.1p 1 437.4p 0 461.7p 1 
++ 486p 0 510.3p 1 534.6p 0 558.9p 1 583.2p 0 607.5p 1 631.8p 0 656.1p 1 680.4p 0 704.7p 1 729p 0 
++ 753.3p 1 777.6p 0 801.9p 1 826.2p 0 850.5p 1 874.8p 0 899.1p 1 923.4p 0 947.7p 1 972p 0 996.3p 1 
++ 1020.6p 0 1044.9p 1 1069.2p 0 1093.5p 1 1117.8p 0 1142.1p 1 1166.4p 0 1190.7p 1 1215p 0 1239.3p 1 
++ 1263.6p 0 1287.9p 1 1312.2p 0 1336.5p 1 1360.8p 0 1385.1p 1 1409.4p 0 1433.7p 1 1458p 0 1482.3p 1 
++ 1506.6p 0 1530.9p 1 1555.2p 0 1579.5p 1 1603.8p 0 1628.1p 1 1652.4p 0 1676.7p 1 1701p 0 1725.3p 1 
++ 1749.6p 0 1773.9p 1 1798.2p 0 1822.5p 1 1846.8p 0 1871.1p 1 1895.4p 0 1919.7p 1 1944p 0 1968.3p 1 
++ 1992.6p 0 149925.037p 0) r=0 td=244341.886p
 Rstep_hint step_hint 0 1k
 
 * input
