@@ -626,6 +626,13 @@ The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -
 The comparator's tail now switches on from an internal strobe, a slow inverter of latch_b (pfet_01v8 0.42/0.7 against nfet_01v8 0.42/0.15), while the precharge still releases on latch. For about 0.3 ns the input currents pull x_p and x_n apart before regeneration starts, which a real latch also prefers, and which the simulator can follow. The latch edge itself is unchanged, so both latches still update after p1m has fallen (y1 now 1.3 ns after the latch edge instead of 1.0 ns). A delay of one small inverter (L = 0.15 or 0.35) was not enough. tb_comparator now drives latch and latch_b through kit inverters and has a second pass at the loop's step setting, loop_step_errors, which the old comparator fails (1 error) while passing every other figure; the new one gives 0 at typical and slow_cold and still 1 at fast_hot, where the strobe delay is shortest (L = 1 did not change that), so the comparator_loop_step row is on the pending list. A 30-clock run of the whole modulator at typical with the new comparator matched every decision to the sign of its input 0.2 ns before the latch, and its gate differences stayed within about 0.8 V from clock 10 to 28.
 
 
+### The decision at e3 fell back into the coarse time step
+On the new phase map the latch rises at e3, where nothing else switches, instead of just after p1m's fall at e4, where the phase edges held the step small. The first 400-clock tb_modulator runs on the new map (schematic, the MIM widths from before noise attempt 2, `signoff sim`) read tone errors of -0.165, +0.290 and -0.650 dB and 5.420, 4.433 and 6.706 mW, but largest state ratios of 0.700 at typical and 0.972 at fast_hot against 0.472 and 0.547 on the old map (0.566 at slow_cold); at fast_hot both resonators' A reached 0.95 to 0.97 of their bias around clock 180, against the plan's 0.67·J1 and 0.48·J2 over 65,536 clocks, so the locked state row would have been lost at fast_hot (CPU 1,995, 1,825 and 1,911 s). tb_supply on the same netlists read -66.7 and -66.2 dBFS in its two mismatch samples (3,531 s of CPU for both).
+
+Scratch runs of the same deck that saved the comparator showed why. Over 60 clocks at fast_hot, q_p - q_n at the comparator's input followed resonator 2's held B1 state from the state monitor to within 0.25 mV rms (-0.51 V per unit of state ratio, no offset), but the latch decided against that input in 5 of 59 clocks, with inputs of up to 49 mV, and left 2 more unresolved 3 ns after the latch rose; the steps across the regeneration were up to 0.81 ns long (23 to 37 time points from 0.5 ns before to 3 ns after the latch). The same run with a bench source whose corners every 20 ps over 4 ns around each e3 force breakpoints decided all 59 right, with steps of 10.6 ps at most, in 494 s of analysis against 205 s. A pulse source with 0.1 ns edges from about 1.2 ns before each latch rise and 3 ns wide, four breakpoints a clock, did not help in a 100-clock run (19 disagreements with the monitor's sign, 12 without it). In the fine run the strobe rose 0.21 ns and the latch had regenerated 0.26 to 0.33 ns after the latch crossed mid-supply. This is the failure of the first whole-modulator runs (The comparator decided inside one time step) come back at a quiet edge: the strobe delay lets a fine step resolve the decision, but nothing makes the step control take one at e3.
+
+benches/common/modulator.spice, which tb_modulator and tb_supply include, now carries a time-step hint: a PWL source on its own resistor, with a corner every 24.3 ps for 2 ns from 0.21 ns after each e3, repeated every clock. Its first version, with corners on a 25 ps grid from exactly 0.2 ns after e3, stopped every run at 244.6 ns on a time step of 2e-19 s, because one corner fell on a breakpoint of the clock bridges; the odd offset and pitch keep them apart. The long benches' time-out went from 50 to 75 minutes for the added steps. tb_comparator is unchanged, so its loop_step figure (a bench with its own 1 ns step) and the comparator_loop_step row still stand as before.
+
 ### The loop fed back with the wrong sign
 With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4), but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. A 120-clock run at typical that saved the replica currents of every memory pair (end of each hold) and the bits showed resonator 1's A at ±95 µA within five clocks. We fitted the loop equations clock by clock to that record: A[n] = A[n-1] - 2·B[n-1] + u[n] + d1·y[n-2] and the same for resonator 2 with its 0.125 input copy and d2·y[n-1], with states in µA a side. Both fitted to within the clipping, and showed that the comparator's bit is the negative of the sign of resonator 2's B1, while both DAC outputs added +15 µA and +3.75 µA times that bit. A scratch clock-level model of the same loop equations with those three signs is unstable (its states grow without bound, held back here only by the 1-bit quantiser and the cells' bias); the two stable sign sets need the DAC's sign flipped with respect to the comparator. The DAC's outputs now enter the resonator nodes crossed in eurus_if (and in tb_loops, which wires the same blocks). The same 120-clock run then peaked at 0.50·J1 in resonator 1's A and 0.51·J2 in resonator 2's A, and its residuals from the loop equations were 0.06 µA rms.
 
