@@ -219,8 +219,8 @@ Findings on the first whole circuit
    * - R6
      - One layout cannot carry memcell_r1's per-position parameters, and extraction renames the devices that benches read by name.
      - serious
-     - Position cells with literal widths; benches probe nets.
-     - memcell_r1 and resonator1 configurations (open until drawn)
+     - Position cells with literal widths, each drawn by scripts/layout/memcell_r1.tcl from its widths; tb_memcell_drawn reads the memory devices through replicas on their nets and stops when a probed net is missing.
+     - signoff run signoff/memcell_r1.toml (drc, lvs, pex 3 of 3, ratio row met extracted, open while mirror_r1 has no layout); resonator1 configuration open until resonator 1 is drawn
    * - R7
      - The routed clock generator's delays are not in the co-simulated benches.
      - minor
@@ -267,13 +267,13 @@ Findings on the changes after the first circuit
    * - P9
      - The flat extraction renames the nets that benches probe inside cells, and ngspice makes a missing node silently.
      - serious
-     - Not yet: the layout scripts will label every probed net.
-     - pending (layout_memcell, layout_resonator1)
+     - The memory-cell script labels every net that tb_memcell_drawn probes in the top cell, and the bench stops when a probed memory drain is missing. resonator 1 is not drawn yet, and the models configuration does not list the drawn positions yet.
+     - signoff run signoff/memcell_r1.toml (tb_memcell_drawn on the extraction); pending (layout_memcell, layout_resonator1)
    * - P10
      - One drawn memcell_r1 cannot take tb_memcell's per-position widths.
      - serious
      - Position cells memcell_r1_a1, memcell_r1_a2 (also B2) and memcell_r1_b1 with literal widths, written by make from memcell_r1's netlist so that probed names stay; resonator1 and tb_memcell instantiate them without parameters.
-     - tb_memcell, tb_resonator; memcell_r1 configuration (open until drawn)
+     - tb_memcell, tb_resonator; signoff run signoff/memcell_r1.toml (the three positions drawn, DRC and LVS clean)
    * - P11
      - A resonance 1% low moves the NTF zeros 16.7 kHz, not 14 kHz.
      - minor
@@ -292,5 +292,5 @@ Findings on the changes after the first circuit
    * - P14
      - B1's cascode gate carries three copies' cascodes, but the crossing settling row ran at A2 only.
      - minor
-     - The crossing settling row is to run at A2 and at B1. Not built yet at B1.
-     - tb_memcell (memcell_settle_hot at A2); memcell_settle_b1 on the pending list
+     - tb_memcell runs a second circuit with B1 and mirror_r1 on its gates; the crossing settling row runs at A2 and at B1, both on the settling envelope at the end of the window.
+     - signoff sim signoff/eurus_if.toml tb_memcell at slow_cold with 85 C, schematic (memcell_settle_hot 0.101%, memcell_settle_b1_hot 0.292% of 0.35%)
