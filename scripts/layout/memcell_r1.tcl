@@ -204,12 +204,15 @@ place_row p $half_p $mid_p $x_shift_p
 
 # MIMs to the right of the rows: memory MIMs above the channel, cascode-gate
 # MIMs below it. Top plate (metal 4) reaches its track through via 3 and via 2,
-# the bottom plate (metal 3) reaches the vss rail.
+# the bottom plate (metal 3) reaches the vss rail. The generator clamps a
+# side to wmax and lmax without a word, so they sit above the largest width
+# (35.7 um at A2, clean in both DRC decks); at 31 the A2 MIM came out 31 um
+# and LVS caught it.
 set x_mim [expr {max([lindex $row_extent(n) 1], [lindex $row_extent(p) 1]) + 3.0}]
 proc mim {name wc x0 side netname} {
     global y_rail_p ty
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $wc l $wc wmax 31 lmax 31
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $wc l $wc wmax 40 lmax 40
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set bw [expr {($x2 - $x1) * 0.005}]
