@@ -794,6 +794,8 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 
 No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each, after the split halves were merged and the shorted dummies dropped), on the first run, after the shield and after the common centroid.
 
+**The MIM generator clamped A2's MIM.** Once the MIMs grew for the longer window (Noise attempt 2), LVS failed at A2: XCGP and XCGN were 1,274.5 µm² in the schematic and 961 µm² in the layout. The script called the kit's cap_mim_m3_1 generator with wmax and lmax of 31 µm, and the generator clamps a side to them without a message, so the 35.7 µm side came out 31 µm. They are now 40 µm; the 35.7 µm MIM is clean in Magic's full rules and the KLayout deck, and all three positions match (`signoff run signoff/memcell_r1.toml --only drc,lvs`).
+
 ### Open items of the layout
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
