@@ -740,6 +740,8 @@ scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell f
 | memcell_r1_a2 | 30.2, 8.5 | 17,185 | 1,008 | clean | unique match |
 | memcell_r1_b1 | 7.1, 2 | 12,429 | 832 | clean | unique match |
 
+The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths.
+
 Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
 
 | Node | A1 | A2 | B1 |
