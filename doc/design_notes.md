@@ -633,6 +633,19 @@ Scratch runs of the same deck that saved the comparator showed why. Over 60 cloc
 
 benches/common/modulator.spice, which tb_modulator and tb_supply include, now carries a time-step hint: a PWL source on its own resistor, with a corner every 24.3 ps for 2 ns from 0.21 ns after each e3, repeated every clock. Its first version, with corners on a 25 ps grid from exactly 0.2 ns after e3, stopped every run at 244.6 ns on a time step of 2e-19 s, because one corner fell on a breakpoint of the clock bridges; the odd offset and pitch keep them apart. The long benches' time-out went from 50 to 75 minutes for the added steps. tb_comparator is unchanged, so its loop_step figure (a bench with its own 1 ns step) and the comparator_loop_step row still stand as before.
 
+With the hint, the 400-clock runs on the new phase map and the MIMs of noise attempt 2 (schematic, `signoff sim signoff/eurus_if.toml BENCH --corner CORNER`, eight runs side by side on the machine's eight cores) read:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| tb_modulator tone_error_db | -0.165 | +0.286 | -0.633 |
+| tb_modulator state_ratio | 0.548 | 0.519 | 0.566 |
+| tb_modulator power_mw | 5.421 | 4.433 | 6.707 |
+| tb_modulator CPU (s), wall | 3,280, 56 min | 3,247, 56 min | 3,226, 56 min |
+| tb_resonator resonator1_peak, resonator2_peak (%) | -0.079, -0.092 | -0.078, -0.101 | -0.077, -0.080 |
+| tb_resonator pole radius, resonator 1 and 2 | 0.99662, 0.99633 | 0.99671, 0.99620 | 0.99631, 0.99624 |
+
+tb_supply at typical read -86.9 and -71.3 dBFS in its two mismatch samples (5,536 s of CPU for both, 48 min of wall). The hint costs about 1.6 times the CPU of a long run (3,280 s against 1,995 s at typical). tb_copies was not rerun on the grown MIMs; its figures are DC copies with every memory switch closed.
+
 ### The loop fed back with the wrong sign
 With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4), but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. A 120-clock run at typical that saved the replica currents of every memory pair (end of each hold) and the bits showed resonator 1's A at ±95 µA within five clocks. We fitted the loop equations clock by clock to that record: A[n] = A[n-1] - 2·B[n-1] + u[n] + d1·y[n-2] and the same for resonator 2 with its 0.125 input copy and d2·y[n-1], with states in µA a side. Both fitted to within the clipping, and showed that the comparator's bit is the negative of the sign of resonator 2's B1, while both DAC outputs added +15 µA and +3.75 µA times that bit. A scratch clock-level model of the same loop equations with those three signs is unstable (its states grow without bound, held back here only by the 1-bit quantiser and the cells' bias); the two stable sign sets need the DAC's sign flipped with respect to the comparator. The DAC's outputs now enter the resonator nodes crossed in eurus_if (and in tb_loops, which wires the same blocks). The same 120-clock run then peaked at 0.50·J1 in resonator 1's A and 0.51·J2 in resonator 2's A, and its residuals from the loop equations were 0.06 µA rms.
 
