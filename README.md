@@ -29,28 +29,27 @@ Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS inp
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design, one bench at one corner; CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design, and `signoff/memcell_r1.toml` and `signoff/resonator1.toml` (kind analog) hold the memory cell's ratio error and resonator 1's peak on their layouts. Neither is drawn yet, so their locked rows are open and met only on the schematic, by tb_memcell and tb_resonator in the models configuration.
+Unless a row says extracted, every figure comes from the schematic netlists, from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design on the new phase map and the MIM widths of noise attempt 2 (doc/design_notes.md names each run and its CPU time); CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design on the schematic; `signoff/memcell_r1.toml` (kind analog) draws the memory cell's three positions with scripts/layout/memcell_r1.tcl, checks them in DRC, LVS and extraction, and holds its ratio row on them; `signoff/resonator1.toml` holds resonator 1's peak, which is not drawn yet.
 
-| Row | Limit | typical | slow_cold | fast_hot | State |
-|---|---|---|---|---|---|
-| memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.084 | 0.095 | 0.058 | met |
-| resonator1_peak, tb_resonator (%) | within 1 | -0.077 | -0.077 | -0.072 | met |
-| resonator2_peak, tb_resonator (%) | within 1 | -0.087 | -0.097 | -0.072 | met |
-| modulator_tone_typical, tb_modulator (dB) | within 1 | -0.17 | | | met |
-| modulator_state_typical, tb_modulator | at most 0.8 | 0.472 | | | met |
-| modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.28 | -0.64 | met |
-| modulator_state, tb_modulator | at most 0.8 | 0.472 | 0.606 | 0.547 | met |
-| power, tb_modulator (mW), judged at typical | at most 5 | 5.43 | 4.44 | 6.72 | open |
-| supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -60.1, -68.7 | | | met |
-| cmfb_phase_margin, tb_loops (deg) | at least 50 | 82.0 | 86.4 | 78.1 | met |
-| loop_phase_margin, tb_loops (deg) | at least 45 | 53.5 | 53.3 | 53.6 | met |
-| bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | met |
-| noise_snr, tb_noise, SNR at -6 dBFS from .noise (dB), project row | at least 58 | 58.08 | 57.41 (57.56 at 85 C) | 58.92 | open |
-| peak_sndr, model_agreement, tb_model | | | | | open, the model is not built |
-| clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | met |
-| clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | met |
+| Row | Limit | typical | slow_cold | fast_hot | Source | State |
+|---|---|---|---|---|---|---|
+| memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.084 | 0.095 | 0.058 | schematic, tb_memcell | met |
+| memcell_ratio_error, tb_memcell_drawn (%) | at most 0.5 | 0.039 | 0.034 | 0.060 | extracted positions, mirror_r1 schematic, `signoff run signoff/memcell_r1.toml` | open until mirror_r1 is drawn |
+| resonator1_peak, tb_resonator (%) | within 1 | -0.079 | -0.078 | -0.077 | schematic, tb_resonator | met |
+| resonator2_peak, tb_resonator (%) | within 1 | -0.092 | -0.101 | -0.080 | schematic, tb_resonator | met |
+| modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.29 | -0.63 | schematic, tb_modulator | met |
+| modulator_state, tb_modulator | at most 0.8 | 0.548 | 0.519 | 0.566 | schematic, tb_modulator | met |
+| power, tb_modulator (mW), judged at typical | at most 5 | 5.42 | 4.43 | 6.71 | schematic, tb_modulator | open |
+| supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -86.9, -71.3 | | | schematic, tb_supply | met |
+| cmfb_phase_margin, tb_loops (deg) | at least 50 | 82.0 | 86.4 | 78.1 | schematic, tb_loops | met |
+| loop_phase_margin, tb_loops (deg) | at least 45 | 53.5 | 53.3 | 53.6 | schematic, tb_loops | met |
+| bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | schematic, tb_bias_start (first circuit's run; the bias block has not changed) | met |
+| noise_snr, tb_noise, SNR at -6 dBFS from .noise (dB), project row | at least 58 | 58.08 | 57.41 (57.56 at 85 C) | 58.92 | schematic, tb_noise, an estimate from .noise | open |
+| peak_sndr, model_agreement, tb_model | | | | | | open, the model is not built |
+| clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | RTL, tb_clock_gen | met |
+| clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | routed gate level, tb_clock_flow | met |
 
-The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.61 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7, because the trapezoidal rule made wrong comparator decisions (doc/design_notes.md). Power is 5.43 mW at typical against 5 mW and is on the pending list, as is the 12-minute budget of a 400-clock run, which takes 23 to 31 minutes of one core. The sampled noise from .noise (tb_noise) puts the SNR at -6 dBFS at 58.1 dB at typical and 57.4 dB at slow_cold with the 73.4 ns memory window and the MIMs grown for it, so the 60 dB peak-SNDR row is at risk before the model is built. tb_memcell, tb_noise and tb_loops are from the grown MIMs; tb_resonator, tb_modulator, tb_supply and tb_copies were run before the new phase map and the MIM change. The project's own rows (settling at the slow and hot crossing, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
+The memory phases meet at e0 and e4 (a 73.4 ns window of 75 ns) and every MIM grew 1.28 times for it, which raised the SNR at -6 dBFS by 0.9 to 1.0 dB; slow_cold is still 0.59 dB under the 58 dB row. The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.63 dB of its level and no memory pair passes 0.57 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7 and force steps of 24.3 ps or less across the comparator's decision at e3 (doc/design_notes.md, The decision at e3 fell back into the coarse time step); a 400-clock run takes about 55 minutes of one core. Power is 5.42 mW at typical against 5 mW and is on the pending list. The project's own rows (settling at the slow and hot crossing at A2 and B1, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
 
 ## Commands
 
