@@ -194,8 +194,8 @@ Findings on the first whole circuit
    * - R1
      - The noise budget took a channel-noise factor near 1, where the kit's nfet_01v8 has 2.1 to 2.3, so tb_noise read 57.1 dB at -6 dBFS at typical and 56.4 dB at slow_cold and the peak near 58.9 dB at slow_cold.
      - fatal
-     - Budget redone with the kit's factors and a target of 58 dB at -6 dBFS at every corner and at slow and hot. Not met yet: the longer memory window is not built, and spending the crossing's settling margin on MIM gave 0.28 dB (attempt 1, not kept).
-     - tb_noise (noise_snr, noise_snr_hot, project rows on the pending list: 57.15, 56.43 and 58.04 dB, 56.56 dB at slow and hot); tb_model (peak_sndr), not built yet
+     - Budget redone with the kit's factors and a target of 58 dB at -6 dBFS at every corner and at slow and hot. Not met yet: spending the crossing's settling margin on MIM gave 0.28 dB (attempt 1, not kept); the 73.4 ns memory window with every MIM grown for 1.28 times the gate capacitance gave 0.88 to 1.00 dB (attempt 2), 0.59 dB short at slow_cold, where B1's settling at slow and hot stops the MIM.
+     - tb_noise (noise_snr, noise_snr_hot, project rows on the pending list: 58.08, 57.41 and 58.92 dB, 57.56 dB at slow and hot); tb_model (peak_sndr), not built yet
    * - R2
      - Power was 5.43 mW at typical against 5 mW.
      - serious
@@ -219,8 +219,8 @@ Findings on the first whole circuit
    * - R6
      - One layout cannot carry memcell_r1's per-position parameters, and extraction renames the devices that benches read by name.
      - serious
-     - Position cells with literal widths; benches probe nets.
-     - memcell_r1 and resonator1 configurations (open until drawn)
+     - Position cells with literal widths, each drawn by scripts/layout/memcell_r1.tcl from its widths; tb_memcell_drawn reads the memory devices through replicas on their nets and stops when a probed net is missing.
+     - signoff run signoff/memcell_r1.toml (drc, lvs, pex 3 of 3, ratio row met extracted, open while mirror_r1 has no layout); resonator1 configuration open until resonator 1 is drawn
    * - R7
      - The routed clock generator's delays are not in the co-simulated benches.
      - minor
@@ -234,8 +234,8 @@ Findings on the first whole circuit
    * - R9
      - y[n-2] took y[n-1] through a hold race with 0.21 ns of margin at fast_hot.
      - serious
-     - y[n-1] takes the decision after p1m has fallen and y[n-2] takes y[n-1] on a shift phase of its own at e6.
-     - tb_comparator, tb_clocks (clock_gap, clock_edges)
+     - y[n-1] takes the decision on take, latch gated by p1m_b at the memory switches; y[n-2] is a master open from e0 to e3 and a slave on a shift phase of its own at e6, so each latch shuts a slot before its input moves.
+     - signoff sim signoff/eurus_if.toml tb_comparator at typical, slow_cold and fast_hot, schematic (comparator_register_hold: 19.37 ns least, lag and decision errors 0), and tb_clocks at the same corners (clock_take_gap: 0.285 ns least, clock_gap, clock_edges)
 
 Findings on the changes after the first circuit
 -----------------------------------------------
@@ -252,8 +252,8 @@ Findings on the changes after the first circuit
    * - P6
      - The incremental levers give about 0.93 dB at slow_cold against the 1.6 dB needed within 4.8 mW.
      - serious
-     - The memory phases are to meet at e0 and e4, kept apart by the drivers' interlocks, for a window near 73 ns, and the MIM to grow with it. Not built yet.
-     - tb_noise rows and memory_window on the pending list; tb_clocks, tb_memcell once built
+     - The memory phases meet at e0 and e4, kept apart by the drivers' interlocks, for a window of 73.4 to 74.1 ns; the MIM grew 1.28 times with it (tb_memcell on the new map: B1's settling 0.292% of 0.35% at slow and hot).
+     - signoff sim signoff/eurus_if.toml tb_clocks at typical, slow_cold and fast_hot, schematic (clock_gap 0.285 ns least, clock_edges 0) for the window; tb_noise rows and memory_window on the pending list for the noise
    * - P7
      - lvt memory devices close the memory drain's window (sum near 61 mV at fast_hot).
      - serious
@@ -267,13 +267,13 @@ Findings on the changes after the first circuit
    * - P9
      - The flat extraction renames the nets that benches probe inside cells, and ngspice makes a missing node silently.
      - serious
-     - Not yet: the layout scripts will label every probed net.
-     - pending (layout_memcell, layout_resonator1)
+     - The memory-cell script labels every net that tb_memcell_drawn probes in the top cell, and the bench stops when a probed memory drain is missing. resonator 1 is not drawn yet, and the models configuration does not list the drawn positions yet.
+     - signoff run signoff/memcell_r1.toml (tb_memcell_drawn on the extraction); pending (layout_memcell, layout_resonator1)
    * - P10
      - One drawn memcell_r1 cannot take tb_memcell's per-position widths.
      - serious
      - Position cells memcell_r1_a1, memcell_r1_a2 (also B2) and memcell_r1_b1 with literal widths, written by make from memcell_r1's netlist so that probed names stay; resonator1 and tb_memcell instantiate them without parameters.
-     - tb_memcell, tb_resonator; memcell_r1 configuration (open until drawn)
+     - tb_memcell, tb_resonator; signoff run signoff/memcell_r1.toml (the three positions drawn, DRC and LVS clean)
    * - P11
      - A resonance 1% low moves the NTF zeros 16.7 kHz, not 14 kHz.
      - minor
@@ -292,5 +292,5 @@ Findings on the changes after the first circuit
    * - P14
      - B1's cascode gate carries three copies' cascodes, but the crossing settling row ran at A2 only.
      - minor
-     - The crossing settling row is to run at A2 and at B1. Not built yet at B1.
-     - tb_memcell (memcell_settle_hot at A2); memcell_settle_b1 on the pending list
+     - tb_memcell runs a second circuit with B1 and mirror_r1 on its gates; the crossing settling row runs at A2 and at B1, both on the settling envelope at the end of the window.
+     - signoff sim signoff/eurus_if.toml tb_memcell at slow_cold with 85 C, schematic (memcell_settle_hot 0.101%, memcell_settle_b1_hot 0.292% of 0.35%)

@@ -4,21 +4,29 @@ These notes keep what each block's benches showed while it was designed, and eve
 
 ## Clock path, comparator and DAC
 
-The clock generator is checked in Icarus by tests/rtl/tb_clock_gen.sv through `scripts/clock_gen_check.sh`: two resets (one released between clk4x edges, one 0.2 ns before a rising edge) and 40 samples after each give `errors = 0` and `unknowns = 0`. In a scratch copy the bench failed on two planted changes (the latch phase without its falling-edge term gave 80 errors, an unknown reset value of the slot counter 640 errors and 640 unknowns). Yosys maps the module to 13 flip-flops, three of them on the falling edge, and 13 gates.
+The phase map gives each memory phase half a sample: p1m and p1s are high from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and shift from e6 to e7. The memory phases meet at e0 and e4, and clock_gen gives one edge there; clock_drivers orders it at the switch gates. At e4 p1m falls at once, p1s falls and p2s rises once p1m is down at the gates (each steering pair making before it breaks), and p2m rises once p1s is off and p2s on, read back at the gates through an inverter each; e0 is the mirror. A steering phase therefore stays on until its own memory phase is off, and a memory phase rises only once both steering pairs have changed, so the routed generator's spread between phases (up to 0.9 ns at slow) moves the edges but not their order. The comparator's take phase, on which y[n-1] takes the decision, is latch gated by p1m_b, the complement taken at the memory switches. In reset p1m_i and p2m_i are both high; the o211ai of each memory phase lets it rise without the steering change while the other memory input is high, so the drivers start with both memory phases on and both steering phases off.
 
-tb_clocks runs ten samples after reset through the co-simulated generator, the bridges and clock_drivers, with native switch devices of the summed switch width of both resonators and the DAC on each phase as gate loads, plus 80 fF of routing a phase (an estimate until layout). A memory switch counts as open below 0.75 V, a steering switch as closed above it, and the latch counts from 0.3 V.
+The clock generator is checked in Icarus by tests/rtl/tb_clock_gen.sv through `scripts/clock_gen_check.sh`: two resets (one released between clk4x edges, one 0.2 ns before a rising edge) and 40 samples after each, against the slot table of the six outputs, give `errors = 0` and `unknowns = 0` (signoff sim, tb_clock_gen). The planted fault tests/faults/latch_two_slots.patch keeps latch high from e3 to e6 and gives 80 errors (applied by hand with git apply and reverted; the configuration's fault run was not made). p1m is rise_first alone, which is set in reset, so p1m does not move at the first e0 where the hold flag falls; p1s is rise_first gated by the hold flag, latch a single falling-edge flag and shift a rising-edge flag gated by a falling-edge one.
+
+tb_clocks runs ten samples after reset through the co-simulated generator, the bridges and clock_drivers, with native switch devices of the summed switch width of both resonators and the DAC on each phase as gate loads, plus 80 fF of routing a phase (an estimate until layout). A memory switch counts as open below 0.75 V, a steering switch as closed above it, and take and shift count from 0.3 V. Figures from `signoff sim signoff/eurus_if.toml tb_clocks`, schematic:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| least gap, memory fall to steering or latch rise (ns) | 0.382 | 0.568 | 0.307 |
-| memory fall to opposite steering rise (ns) | 0.539 | 0.782 | 0.444 |
-| p1m fall to latch rise (ns) | 0.382 | 0.568 | 0.307 |
+| least gap of the order (ns, row clock_gap) | 0.357 | 0.528 | 0.285 |
+| e4: p1m fall to p1s fall (ns) | 0.731 | 1.018 | 0.605 |
+| e4: p1m fall to p2s rise (ns) | 0.601 | 0.875 | 0.492 |
+| e4: p1s fall or p2s rise to p2m rise (ns) | 0.382 | 0.528 | 0.311 |
+| e0: p2m fall to p2s fall (ns) | 0.692 | 0.978 | 0.568 |
+| e0: p2m fall to p1s rise (ns) | 0.594 | 0.848 | 0.484 |
+| e0: p2s fall or p1s rise to p1m rise (ns) | 0.385 | 0.533 | 0.310 |
+| p1m fall to take rise (ns, row clock_take_gap) | 0.357 | 0.536 | 0.285 |
+| shift inside p1s low (ns) | 19.44 | 19.72 | 19.32 |
 | wrong edges | 0 | 0 | 0 |
-| lowest crossing of the steering pairs p1s, p2s (V) | 1.757, 1.654 | 1.686, 1.606 | 1.835, 1.695 |
-| slowest edge, 10 to 90% (ns) | 0.374 | 0.508 | 0.333 |
-| clock-path current, aggressor excluded (uA) | 12.6 | 11.8 | 13.7 |
+| lowest crossing of the steering pairs p1s, p2s (V) | 1.757, 1.668 | 1.686, 1.620 | 1.835, 1.715 |
+| slowest edge, 10 to 90% (ns) | 0.369 | 0.504 | 0.328 |
+| clock-path current, aggressor excluded (uA) | 13.9 | 12.9 | 15.1 |
 
-The steering pairs never both go low, so the steering is make-before-break at every corner.
+p1m is above 0.75 V for 73.9 ns at typical, 73.4 ns at slow_cold and 74.1 ns at fast_hot of the 75 ns sample (from the edge times of the same runs), against 56 ns with whole slots. The steering pairs never both go low, so the steering is make-before-break at every corner. tb_clocks took 223 s of CPU at typical. tb_clock_flow with the new output in the SDC's output-delay list gave `violations = 0`, `slack_slow_ns = 0.626` and `slack_fast_ns = 0.151`, the same as before (signoff sim, tb_clock_flow).
 
 tb_dac sweeps both codes with the outputs held from 0.75 to 0.95 V, the range of resonator 1's input node, with I_REF from a bench-side copy of the bias (vdd/4 over a res_high_po copy of R_REF) because the bias block had not joined yet.
 
@@ -30,18 +38,25 @@ tb_dac sweeps both codes with the outputs held from 0.75 to 0.95 V, the range of
 | steepest output conductance (nS) | 135 | 108 | 229 |
 | I_REF (uA) | 14.95 | 12.88 | 17.63 |
 
-tb_comparator drives the latch phase from a bench source through 100 ohm and steps the input current every sample over a pattern from 5 nA to 12 uA.
+The comparator decides at e3 on resonator 2's B1 copy, which holds through p1m, and holds its decision regenerated until its precharge at e5. y[n-1] (y1) is a NOR latch whose set and reset pass through a series device on take, so it takes the decision only once p1m is off at the gates, about 1 ns after e4. y[n-2] (y2) is a master and a slave: the master is a clocked inverter from y1 that is open only while p1s is high and latch low (e0 to e3), and the slave takes the master on shift (e6 to e7), while both DAC outputs are dumped. The master shuts a slot before take can move y1, and the slave shuts at e7, a slot before the master can open again at e0, so neither register races. The input stage, the precharge, the cross-coupled pair and the strobe are unchanged, so the offset is too.
+
+tb_comparator drives latch, take (0.8 ns after latch would rise at e4, as from the drivers), shift and p1s through kit inverters, and steps the input current 1 ns after e4, where B1 begins to sample and its copy moves while the comparator still holds, over a pattern from 5 nA to 12 uA. Figures from `signoff sim signoff/eurus_if.toml tb_comparator`, schematic:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 0 | 0 | 0 |
+| wrong y2 against the y1 of the sample before | 0 | 0 | 0 |
 | smallest input resolved (nA) | 5 | 5 | 5 |
 | hysteresis bound (nA) | below 5 | below 5 | below 5 |
-| latch to y1 / y2 (ns) | 1.006 / 0.866 | 1.451 / 2.347 | 0.784 / 0.587 |
-| hold margin of the y2 register (ns) | 0.336 | 0.515 | 0.213 |
-| input node range (V) | 0.645 to 0.926 | 0.644 to 0.913 | 0.656 to 0.952 |
+| latch to set or reset, inputs of 20 nA and more (ns) | 0.796 | 1.265 | 0.571 |
+| take to y1 / shift to y2 (ns) | 0.534 / 0.750 | 0.735 / 2.617 | 0.420 / 0.464 |
+| hold margin of the master at e3 / the slave at e7 (ns) | 19.71 / 19.40 | 19.76 / 19.37 | 19.69 / 19.42 |
+| wrong decisions at the loop's time step, inputs of 1 uA and more | 0 | 0 | 4 |
+| input node range (V) | 0.646 to 0.871 | 0.644 to 0.866 | 0.657 to 0.888 |
 
-The y2 register takes y1 through a hold race (weak pull-ups slow y1), and its margin is only 0.21 ns at fast_hot. The hysteresis was bounded, not searched for.
+The decision is made well inside e3 to e4 at every corner, and the input step 1 ns after e4 does not move the held decision. The register hold margin, 0.21 ns at fast_hot in the first circuit, is now about a slot at every corner (row comparator_register_hold). Each run took 4 to 5 minutes of one core. The hysteresis was bounded, not searched for.
+
+A 40-clock scratch pilot of the whole modulator at typical (tb_modulator cut to 40 clocks, scratch configuration, schematic, the y2 master at its first width of 1 um, see below) ran in 278 s of analysis time and 281 s of CPU, read 5.42 mW, and kept every memory pair's state ratio below 0.60 (resonator 1 at most 0.49, resonator 2 at most 0.60), so the loop stays bounded under the new phase map over those clocks. Its tone was not read: 40 clocks are too few for the tone reader, and no 400-clock run was made.
 
 ### DAC2 level 5 to 11% off
 With every bias port fed I_REF, the 1:4 scaling of DAC2 came from a W=8 reference of two or four fingers against a W=2 single-finger output, which gave +5% on the PMOS side and -11% on the NMOS side. In these models a multi-finger device is not the same as that many repeated single devices, even at equal finger width. The reference is now four repeated instances of the output device, and the error is 0.28% at typical.
@@ -52,9 +67,35 @@ The PMOS main device sat at the edge of triode (0.28 V across it), because the c
 ### Benches that printed nothing
 tb_clocks and tb_dac printed no figures, because a `let` vector belongs to the plot that is current when it is made, so `linearize` and each `dc` hid the constants. Both decks now carry them across (tb_dac runs two DAC instances in one sweep).
 
-### New phase map, not landed
+### The plan's shift phase would have fed y[n-1] to both DAC outputs
+The phase map lets y[n-1] take the decision once p1m has fallen (e4) and y[n-2] take y[n-1] on shift (e6). Taken as written, y2 would copy y1 after y1 already holds the new decision, so from e6 to the next e4 both bits would be the same, and in the next p1s window DAC out1 would feed resonator 1 with y[n-1] instead of y[n-2] (the loop equations need d1·y[n-2] into resonator 1 and d2·y[n-1] into resonator 2, Whole modulator). y2 is therefore a master and a slave: the master copies y1 while p1s is high and latch low (e0 to e3), when y1 still holds the previous decision, and the slave takes the master on shift. Both registers still shut a slot before their input can move, which is what the plan asks of shift.
 
-A first cut of the clock generator with the plan's new phase map (p1m and p1s from e0 to e4, p2m and p2s from e4 to e8, latch from e3 to e5 and a new shift phase from e6 to e7) passed tb_clock_gen in Icarus with 0 errors and 0 unknowns, and the latch fault, widened to e3 to e7, gave 160 errors there. It was not merged. Its memory phases meet at e0 and e4, so clock_drivers must order the edges there (memory falls, the steering pair changes making before it breaks, the other memory phase rises), and neither that chain, nor the comparator's y[n-1] gate on the buffered complement of p1m, nor y[n-2] on the shift phase, nor the sixth bridge output was built. The flow's constraints also need the new output: with shift missing from the output-delay list, check_setup was not clean and tb_clock_flow gave no figure. Merged alone, the generator would have let the memory phases overlap at the switch gates. The memory window stays at 56 ns and the work is on the pending list (memory_window).
+### The y2 master lost to its keeper at slow_cold
+With three series pfet_01v8 of 1 um in the master's clocked inverter, the first tb_comparator runs gave no wrong y2 at typical and fast_hot but 7 at slow_cold (of 15 cycles compared): y2 stayed high, because the stack could not pull the master node up against the 0.42/1 keeper at ss, -20 C and 1.71 V. The three PMOS are now 2 um wide, and slow_cold gives 0 (the figures above are from the widened master at all three corners).
+
+### More wrong decisions at the loop's time step at fast_hot
+At the 1 ns time step of the loop benches the comparator made 4 wrong decisions at fast_hot on inputs of 1 uA and more (5 with the first master width), against 1 before the phase map changed; typical and slow_cold give 0, and with the bench's 20 ps step every corner decides right down to 5 nA. The decision itself did not change (same input stage and strobe); what changed is that the latch now rises at e3 and the bench's input steps 1 ns after e4, while the comparator holds. We did not find which of the two the coarse step gets wrong. The row comparator_loop_step stays on the pending list.
+
+### tb_resonator read a dumped copy and kicked A2
+tb_resonator kept its readings on the old map's slots after its phases came from the new clock path. It read both held copies 1 ns before e5, but on the new map p1s falls 1.2 to 1.6 ns after e4 and p2m rises 1.4 to 2.0 ns after e4 (this bench, fast_hot to slow_cold), so at that instant resonator 1's output copy was steered into the dump and B1, of which both outputs are copies, was sampling its next state. Its gap reading took the first latch rise after e4, which is now the next sample's e3, about 130 ns later, so it bounded nothing. The unchanged deck on the new map (typical, 603 s of CPU, run from a scratch checkout of the same commit) read res1_peak_error_pct 27.4% and res1_pole_radius 0.614, a miss of the locked resonator1_peak row, because it fitted the current of the open output switch (at most 0.23 uA against 1.8 uA of held signal). Resonator 2 alone, whose output copy is not steered, read -0.086% and 0.99632, within 0.001 points and 0.00001 of the corrected bench: late in B1's sampling window its copy already carries the next held state, and a reading one clock on does not move the poles. The copies are now read 1 ns before e4, where B1 holds and p1s steers, and the gap reading is the order that tb_clocks reads at e0 and e4, with take after p1m's fall in place of the latch. The kick, which ran to 5 ns after e4, also flowed into A for about 3 ns after p1s had fallen, first onto a node that no switch held and then into A2 once p2m had closed it. A2 settles that away long before it opens at e8, so the kick did not reach the figures, but the circuit's own inputs stop with p1s. The kick is now a window from 3 ns after e0 to 5 ns after e4 multiplied by a smooth step of p1s at 0.75 V, and the bench prints its share where p1m falls (1 at every corner) and where p2m rises (below 1e-13).
+
+Figures of the corrected bench on the new map (`signoff sim signoff/eurus_if.toml tb_resonator`, schematic, today's MIM widths), against the same rows on the old map in Bench figures of the memory cells and resonators:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| res1_peak_error_pct (row resonator1_peak, within 1) | -0.077 (-0.058) | -0.077 (-0.067) | -0.072 (-0.046) |
+| res2_peak_error_pct (row resonator2_peak, within 1) | -0.087 (-0.105) | -0.097 (-0.115) | -0.072 (-0.082) |
+| res1_pole_radius (at least 0.997, at most 1) | 0.99658 (0.99623) | 0.99669 (0.99657) | 0.99629 (0.99634) |
+| res2_pole_radius (at least 0.997, at most 1) | 0.99633 (0.99585) | 0.99621 (0.99590) | 0.99623 (0.99630) |
+| gap_memory_ns, least gap of the order, three resonators' load | 0.266 | 0.353 | 0.219 |
+| gap_take_ns, p1m fall to take rise, take unloaded | 0.100 | 0.150 | 0.080 |
+| e4 to p1m fall, p1s fall, p2m rise (ns) | 0.74, 1.31, 1.58 | 0.81, 1.60, 1.96 | 0.69, 1.17, 1.39 |
+| CPU (s) | 594 | 523 | 543 |
+
+Every row that was met stays met, and the pole-radius rows stay missed. The new reading takes the same held sample as the old one did on the old map, and the kick lies before clock 10, where the fit starts, so neither change of the bench explains the pole radii moving by +0.0004 and +0.0005 at typical and -0.0001 at fast_hot, nor resonator 1's peak moving by -0.026 points at fast_hot. The move belongs to the new map (the memory window of about 73 ns, the drivers' edge order and rates); which part of it moves the loss a transfer the other way at fast_hot is not found. The gap of take is shorter here than tb_clocks' 0.29 to 0.54 ns because no comparator loads take in this bench; min_gap_ns, their least, gates no row.
+
+### Benches whose phases assume the old map
+tb_memcell drove its own phases with p1m from e1 to e4, p2m from e5 to e8 and each steering phase for five slots, and its settling steps followed the same slots; it now runs on the new map (Memory cells, Settling on the new phase map). tb_resonator now reads on the new map (above) and was run at all three corners, on the MIM widths from before noise attempt 2. tb_noise and tb_loops hold each phase at the DC level of one phase, which both maps share; their comparator instances carry the new ports only (take and shift tied to the grounded latch level, shift_b to latch_b, and p1s and p1s_b from their phase levels). tb_loops was run at typical with its five mismatch samples side by side (220 s of wall time, 700 s of CPU), before the MIMs grew: CMFB 83.14 degrees, least other margin 51.15 (the memory diode connection), integrator common-mode gain 0.0220, bias loop 81.34 and buffer loop 69.82 degrees, every row met (mismatch samples at least 81.74 and 51.00 degrees). The first four agree with Loop stability within 0.15 degrees; the buffer loop reads 0.9 degrees above that table's 68.9, and no run with the old comparator on this commit was made, so whether the comparator's change or an earlier one moved it is not known. tb_copies closes every memory switch and dumps every copy, tb_dac and tb_buffer hold p1s high, and tb_bias_start has no phases, so none of them depends on the map, and they were not rerun. The MIM capacitances have since grown for the longer window, and tb_noise and tb_loops were rerun on them (Noise attempt 2).
 
 ## Input buffer and bias block
 
@@ -358,17 +399,17 @@ All from `signoff sim` of each bench at one corner with a development configurat
 | tb_memcell | ratio_error_pct | 0.079 | 0.088 | 0.053 | 0.014 | 0.002 | 0.5 (row) |
 | tb_memcell | node_loss_pct | 0.175 | 0.138 | 0.359 | 0.306 | 0.410 | 0.15 |
 | tb_memcell | settle_error_pct | 0.009 | 0.038 | 0.013 | 0.244 | 0.017 | 0.35 at the crossing |
-| tb_resonator, clock path | res1_peak_error_pct | -0.058 | -0.067 | -0.046 | | | ±0.25 (row ±1) |
-| tb_resonator, clock path | res1_pole_radius | 0.99623 | 0.99657 | 0.99634 | | | 0.997 |
-| tb_resonator, clock path | res2_peak_error_pct | -0.105 | -0.115 | -0.082 | | | ±0.25 (row ±1) |
-| tb_resonator, clock path | res2_pole_radius | 0.99585 | 0.99590 | 0.99630 | | | 0.997 |
-| tb_resonator, clock path | min_gap_ns | 0.127 | 0.181 | 0.103 | | | |
+| tb_resonator, clock path, old map | res1_peak_error_pct | -0.058 | -0.067 | -0.046 | | | ±0.25 (row ±1) |
+| tb_resonator, clock path, old map | res1_pole_radius | 0.99623 | 0.99657 | 0.99634 | | | 0.997 |
+| tb_resonator, clock path, old map | res2_peak_error_pct | -0.105 | -0.115 | -0.082 | | | ±0.25 (row ±1) |
+| tb_resonator, clock path, old map | res2_pole_radius | 0.99585 | 0.99590 | 0.99630 | | | 0.997 |
+| tb_resonator, clock path, old map | min_gap_ns | 0.127 | 0.181 | 0.103 | | | |
 | tb_resonator, bench pulses | res1_peak_error_pct | -0.084 | -0.075 | -0.072 | | | |
 | tb_resonator, bench pulses | res1_pole_radius | 0.99665 | 0.99680 | 0.99651 | | | |
 | tb_resonator, bench pulses | res2_peak_error_pct | -0.060 | -0.081 | -0.034 | | | |
 | tb_resonator, bench pulses | res2_pole_radius | 0.99745 | 0.99710 | 0.99754 | | | |
 
-tb_resonator runs resonator 1 into a resonator 2, and a second resonator 2 alone, for 64 clocks, kicks A with a full-scale sample on p1s of clock 8 and reads the held copies 1 ns before e5 of every clock. It fits a pole pair to the clock-to-clock differences from clock 10 on. The landed bench takes its phases from benches/common/clocks.spice (the co-simulated generator and clock_drivers), which arrived during this work; the rows marked bench pulses come from the same resonator 1 driven by bench-side pulses with 0.3 ns edges behind 100 Ω and a 1 ns gap before each steering edge, and from resonator 2 with its earlier MIM widths (A1 11.3, A2 and B2 15.1 µm). The real clock path costs about 0.0004 of pole radius. Giving resonator 2's A1, A2 and B2 more MIM, for a τ equal to its four-unit B1, cost it another 0.0003 at typical (0.99617 to 0.99585). min_gap_ns is the least time from a memory gate falling through 0.75 V to the next steering gate rising through 0.75 V, or the latch through 0.3 V, over ten samples; three resonators load the phases here, more than the modulator will.
+tb_resonator runs resonator 1 into a resonator 2, and a second resonator 2 alone, for 64 clocks, kicks A with a full-scale sample on p1s of clock 8 and reads the held copies of every clock while B1 holds. It fits a pole pair to the clock-to-clock differences from clock 10 on. The rows marked old map were read on the first phase map, 1 ns before e5; the bench on the new map reads 1 ns before e4, and its figures are in tb_resonator read a dumped copy and kicked A2 (Clock path, comparator and DAC). The landed bench takes its phases from benches/common/clocks.spice (the co-simulated generator and clock_drivers), which arrived during this work; the rows marked bench pulses come from the same resonator 1 driven by bench-side pulses with 0.3 ns edges behind 100 Ω and a 1 ns gap before each steering edge, and from resonator 2 with its earlier MIM widths (A1 11.3, A2 and B2 15.1 µm). The real clock path costs about 0.0004 of pole radius. Giving resonator 2's A1, A2 and B2 more MIM, for a τ equal to its four-unit B1, cost it another 0.0003 at typical (0.99617 to 0.99585). On the old map min_gap_ns was the least time from a memory gate falling through 0.75 V to the next steering gate rising through 0.75 V, or the latch through 0.3 V, over ten samples; three resonators load the phases here, more than the modulator will.
 
 tb_memcell holds A2 at ±0.8 J through its gate (1 kΩ to the held voltage in the operating point only) while A1 samples, and reads the share of a 100 kHz test current that A1's memory devices do not take. ratio_error_pct has the k1 copies dumped, node_loss_pct has them steered into A. The settling run steps A2 from +0.8 J to -0.72 J (its low side at 0.28 J of the J that an operating point finds first) and compares the end of the window with the state that a settled second window reaches. The cascode gate of A2 moves 85 mV (typical) to 98 mV (fast_hot at 1.71 V) in that step, and the settling figure includes its slew.
 
@@ -395,9 +436,9 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 
 ### Position cells
 
-The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 22.6, ccas_w 2), memcell_r1_a2 (30.2 and 8.5, also used for B2) and memcell_r1_b1 (7.1 and 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 29.5, ccas_w 2), memcell_r1_a2 (35.7 and 8.5, also used for B2) and memcell_r1_b1 (20.6 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (Noise attempt 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
 
-tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land.
+tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land. It has since moved to the new map, and the settling figure is now an envelope (Settling on the new phase map).
 
 ### Noise row and its first attempt
 
@@ -406,6 +447,70 @@ tb_noise now holds a project row of at least 58 dB SNR at -6 dBFS at every corne
 Attempt 1 spent the settling margin at the slow and hot crossing on τ, the second line of the plan's lever table. Every position's MIM was grown so that its total gate capacitance rose about 7% (cmim_w 24.7, 31.7 and 12.1 µm at A1, A2 and B1, from 22.6, 30.2 and 7.1), which is what the crossing's 0.224% of settling allowed against 0.35% if the error fell as a single exponential. tb_noise read 57.41, 56.71 and 56.84 dB at typical, slow_cold and slow_cold with 85 C (scratch copy, schematic), 0.26 to 0.28 dB better, as the lever table expects, and 1.3 dB short at slow_cold. The change was not kept: it does not reach the row, and every long bench would have had to run again on it. The lever that the plan counts on, the memory window lengthened from 56 to about 73 ns, needs the clock drivers' edge ordering, which is not built yet.
 
 The same attempt showed that tb_memcell's settling figure is not monotonic in the MIM. At A2 at the slow and hot crossing it read 0.224% with cmim_w 30.2 µm and 0.005% with 31.7 µm. The figure is the error at one instant, at the end of the window. A single exponential cannot fall 45 times for 5% more capacitance, so the response must cross zero near that instant, most likely by ringing through the regulation loop (no waveform was inspected), and a reading near zero says little about the envelope. The settling rows are met on that reading, but the MIM must not be sized on it until the bench bounds the envelope, for example by reading the error at several instants near the end of the window.
+
+### Settling on the new phase map
+
+tb_memcell drives its phases from bench pulses (0.3 ns edges behind 100 Ω) on the plan's map: p1m and p1s high from e0 to e4, p2m and p2s from e4 to e8. At each boundary the memory phase that was high starts to fall, the incoming steering phase rises 0.875 ns later and the outgoing one falls 1.018 ns later (make-before-break), and the other memory phase rises 0.528 ns after that, 1.546 ns after the boundary. These are the gaps that tb_clocks measures at slow_cold, the longest of its runs (at slow_cold with 85 C they are 0.817, 0.975 and 0.539 ns: signoff sim tb_clocks, schematic, 125 s of CPU). Every corner uses them, so the memory window is 73.42 ns, never longer than the drivers give. The boundaries sit 0.7 ns after a clk4x edge, so that the memory fall crosses 0.75 V about 0.87 ns after the edge, as through the clock path at slow and hot, and the aggressor, which toggles on clk4x edges, kicks the cells where it will in the modulator. A's input rises with p1s and falls over one edge that ends as p1s falls, after A1's switch is off. The error is read at e8 of clock 5, where the memory phase starts to fall.
+
+A second circuit measures the B1 position with mirror_r1 on its gates, as in the resonator (the two k1 copies and the output copy on its gate, their cascodes on its cascode gate), with the B2 position as its held partner. Its input starts as the partner's memory phase rises, because with no copy on that node an input steered in earlier would push it into the holding cell's triode.
+
+The settling figure is the envelope of the error at the end of the window plus the aggressor's kick there. The transient runs twice: with the aggressor toggling, which gives the error at the end (settle_a2_end_pct, settle_b1_end_pct), and with its input held low. scripts/settle.tcl fits two modes by linear prediction (or one, if it fits as well) to the last 40% of the held run's window and takes their magnitudes at the end, and the kick is the difference of the two runs' errors at the end. tests/settle_test.tcl checks the fit against known answers: a ringing and two real decays that cross zero at the end, a single decay, and a kick.
+
+Figures from `signoff sim signoff/eurus_if.toml tb_memcell` (schematic, the MIM widths of noise attempt 2; envelope, with the error at the end in brackets), in %:
+
+| Figure | typical | slow_cold | fast_hot | slow_cold at 85 C | fast_hot at 1.71 V | 10 mismatch samples, typical |
+|---|---|---|---|---|---|---|
+| ratio_error_pct | 0.084 | 0.095 | 0.058 | 0.017 | 0.008 | 0.065 to 0.099 |
+| node_loss_pct | 0.163 | 0.124 | 0.341 | 0.290 | 0.393 | 0.139 to 0.202 |
+| A2 settling | 0.022 (0.006) | 0.021 (0.001) | 0.027 (0.003) | 0.101 (0.086) | 0.040 (0.008) | 0.017 to 0.041 (0.001 to 0.011) |
+| B1 settling | 0.094 (0.078) | 0.086 (0.061) | 0.102 (0.089) | 0.292 (0.283) | 0.141 (0.134) | 0.077 to 0.144 (0.062 to 0.134) |
+
+The rows read memcell_settle_hot 0.101% and memcell_settle_b1_hot 0.292% against 0.35%, and memcell_settle_mismatch at most 0.041% against 0.1%. The 15 runs took 688 s of CPU together, about 46 s each. `signoff sim signoff/memcell_r1.toml tb_memcell` reads the same ratio error at the three corners on the schematic. With the first MIM widths the bench read 0.055% at A2 and 0.137% at B1 at slow_cold with 85 C (0.008 and 0.116% at the end), and 0.016 and 0.047% at typical.
+
+Without the aggressor, the error at slow and hot falls fast at first, crosses zero about 35 ns into the window and comes back as a slow, damped swing. The fit finds a pole pair that decays in 9.7 ns at A2 and 14.0 ns at B1 (about 14 and 10 MHz of ringing), far slower than the first fall. A scratch run with the window stretched to 111 ns (slots 1.5 times as long, aggressor held, first MIM widths) showed the rest of the swing: A2 +0.010% at 73.4 ns, peaking at +0.015% at 78 ns; B1 -0.145% at 73.4 ns, crossing zero at 99 ns. The fit read 0.045 and 0.153% at 73.4 ns on that trace, so it bounds the swing that follows. The swing, not the first fall, sets the error at the end, and it slows as the gate capacitance grows: B1 read 0.137, 0.250, 0.292, 0.394 and 0.510% at 1.0, 1.22, 1.28, 1.4 and 1.5 times the first total gate capacitance. B1 swings slower than A2, because its CMFB node also carries the gates of the three copies' PMOS sources (see "A cheaper CMFB broke the settling row"). Two scratch runs at slow_cold with 85 C gave mirror_r1 a copy of B1's CMFB voltage through an ideal unity buffer, so that the copies' sources no longer load the node. At 1.28 times, B1 then read 0.094% (0.078% at the end) instead of 0.292%, and its swing decayed in 10.3 ns, as A2's does. At 1.5 times, A2 read 0.176% and B1 0.172%, both inside the 0.35% row. These were copies of the signoff deck run with ngspice directly, schematic, 40 s of CPU each.
+
+### Noise attempt 2
+
+Two things changed: the memory window is 73.4 ns instead of 56 ns, and every MIM grew. Each position's total gate capacitance at the slow and hot crossing is now 1.28 times the first circuit's, the same at the four positions of a resonator, so they settle with the same time constant there. The totals are estimates from the kit's tables: cap_mim_m3_1 with capacitors high at 2.231 fF/µm² and 0.35 fF/µm of edge, and 0.91 pF of gate a resonator 1 unit (40/4) and 0.23 pF a resonator 2 unit (10/4). The cascode-gate MIMs (ccas_w) did not change.
+
+| Position | cmim_w before (µm) | after (µm) | total gate at the crossing (pF) |
+|---|---|---|---|
+| resonator 1, A1 (two units) | 22.6 | 29.5 | 2.99 to 3.80 |
+| resonator 1, A2 and B2 (one unit) | 30.2 | 35.7 | 2.99 to 3.80 |
+| resonator 1, B1 (3.1 units) | 7.1 | 20.6 | 2.95 to 3.80 |
+| resonator 2, A1 (two units) | 14.3 | 17.9 | 0.93 to 1.20 |
+| resonator 2, A2 and B2 (one unit) | 17.5 | 20.5 | 0.94 to 1.20 |
+| resonator 2, B1 (four units) | 3.6 | 11.1 | 0.94 to 1.20 |
+
+The growth stops at 1.28 times, not the 1.3 to 1.5 times that the plan's lever table counted on. At 1.28 times B1's settling at slow and hot reads 0.292% against the row's 0.35%, and at 1.4 times it reads 0.394% (Settling on the new phase map). A2's settling there reads 0.101%, against the 0.224 to 0.244% that the old window gave at one instant with the first widths. Resonator 2's settling is still not measured. Its MIMs grew in the same ratio, so its time constants keep their ratio to resonator 1's.
+
+tb_noise, `signoff sim`, schematic (first circuit in brackets):
+
+| | typical | slow_cold | fast_hot | slow_cold at 85 C |
+|---|---|---|---|---|
+| in-band noise (nA rms) | 6.59 (7.34) | 6.14 (6.86) | 7.07 (7.83) | 5.72 (6.42) |
+| -6 dBFS tone a side (µA) | 7.47 | 6.44 | 8.84 | 6.11 |
+| SNR at -6 dBFS (dB) | 58.08 (57.15) | 57.41 (56.43) | 58.92 (58.04) | 57.56 (56.56) |
+| analysis time (s) | 21 | 22 | 16 | 13 |
+
+The SNR gained 0.88 to 1.00 dB. The 1/C count alone gives 1.07 dB. The rest is probably capacitance on each node that did not grow (io node, switch), which was not checked. noise_snr is met at typical and fast_hot and missed at slow_cold by 0.59 dB; noise_snr_hot is missed by 0.44 dB. The change adds no current. Power was not measured in these runs: the last figure, 5.43 mW at typical, is tb_modulator's from before the change. tb_loops on the grown MIMs (signoff sim, schematic) meets every row. cmfb_phase_margin reads 82.0, 86.4 and 78.1° at typical, slow_cold and fast_hot (83.1, 86.8 and 79.2° before). loop_phase_margin reads 53.5, 53.3 and 53.6° (51.1, 50.7 and 51.5° before), set by the memory cell's diode loop, which the larger gate slows. The runs took 66, 90 and 62 s of CPU. tb_resonator, tb_copies, tb_modulator and tb_supply have not been run on the grown MIMs. The larger gates move the loss a transfer and the resonators' pole radii.
+
+### A third noise attempt: what is left
+
+This is analysis only; nothing below was simulated. At slow_cold, 57.41 dB leaves 0.59 dB to the row. The in-band power must fall 13% (6.14 to 5.72 nA), and at the slow and hot crossing it must fall 0.44 dB. Resonator 1 carries all but 0.04% of it. At slow_cold the tb_noise groups of resonator 1, weighted as in the in-band sum, are: held partners 35.8%, memory pairs 25.3%, copies 22.3%, PMOS sources 9.6%, buffer 3.6%, DAC 1.0%, and regulation, CMFB, switches and bias lines 2.3%. By node they are A1 28.6%, A2 12.3%, B1 34.7% and B2 24.4% (the B nodes counted twice).
+
+The plan's levers, with what this circuit leaves of each:
+
+| Lever | What is left at slow_cold | Cost |
+|---|---|---|
+| τ to the crossing settling row's edge | about 0.2 dB: B1's settling grows from 0.292 to 0.394% between 1.28 and 1.4 times, which puts the row's edge near 1.35 times | all of that row's margin |
+| the copies' sources taken off B1's CMFB node, so that all four positions reach 1.5 times | about 0.6 dB by the 1/C count from 1.28 to 1.5 times (about 58.0 dB at slow_cold; the plan's scratch runs gave 58.1 dB for 1.5 times); with an ideal buffer on the copies' source gates, B1 settles to 0.172% and A2 to 0.176% at slow and hot at 1.5 times | a real drive for the copies' source gates in mirror_r1 (a follower or a replica of the CMFB output), whose own noise reaches the summing nodes through the copies' sources; B1 cannot simply grow less, since it carries 35% of the in-band power |
+| lower gm/J in memory devices and copies | up to about 0.43 dB | the drain window at fast_hot (window sum 148 mV, 161 mV on 1.71 V), to its floors |
+| lower gm/J in the PMOS sources | up to about 0.26 dB | the source stack at fast_hot on 1.71 V |
+
+The first and the last two together reach the row on paper, with every margin spent. The second reaches it about as well with the settling margin kept, if the copies' source drive adds little noise. None of them adds current, so none of them closes the 4.8 mW target: that needs about 0.6 mW cut from the 5.43 mW of typical by its own levers (resonator 2 and the overhead blocks, whose attempts are recorded under Whole modulator).
+
+A cell with PMOS memory devices, from the kit's tables. The memory devices, held partners and copies are one device type and carry 83.4% of the in-band power. nfet_01v8 40/4 has γ = 2.11 at ss and -20 C (2.18 at typical), and pfet_01v8_lvt 96/2 has 0.95 at about the same gm at 96 µA (0.682 against 0.670 mS at typical). At the same gm and capacitance, and so the same τ, that share falls to 0.45 of itself, 37.5%. The J sources become NMOS. A long nfet_01v8 20/4 at 96 µA has gm 0.452 mS and γ 2.10, so 0.95 mS of γ·gm, against 0.65 mS for today's pfet_01v8_lvt 96/2 (γ 0.95, gm 0.682 mS), and the sources' 9.6% becomes about 14%. With the other 7% unchanged, the in-band power falls to about 58.5% of today's: +2.3 dB, or about 59.7 dB at slow_cold and 59.9 dB at slow and hot, at the same J and power. The costs are new memory cells, copies and DAC, with the signal's polarity reversed. A PMOS copy matches worse than an NMOS one: pfet_01v8_lvt 48/4 (192 µm²) gives σ 0.32% against 0.26% for nfet_01v8 32/4 (128 µm²), so the unit needs more length for the 0.25% copy budget. The tables give γ for PMOS at typical only, no Cgg for PMOS, and no window sum for a PMOS memory device under a 1.71 V supply.
 
 ### Design failures of the memory cells and resonators
 
@@ -425,6 +530,10 @@ The same attempt showed that tb_memcell's settling figure is not monotonic in th
 
 **The dump node collapsed under mismatch.** With a J/4 dump bias, 5 of 30 mismatch samples read k1·k2 between -5% and -43%. The copies' summed offsets exceeded the dump bias, the dump node fell to 0.31 V and put the copies in triode. The dump is biased at J again, and the same samples read within ±0.93%.
 
+**Bench: the settling envelope fitted the aggressor's kicks.** The first envelope was a fit to the run with the aggressor toggling. On the new map it read 0.140% at A2 and 0.318% at B1 at slow and hot, where the error at the end was 0.008 and 0.116%. The aggressor's kicks on clk4x edges inside the fitted part (about 0.09% each at A2) left a fit misfit of 0.05 to 0.07%, which the envelope adds, and pushed the fit from two modes to one. With the aggressor held, the same cells fit cleanly (misfit 0.0003%) and read 0.046 and 0.135%. The bench now fits the held run and adds the kick at the end.
+
+**The window's τ did not fit B1's settling row.** The plan let τ grow 30 to 50% with the 73 ns window. With every position grown 1.4 and 1.5 times, B1 read 0.394 and 0.510% at slow and hot against 0.35%. Its error at the end comes from a slow damped swing that slows as the gate grows, not from the first fall. The MIMs stop at 1.28 times (0.292%).
+
 **Bench: the input stopped before the memory switch opened.** tb_memcell first showed a 4 to 8% loss per transfer because the input ramped down 1 ns before A1's switch opened. The input now follows p1s, as the buffer's and the DAC's currents will.
 
 **Bench: the k1 copies cancelled the input of tb_copies.** With the k1 copies steered into A, the B input returned to A and A1 saw almost no signal, so k2 was a ratio of two small differences. Every copy is dumped in that bench now.
@@ -432,13 +541,15 @@ The same attempt showed that tb_memcell's settling figure is not monotonic in th
 ### Open items of the memory cells and resonators
 
 - Node loss with the k1 copies steered in: 0.175% typical, 0.36% fast_hot, 0.31% slow and hot, 0.41% fast and hot on 1.71 V, against 0.15%. The copies' NMOS cascode (gain about 18 at 0.5 µm) and PMOS source dominate on the low-current side. A longer copy cascode would slow the regulation of B1, whose cascode gate carries three copies.
-- Pole radius with the real clock path: 0.9962 to 0.9966 (resonator 1) and 0.9959 to 0.9963 (resonator 2), against 0.997; with bench pulses 0.9965 to 0.9975. The loss a clock is the node loss above plus about 0.26% a transfer that tb_memcell's settled window shows (ratio error, charge injection). A 1 µm switch cut that transfer loss to 0.06% but left A1 unsettled at the slow and hot crossing (6.5%), so the 2 µm switch stays.
+- Pole radius with the real clock path on the new phase map: 0.9963 to 0.9967 (resonator 1) and 0.9962 to 0.9963 (resonator 2), against 0.997 (0.9962 to 0.9966 and 0.9959 to 0.9963 on the old map); with bench pulses 0.9965 to 0.9975. The loss a clock is the node loss above plus about 0.26% a transfer that tb_memcell's settled window shows (ratio error, charge injection). A 1 µm switch cut that transfer loss to 0.06% but left A1 unsettled at the slow and hot crossing (6.5%), so the 2 µm switch stays.
 - Margins at the -6 dBFS peaks: the memory device and its copies keep 63 to 66 mV at fast_hot and MB 54 mV at slow_cold, against 80 mV.
 - Settling to 0.1% at J at every corner is not yet a figure of its own; the lowest-current step above is.
 - Loop margins of the holding state, and of B1 with three copies on its cascode gate, are not covered by these runs; the table above is the sampling state of one cell.
-- min_gap_ns is 0.103 to 0.181 ns at the 0.75 V threshold with the real clock path. That margin belongs to the clock drivers' interlock.
+- tb_resonator's least gap of the phase order is 0.219 to 0.353 ns at the 0.75 V threshold with three resonators on the phases (new map). That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
+- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. It comes from the copies' PMOS source gates on B1's CMFB node: with an ideal buffer there (scratch runs) it settles like A2. The circuit has no real buffer yet.
+- B1's settling at typical reads 0.094% without mismatch and 0.077 to 0.144% over the 10 mismatch samples. That is above the 0.1% that memcell_settle_mismatch holds at A2, and no row holds it at B1.
 
 ## Loop stability
 
@@ -514,6 +625,26 @@ The first 400-clock run at typical read the tone at -13.13 dBFS (tone_error_db -
 
 The comparator's tail now switches on from an internal strobe, a slow inverter of latch_b (pfet_01v8 0.42/0.7 against nfet_01v8 0.42/0.15), while the precharge still releases on latch. For about 0.3 ns the input currents pull x_p and x_n apart before regeneration starts, which a real latch also prefers, and which the simulator can follow. The latch edge itself is unchanged, so both latches still update after p1m has fallen (y1 now 1.3 ns after the latch edge instead of 1.0 ns). A delay of one small inverter (L = 0.15 or 0.35) was not enough. tb_comparator now drives latch and latch_b through kit inverters and has a second pass at the loop's step setting, loop_step_errors, which the old comparator fails (1 error) while passing every other figure; the new one gives 0 at typical and slow_cold and still 1 at fast_hot, where the strobe delay is shortest (L = 1 did not change that), so the comparator_loop_step row is on the pending list. A 30-clock run of the whole modulator at typical with the new comparator matched every decision to the sign of its input 0.2 ns before the latch, and its gate differences stayed within about 0.8 V from clock 10 to 28.
 
+
+### The decision at e3 fell back into the coarse time step
+On the new phase map the latch rises at e3, where nothing else switches, instead of just after p1m's fall at e4, where the phase edges held the step small. The first 400-clock tb_modulator runs on the new map (schematic, the MIM widths from before noise attempt 2, `signoff sim`) read tone errors of -0.165, +0.290 and -0.650 dB and 5.420, 4.433 and 6.706 mW, but largest state ratios of 0.700 at typical and 0.972 at fast_hot against 0.472 and 0.547 on the old map (0.566 at slow_cold); at fast_hot both resonators' A reached 0.95 to 0.97 of their bias around clock 180, against the plan's 0.67·J1 and 0.48·J2 over 65,536 clocks, so the locked state row would have been lost at fast_hot (CPU 1,995, 1,825 and 1,911 s). tb_supply on the same netlists read -66.7 and -66.2 dBFS in its two mismatch samples (3,531 s of CPU for both).
+
+Scratch runs of the same deck that saved the comparator showed why. Over 60 clocks at fast_hot, q_p - q_n at the comparator's input followed resonator 2's held B1 state from the state monitor to within 0.25 mV rms (-0.51 V per unit of state ratio, no offset), but the latch decided against that input in 5 of 59 clocks, with inputs of up to 49 mV, and left 2 more unresolved 3 ns after the latch rose; the steps across the regeneration were up to 0.81 ns long (23 to 37 time points from 0.5 ns before to 3 ns after the latch). The same run with a bench source whose corners every 20 ps over 4 ns around each e3 force breakpoints decided all 59 right, with steps of 10.6 ps at most, in 494 s of analysis against 205 s. A pulse source with 0.1 ns edges from about 1.2 ns before each latch rise and 3 ns wide, four breakpoints a clock, did not help in a 100-clock run (19 disagreements with the monitor's sign, 12 without it). In the fine run the strobe rose 0.21 ns and the latch had regenerated 0.26 to 0.33 ns after the latch crossed mid-supply. This is the failure of the first whole-modulator runs (The comparator decided inside one time step) come back at a quiet edge: the strobe delay lets a fine step resolve the decision, but nothing makes the step control take one at e3.
+
+benches/common/modulator.spice, which tb_modulator and tb_supply include, now carries a time-step hint: a PWL source on its own resistor, with a corner every 24.3 ps for 2 ns from 0.21 ns after each e3, repeated every clock. Its first version, with corners on a 25 ps grid from exactly 0.2 ns after e3, stopped every run at 244.6 ns on a time step of 2e-19 s, because one corner fell on a breakpoint of the clock bridges; the odd offset and pitch keep them apart. The long benches' time-out went from 50 to 75 minutes for the added steps. tb_comparator is unchanged, so its loop_step figure (a bench with its own 1 ns step) and the comparator_loop_step row still stand as before.
+
+With the hint, the 400-clock runs on the new phase map and the MIMs of noise attempt 2 (schematic, `signoff sim signoff/eurus_if.toml BENCH --corner CORNER`, eight runs side by side on the machine's eight cores) read:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| tb_modulator tone_error_db | -0.165 | +0.286 | -0.633 |
+| tb_modulator state_ratio | 0.548 | 0.519 | 0.566 |
+| tb_modulator power_mw | 5.421 | 4.433 | 6.707 |
+| tb_modulator CPU (s), wall | 3,280, 56 min | 3,247, 56 min | 3,226, 56 min |
+| tb_resonator resonator1_peak, resonator2_peak (%) | -0.079, -0.092 | -0.078, -0.101 | -0.077, -0.080 |
+| tb_resonator pole radius, resonator 1 and 2 | 0.99662, 0.99633 | 0.99671, 0.99620 | 0.99631, 0.99624 |
+
+tb_supply at typical read -86.9 and -71.3 dBFS in its two mismatch samples (5,536 s of CPU for both, 48 min of wall). The hint costs about 1.6 times the CPU of a long run (3,280 s against 1,995 s at typical). tb_copies was not rerun on the grown MIMs; its figures are DC copies with every memory switch closed.
 
 ### The loop fed back with the wrong sign
 With the strobed comparator, tb_modulator over 400 clocks gave a bitstream with the bandpass pattern (runs of ++-- at fs/4), but tone_error_db of -3.86 dB at typical, -0.86 dB at slow_cold and +5.29 dB at fast_hot, and largest state ratios of 2.80, 10.3 and 1.04. A 120-clock run at typical that saved the replica currents of every memory pair (end of each hold) and the bits showed resonator 1's A at ±95 µA within five clocks. We fitted the loop equations clock by clock to that record: A[n] = A[n-1] - 2·B[n-1] + u[n] + d1·y[n-2] and the same for resonator 2 with its 0.125 input copy and d2·y[n-1], with states in µA a side. Both fitted to within the clipping, and showed that the comparator's bit is the negative of the sign of resonator 2's B1, while both DAC outputs added +15 µA and +3.75 µA times that bit. A scratch clock-level model of the same loop equations with those three signs is unstable (its states grow without bound, held back here only by the 1-bit quantiser and the cells' bias); the two stable sign sets need the DAC's sign flipped with respect to the comparator. The DAC's outputs now enter the resonator nodes crossed in eurus_if (and in tb_loops, which wires the same blocks). The same 120-clock run then peaked at 0.50·J1 in resonator 1's A and 0.51·J2 in resonator 2's A, and its residuals from the loop equations were 0.06 µA rms.
@@ -622,6 +753,8 @@ scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell f
 | memcell_r1_a2 | 30.2, 8.5 | 17,185 | 1,008 | clean | unique match |
 | memcell_r1_b1 | 7.1, 2 | 12,429 | 832 | clean | unique match |
 
+The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths.
+
 Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
 
 | Node | A1 | A2 | B1 |
@@ -675,6 +808,8 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 **The configuration listed a cell that no bench uses.** memcell_r1.toml listed the base memcell_r1 besides its positions. No bench instantiates it (the positions are full netlists of their own), so it is off the list.
 
 No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each, after the split halves were merged and the shorted dummies dropped), on the first run, after the shield and after the common centroid.
+
+**The MIM generator clamped A2's MIM.** Once the MIMs grew for the longer window (Noise attempt 2), LVS failed at A2: XCGP and XCGN were 1,274.5 µm² in the schematic and 961 µm² in the layout. The script called the kit's cap_mim_m3_1 generator with wmax and lmax of 31 µm, and the generator clamps a side to them without a message, so the 35.7 µm side came out 31 µm. They are now 40 µm; the 35.7 µm MIM is clean in Magic's full rules and the KLayout deck, and all three positions match (`signoff run signoff/memcell_r1.toml --only drc,lvs`).
 
 ### Open items of the layout
 
