@@ -836,3 +836,5 @@ The run "with gear" shared the machine with two scratch 400-clock runs of the su
 On the slower machine two more clean-clone runs were made. With the three configurations one after another (commit "patience = 2", 8b08316), the models configuration passed its spec stage in 4,262 s and its faults in 1,133 s, and the whole run took about 95 minutes of wall time and 32,614 s of user CPU; resonator1 then failed at once on an unknown subcircuit, which its configuration's cell list caused. With the three configurations side by side (8a85464), every configuration took all 8 cores, so up to 24 simulations shared them. tb_resonator then did not finish within its 40-minute time-out in either the models or the resonator1 configuration, so resonator1_peak had no value, and the k1 fault, whose catch was that row, could catch nothing. That run failed after 6,486 s.
 
 Two changes followed. `make test` now gives the models configuration all cores but two (`-j`) and runs the two drawn cells' configurations one after the other on the other two, so no simulation waits for a core. The planted k1 fault was a missing unit device, caught by tb_resonator at three corners, which cost the fault stage 10 to 20 minutes. A missing device also voids tb_copies, which probes each unit's drain current by name. The fault is now the same unit drawn at half width (W=20 for W=40), a slip that leaves every probe in place, and tb_copies' k1 k2 mean catches it in 12 s of wall time: a scratch run of the patched copy read -12.9% at typical against the ±1.2% row. tb_resonator alone at typical took 531 s of wall time and 528 s of CPU on an idle machine on the day of this change. A clean-clone run of that commit ("make test splits the cores", empty HOME, beside the lock) ended SIGNOFF OPEN for all three configurations in 52 min 38 s of wall time and 18,444 s of user CPU: 21 Tcl tests passed, the models configuration's spec stage took 3,115 s (37 of 47 items, every failure on the pending list; power 5.428 mW) and its faults 40 s (2 of 2), memcell_r1's spec 49 s and resonator1's spec 1,400 s on its two cores. The run shared the machine with up to three scratch benches of other work.
+
+The clean-clone run of commit 8b21fe0 ("Merge branch 'integ'": the new phase map, the grown MIMs, the drawn memory-cell positions and the loop benches' time-step hint), cloned beside the lock with an empty HOME, ended with exit status 0 in 63 min 4 s of wall time and 22,581 s of user CPU: 21 and 9 Tcl tests passed; eurus_if SIGNOFF OPEN with lock 2 of 2, spec 41 of 50 (every failure on the pending list) in 3,756 s and faults 2 of 2 in 23 s; memcell_r1 SIGNOFF OPEN with drc, lvs and pex 3 of 3 and spec 2 of 3 in 114 s; resonator1 SIGNOFF OPEN with spec 2 of 3 in 1,248 s. The five 400-clock runs, about 56 minutes each with the hint, set the time.
