@@ -2,6 +2,8 @@
 # Settling envelope of a memory cell at the end of its window, from the error
 # trace that tb_memcell writes.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval settle {
     # the fit spans the last 40% of the window, read every 0.5 ns
     variable share 0.4
@@ -9,39 +11,9 @@ namespace eval settle {
     variable fewest 12
 }
 
-# Reads a wrdata table with wr_singlescale and wr_vecnames into a dict from
-# column name to its list of values.
+# Reads the table that ngspice's wrdata wrote (scripts/wrdata.tcl).
 proc settle::read_table {path} {
-    if {![file exists $path]} {
-        error "settle: no trace file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trim $text] "\n"]
-    if {[llength $lines] < 2} {
-        error "settle: trace file $path is empty"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "settle: line [expr {$row + 1}] of $path has [llength $fields] fields, not [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![string is double -strict $field]} {
-                error "settle: line [expr {$row + 1}] of $path holds '$field', not a number"
-            }
-            dict lappend table $name $field
-        }
-        incr row
-    }
-    return $table
+    return [wrdata::read_table $path settle trace]
 }
 
 # value of a trace at time t, linear between samples

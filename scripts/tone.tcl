@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Tone level and state ratio of a modulator run, from the samples a bench writes.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval tone {
     variable fs 6.67e6
     variable tone_hz [expr {6.67e6 / 4.0 + 5e3}]
@@ -85,40 +87,9 @@ proc tone::worst {columns} {
     return $worst
 }
 
-# Reads a file that ngspice's wrdata wrote with wr_singlescale and
-# wr_vecnames: one header line of names, then one row of numbers per sample.
-# Returns a dict from column name to its list of values.
+# Reads the table that ngspice's wrdata wrote (scripts/wrdata.tcl).
 proc tone::read_table {path} {
-    if {![file exists $path]} {
-        error "tone: no sample file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trim $text] "\n"]
-    if {[llength $lines] < 2} {
-        error "tone: sample file $path is empty"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "tone: line [expr {$row + 1}] of $path has [llength $fields] fields, not [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![string is double -strict $field]} {
-                error "tone: line [expr {$row + 1}] of $path holds '$field', not a number"
-            }
-            dict lappend table $name $field
-        }
-        incr row
-    }
-    return $table
+    return [wrdata::read_table $path tone sample]
 }
 
 # Figures of one modulator run. The table holds the column bs (comparator
