@@ -17,9 +17,9 @@
 * time-step hint (bench only, not part of the IP)
 * The comparator regenerates with a time constant near 5 ps a quarter of a
 * nanosecond after its latch rises at e3, where nothing else switches, so the
-* step control crossed the regeneration in steps of up to 0.8 ns and decided
-* against inputs of up to 49 mV (7 of 59 decisions in a 60-clock run at
-* fast_hot). This source has a corner every 24.3 ps for 2 ns from 0.2137 ns
+* step control crossed the regeneration in steps of up to 0.8 ns, decided
+* against inputs of up to 49 mV and left some undecided (5 and 2 of 59
+* decisions in a 60-clock run at fast_hot). This source has a corner every 24.3 ps for 2 ns from 0.2137 ns
 * after each e3 (e3 of the first sample at 0.5 ns + 5 clk4x periods + 3
 * slots), and every corner is a breakpoint, so the decision is integrated in
 * steps of 24.3 ps or less. The odd offset and pitch keep its corners off the
