@@ -82,13 +82,16 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
 # One Magic script draws every position of resonator 1's memory cell from the
-# kit's device generators, with the position's MIM widths as arguments.
+# kit's device generators, with the position's MIM widths as arguments; its
+# row-and-channel procedures are in scripts/layout/rows.tcl. Each cell script
+# also writes build/layout/CELL.pins (bounding box and port tracks) for the
+# block that places it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(POSITIONS)))
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl Makefile
+$(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/rows.tcl Makefile
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null

@@ -745,7 +745,7 @@ Sense replicas at a sixteenth of the memory device instead of an eighth, with th
 
 ### Memory cell of resonator 1, drawn
 
-scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell from the kit's device generators, with the position's MIM widths (cmim_w, ccas_w) passed as arguments from the Makefile's widths_memcell_r1_* lines, so the drawn cells follow the same widths as the position netlists. The n row (memory devices, cascodes, switches, fold and CMFB devices) sits below a channel of metal-2 tracks and the p row (PMOS sources, fold sources, CMFB loads) above it. In each row the p half is mirrored about the cell's axis onto the n half. The n row's centre follows the plan's matching table: the p and n memory devices, each split into two two-finger halves, in a common centroid (P N, sense pair, N P) about the two CMFB sense replicas, which sit either side of the axis 9.3 µm apart, with a shorted dummy of the memory device's length at each end. The CMFB tail is drawn as two halves, one in each half of the row. The gate and cascode-gate MIMs sit to the right, top plate on its own node. Every terminal reaches its track through one vertical metal-3 stub, and the script writes no cell where two stubs of different nets would meet. `make layout` writes build/layout/CELL.gds, `signoff run signoff/memcell_r1.toml -j 2` judges the three cells, and `make plots` draws doc/memcell_r1_a2_layout.png from the A2 GDS with scripts/layout/snapshot.py.
+scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell from the kit's device generators, with the position's MIM widths (cmim_w, ccas_w) passed as arguments from the Makefile's widths_memcell_r1_* lines, so the drawn cells follow the same widths as the position netlists. The n row (memory devices, cascodes, switches, fold and CMFB devices) sits below a channel of metal-2 tracks and the p row (PMOS sources, fold sources, CMFB loads) above it. In each row the p half is mirrored about the cell's axis onto the n half. The n row's centre follows the plan's matching table: the p and n memory devices, each split into two two-finger halves, in a common centroid (P N, sense pair, N P) about the two CMFB sense replicas, which sit either side of the axis 9.3 µm apart, with a shorted dummy of the memory device's length at each end. The CMFB tail is drawn as two halves, one in each half of the row. The gate and cascode-gate MIMs sit to the right, top plate on its own node. Every terminal reaches its track through one vertical metal-3 stub, and the script writes no cell where two stubs of different nets would meet. The row-and-channel procedures (device placement, stubs and their clash check, tracks, rails, labels) are in scripts/layout/rows.tcl, which the cell scripts source. `make layout` writes build/layout/CELL.gds and build/layout/CELL.pins (the cell's bounding box and, for each port and probed inner net, its label point on a metal-2 track whose strip to the cell's left edge holds no other metal 2, which the script checks), `signoff run signoff/memcell_r1.toml -j 2` judges the three cells, and `make plots` draws doc/memcell_r1_a2_layout.png from the A2 GDS with scripts/layout/snapshot.py.
 
 | Position | cmim_w, ccas_w (µm) | Area (µm²) | Wiring, all nets (fF) | DRC (Magic full, KLayout) | LVS (netgen) |
 |---|---|---|---|---|---|
