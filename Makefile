@@ -74,6 +74,15 @@ $(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS))): build/netlist/%.sp
 	  -e 's/^\.ends.*/.ends $*/' -e "s/=cmim_w/=$$1/g" -e "s/=ccas_w/=$$2/g" $< > $@
 	@grep -q '^\.subckt $* ' $@ && ! grep -q 'cmim_w\|ccas_w' $@ || { echo "error: position $* not written"; exit 1; }
 
+# Resonator 1 is drawn, so LVS and its configuration take it whole: its own
+# subcircuit with those of its cells, which the flat extraction holds.
+R1_CELLS := $(POSITIONS) mirror_r1
+NETLISTS += build/netlist/resonator1.spice
+
+build/netlist/resonator1.spice: spice/resonator1.spice $(addprefix build/netlist/,$(addsuffix .spice,$(R1_CELLS)))
+	@mkdir -p build/netlist
+	cat $^ > $@
+
 # xschem needs a ~/.xschem folder and a private undo store when runs start together
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -98,11 +107,28 @@ $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/row
 	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
 
+# A cell's script writes its pins file beside its GDS (and before it, so the
+# file is touched once it is found).
+build/layout/%.pins: build/layout/%.gds
+	@test -s $@ && touch $@ || { echo "error: the script of $* wrote no $@"; exit 1; }
+
+# Resonator 1 places its cells and wires them from their GDS and pins files.
+build/layout/resonator1.gds: scripts/layout/resonator1.tcl scripts/layout/rows.tcl spice/resonator1.spice \
+  $(foreach cell,$(R1_CELLS),build/layout/$(cell).gds build/layout/$(cell).pins)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/resonator1.log 2>&1 < /dev/null
+	@! grep -a -q '^Error\|^error' build/layout/resonator1.log && test -s $@ || \
+	  { grep -a -i 'error' build/layout/resonator1.log; echo "error: layout resonator1 not written"; exit 1; }
+
 # The datasheet's layout plot of the A2 position, drawn by KLayout from the
 # GDS (not part of all, so that a build needs no KLayout)
 plots: doc/memcell_r1_a2_layout.png
 
 doc/memcell_r1_a2_layout.png: build/layout/memcell_r1_a2.gds scripts/layout/snapshot.py
+	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
+
+doc/resonator1_layout.png: build/layout/resonator1.gds scripts/layout/snapshot.py
 	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/clock_gen.vvp
