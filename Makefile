@@ -89,7 +89,7 @@ build/netlist/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(POSITIONS)))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/mirror_r1.gds
 
 $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/rows.tcl Makefile
 	@mkdir -p build/layout
@@ -97,6 +97,15 @@ $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/row
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null
 	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
+
+# mirror_r1 (resonator 1's copies, steering switches, dump and local bias) has
+# one geometry and no arguments
+build/layout/mirror_r1.gds: scripts/layout/mirror_r1.tcl scripts/layout/rows.tcl Makefile
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mirror_r1.log 2>&1 < /dev/null
+	@! grep -a -q '^Error\|^error' build/layout/mirror_r1.log && test -s $@ || \
+	  { grep -a -i 'error' build/layout/mirror_r1.log; echo "error: layout mirror_r1 not written"; exit 1; }
 
 # The datasheet's layout plot of the A2 position, drawn by KLayout from the
 # GDS (not part of all, so that a build needs no KLayout)

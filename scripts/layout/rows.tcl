@@ -52,18 +52,13 @@ proc stub {layer x y netname} {
     dict lappend span $netname $x
 }
 
-# One device: placed with its channel-side guard ring on the rail, fingers
-# joined on metal 2 buses, gate contacts joined on metal 1, and one metal 3
-# stub a terminal from its bus to its track. A source or drain bus's stub sits
-# 0.8 um to the left of the device's centre for the first net (mirror 1) or to
-# the right (mirror -1). Returns the device's x range.
-proc device {name dev w l nf row cx d g s mirror} {
+# Where a device's wiring goes, without drawing it: the centre cy and
+# channel-side diffusion edge of a device of finger width w in row n or p,
+# its gate contact row yg, and for each source or drain net (drain first) the
+# y of its bus, the x of its stub and the x of its columns.
+proc device_plan {dev w l nf row cx d s mirror} {
     global gate_off ring_off y_rail_p
     set class [expr {[string match *nvt $dev] ? "nvt" : [string range $dev 0 3]}]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagt 100 viagb 100
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
     set hw [expr {$w / 2.0}]
     if {$row eq "n"} {
         set dir -1
@@ -72,42 +67,80 @@ proc device {name dev w l nf row cx d g s mirror} {
         set dir 1
         set cy [expr {$y_rail_p + $ring_off($class) + $hw}]
     }
-    set dx [expr {$cx - ($x1 + $x2) * 0.0025}]
-    set dy [expr {$cy - ($y1 + $y2) * 0.0025}]
-    move e [format %.3fum $dx]
-    move n [format %.3fum $dy]
     set p [expr {$l + 0.29}]
     set edge [expr {$cy - $dir * $hw}]
-    # gate row facing the channel
     set yg [expr {$edge - $dir * $gate_off($class)}]
-    set gx [expr {$nf * $p / 2.0 - 0.165}]
-    rect m1 [expr {$cx - $gx}] [expr {$yg - 0.115}] [expr {$cx + $gx}] [expr {$yg + 0.115}]
-    via1 $cx $yg
-    via2 $cx $yg
-    stub m3 $cx $yg $g
-    # drain and source columns, drain first from the left
     set cols [dict create]
     for {set i 0} {$i <= $nf} {incr i} {
         dict lappend cols [expr {$i % 2 ? $s : $d}] [expr {$cx + ($i - $nf / 2.0) * $p}]
     }
+    set buses {}
     set k 0
     set n_nets [dict size $cols]
+    # a single finger narrower than 2 um has no room for two buses across
+    # it: both sit on its centre line, each reaching out to its own side
+    set narrow [expr {$nf == 1 && $w < 2.0 && $n_nets == 2}]
+    if {$narrow} {set mirror 1}
     foreach netname [dict keys $cols] {
-        if {$n_nets == 1} {
+        if {$n_nets == 1 || $narrow} {
             set yb $cy
         } else {
             set yb [expr {$k == 0 ? $edge + $dir * 0.45 : $cy + $dir * $hw - $dir * 0.45}]
         }
         set xs [expr {$cx + $mirror * ($k == 0 ? -0.8 : 0.8)}]
+        lappend buses [list $netname $yb $xs [dict get $cols $netname]]
+        incr k
+    }
+    return [dict create cy $cy yg $yg p $p buses $buses]
+}
+
+# the metal-3 stubs a device would draw, as stub records
+proc device_stubs {dev w l nf row cx d g s mirror} {
+    global ty
+    set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
+    set yg [dict get $plan yg]
+    set out [list [list m3 $cx [expr {min($yg, $ty($g))}] [expr {max($yg, $ty($g))}] $g]]
+    foreach bus [dict get $plan buses] {
+        lassign $bus netname yb xs
+        lappend out [list m3 $xs [expr {min($yb, $ty($netname))}] [expr {max($yb, $ty($netname))}] $netname]
+    }
+    return $out
+}
+
+# One device: placed with its channel-side guard ring on the rail, fingers
+# joined on metal 2 buses, gate contacts joined on metal 1, and one metal 3
+# stub a terminal from its bus to its track. A source or drain bus's stub sits
+# 0.8 um to the left of the device's centre for the first net (mirror 1) or to
+# the right (mirror -1). Returns the device's x range.
+proc device {name dev w l nf row cx d g s mirror} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagt 100 viagb 100
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
+    set cy [dict get $plan cy]
+    set dx [expr {$cx - ($x1 + $x2) * 0.0025}]
+    set dy [expr {$cy - ($y1 + $y2) * 0.0025}]
+    move e [format %.3fum $dx]
+    move n [format %.3fum $dy]
+    # gate row facing the channel
+    set yg [dict get $plan yg]
+    set gx [expr {$nf * [dict get $plan p] / 2.0 - 0.165}]
+    rect m1 [expr {$cx - $gx}] [expr {$yg - 0.115}] [expr {$cx + $gx}] [expr {$yg + 0.115}]
+    via1 $cx $yg
+    via2 $cx $yg
+    stub m3 $cx $yg $g
+    # drain and source columns, drain first from the left
+    foreach bus [dict get $plan buses] {
+        lassign $bus netname yb xs xcols
         set xl $xs; set xr $xs
-        foreach x [dict get $cols $netname] {
+        foreach x $xcols {
             via1 $x $yb
             set xl [expr {min($xl, $x)}]; set xr [expr {max($xr, $x)}]
         }
         rect m2 [expr {$xl - 0.13}] [expr {$yb - 0.2}] [expr {$xr + 0.13}] [expr {$yb + 0.2}]
         via2 $xs $yb
         stub m3 $xs $yb $netname
-        incr k
     }
     return [list [expr {$x1 * 0.005 + $dx}] [expr {$x2 * 0.005 + $dx}]]
 }
@@ -158,6 +191,57 @@ proc lreverse_dev {devs} {
         lappend out {*}[lrange $devs $i [expr {$i + 7}]]
     }
     return $out
+}
+
+# Whether any of the stub records cand meets a stub of another net already
+# drawn (the rule of check_stubs).
+proc stubs_clash {cand} {
+    global stubs
+    foreach a $cand {
+        lassign $a la xa ya1 ya2 na
+        foreach b $stubs {
+            lassign $b lb xb yb1 yb2 nb
+            if {$la ne $lb || $na eq $nb} continue
+            if {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {return 1}
+        }
+    }
+    return 0
+}
+
+# A row drawn left to right from x0 as groups of devices, each group a tag
+# and a table of devices, one a line: name, kit device, finger width, length,
+# fingers, drain, gate, source, and mirror (1: the drain's stub left of the
+# device's centre, -1: right). Devices sit 2 um apart, groups gap um apart.
+# With avoid, a group whose stubs would meet those already drawn moves right
+# in 0.25 um steps as a whole, so that its devices keep their spacing. Sets
+# row_extent(row) and group_extent(row:tag).
+proc place_groups {row groups x0 gap {avoid 0}} {
+    global row_extent group_extent
+    set x $x0
+    foreach {tag devs} $groups {
+        for {set k 0} {$k <= 200} {incr k} {
+            set xs [expr {$x + $k * 0.25}]
+            set cand {}
+            set placed {}
+            set xd $xs
+            foreach {name dev w l nf d g s mirror} $devs {
+                set fp [footprint $nf $l]
+                set cx [expr {$xd + $fp / 2.0 + 1.0}]
+                lappend placed [list X$name $dev $w $l $nf $row $cx $d $g $s $mirror]
+                lappend cand {*}[device_stubs $dev $w $l $nf $row $cx $d $g $s $mirror]
+                set xd [expr {$xd + $fp + 2.0}]
+            }
+            if {!$avoid || ![stubs_clash $cand]} break
+        }
+        if {$k > 200} {
+            puts stderr "error: no room for the stubs of group $tag"
+            exit 1
+        }
+        foreach dv $placed {device {*}$dv}
+        set group_extent($row:$tag) [list $xs $xd]
+        set x [expr {$xd + $gap}]
+    }
+    set row_extent($row) [list [expr {$x0 - 1.0}] [expr {$x - $gap + 1.0}]]
 }
 
 # The first x from x in steps of step where a metal-3 stub from y1 to y2
@@ -228,8 +312,9 @@ proc draw_stubs {} {
 }
 
 # tracks from their first stub to their last; a track with no stub (a port
-# the cell only passes on) is 2 um long from 1 um right of x_free
-proc draw_tracks {x_free} {
+# the cell only passes on) is 2 um long from 1 um right of x_free; the tracks
+# of the nets in to_left start at x_left instead
+proc draw_tracks {x_free {to_left {}} {x_left 0}} {
     global tracks span ty lx lstart
     foreach netname $tracks {
         if {[dict exists $span $netname]} {
@@ -239,6 +324,7 @@ proc draw_tracks {x_free} {
         } else {
             set xa [expr {$x_free + 1.0}]; set xb [expr {$xa + 2.0}]
         }
+        if {$netname in $to_left} {set xa $x_left}
         set yt $ty($netname)
         rect m2 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
         set lx($netname) [expr {$xa + 0.1}]
