@@ -107,11 +107,11 @@ build/layout/mirror_r1.gds: scripts/layout/mirror_r1.tcl scripts/layout/rows.tcl
 	@! grep -a -q '^Error\|^error' build/layout/mirror_r1.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/mirror_r1.log; echo "error: layout mirror_r1 not written"; exit 1; }
 
-# The datasheet's layout plot of the A2 position, drawn by KLayout from the
-# GDS (not part of all, so that a build needs no KLayout)
-plots: doc/memcell_r1_a2_layout.png
+# The datasheet's layout plots of the A2 position and of mirror_r1, drawn by
+# KLayout from the GDS (not part of all, so that a build needs no KLayout)
+plots: doc/memcell_r1_a2_layout.png doc/mirror_r1_layout.png
 
-doc/memcell_r1_a2_layout.png: build/layout/memcell_r1_a2.gds scripts/layout/snapshot.py
+doc/memcell_r1_a2_layout.png doc/mirror_r1_layout.png: doc/%_layout.png: build/layout/%.gds scripts/layout/snapshot.py
 	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/clock_gen.vvp

@@ -44,10 +44,20 @@ proc channel {track_list pitch} {
 array set gate_off {nfet 0.275 pfet 0.32 nvt 0.275}
 array set ring_off {nfet 0.785 pfet 0.83 nvt 0.965}
 
+# the y of a net's track; a net with no track stops the script
+proc track_y {netname} {
+    global ty
+    if {![info exists ty($netname)]} {
+        puts stderr "error: net $netname has no track in the channel"
+        exit 1
+    }
+    return $ty($netname)
+}
+
 # a vertical stub of one layer from y to the net's track
 proc stub {layer x y netname} {
     global stubs span ty
-    set yt $ty($netname)
+    set yt [track_y $netname]
     lappend stubs [list $layer $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $netname]
     dict lappend span $netname $x
 }
@@ -99,10 +109,12 @@ proc device_stubs {dev w l nf row cx d g s mirror} {
     global ty
     set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
     set yg [dict get $plan yg]
-    set out [list [list m3 $cx [expr {min($yg, $ty($g))}] [expr {max($yg, $ty($g))}] $g]]
+    set yt [track_y $g]
+    set out [list [list m3 $cx [expr {min($yg, $yt)}] [expr {max($yg, $yt)}] $g]]
     foreach bus [dict get $plan buses] {
         lassign $bus netname yb xs
-        lappend out [list m3 $xs [expr {min($yb, $ty($netname))}] [expr {max($yb, $ty($netname))}] $netname]
+        set yt [track_y $netname]
+        lappend out [list m3 $xs [expr {min($yb, $yt)}] [expr {max($yb, $yt)}] $netname]
     }
     return $out
 }
@@ -193,6 +205,13 @@ proc lreverse_dev {devs} {
     return $out
 }
 
+# Whether two vertical metal-3 stubs, at x from y1 to y2 each, come closer
+# than metal-3 spacing (0.3 um): each is drawn 0.4 um wide and 0.35 um past
+# its ends, so they must be 0.7 um apart in x, or 1.0 um in y between ends.
+proc stubs_meet {xa ya1 ya2 xb yb1 yb2} {
+    return [expr {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 1.0 && $yb1 < $ya2 + 1.0}]
+}
+
 # Whether any of the stub records cand meets a stub of another net already
 # drawn (the rule of check_stubs).
 proc stubs_clash {cand} {
@@ -202,7 +221,7 @@ proc stubs_clash {cand} {
         foreach b $stubs {
             lassign $b lb xb yb1 yb2 nb
             if {$la ne $lb || $na eq $nb} continue
-            if {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {return 1}
+            if {[stubs_meet $xa $ya1 $ya2 $xb $yb1 $yb2]} {return 1}
         }
     }
     return 0
@@ -252,7 +271,7 @@ proc free_x {x step y1 y2} {
         set ok 1
         foreach st $stubs {
             lassign $st layer xs ys1 ys2 netname
-            if {$layer eq "m3" && abs($xs - $x) < 0.75 && $ys1 < $y2 + 0.5 && $y1 < $ys2 + 0.5} {
+            if {$layer eq "m3" && [stubs_meet $xs $ys1 $ys2 $x $y1 $y2]} {
                 set ok 0; break
             }
         }
@@ -291,7 +310,7 @@ proc check_stubs {} {
             lassign $a la xa ya1 ya2 na
             lassign $b lb xb yb1 yb2 nb
             if {$la ne $lb || $na eq $nb || $xa > $xb || $a eq $b} continue
-            if {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
+            if {[stubs_meet $xa $ya1 $ya2 $xb $yb1 $yb2]} {
                 puts stderr "error: stubs of $na and $nb meet at x $xa, $xb"
                 incr clashes
             }
@@ -375,6 +394,8 @@ proc write_pins {cell ports probes} {
     global ty lx lstart
     select top cell
     lassign [box values] bx1 by1 bx2 by2
+    # subcells' paint counts only where they are expanded
+    expand
     set fmt {%.3f}
     set out [list [format "bbox $fmt $fmt $fmt $fmt" [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] \
         [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]]

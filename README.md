@@ -29,12 +29,12 @@ Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS inp
 
 ## Results
 
-Unless a row says extracted, every figure comes from the schematic netlists, from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design on the new phase map and the MIM widths of noise attempt 2 (doc/design_notes.md names each run and its CPU time); CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design on the schematic; `signoff/memcell_r1.toml` (kind analog) draws the memory cell's three positions with scripts/layout/memcell_r1.tcl, checks them in DRC, LVS and extraction, and holds its ratio row on them; `signoff/resonator1.toml` holds resonator 1's peak, which is not drawn yet.
+Unless a row says extracted, every figure comes from the schematic netlists, from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design on the new phase map and the MIM widths of noise attempt 2 (doc/design_notes.md names each run and its CPU time); CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design on the schematic; `signoff/memcell_r1.toml` (kind analog) checks the memory cell's three positions (scripts/layout/memcell_r1.tcl) and mirror_r1 (scripts/layout/mirror_r1.tcl) in DRC, LVS and extraction, and holds its ratio row on them; `signoff/resonator1.toml` holds resonator 1's peak, which is not drawn yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
 | memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.084 | 0.095 | 0.058 | schematic, tb_memcell | met |
-| memcell_ratio_error, tb_memcell_drawn (%) | at most 0.5 | 0.039 | 0.034 | 0.060 | extracted positions, mirror_r1 schematic, `signoff run signoff/memcell_r1.toml` | open until mirror_r1 is drawn |
+| memcell_ratio_error, tb_memcell_drawn (%) | at most 0.5 | 0.043 | 0.038 | 0.064 | extracted positions and mirror_r1, `signoff run signoff/memcell_r1.toml` | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.079 | -0.078 | -0.077 | schematic, tb_resonator | met |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.092 | -0.101 | -0.080 | schematic, tb_resonator | met |
 | modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.29 | -0.63 | schematic, tb_modulator | met |

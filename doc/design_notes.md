@@ -795,6 +795,42 @@ The settling moved most, and there wiring does count. The models configuration's
 
 So the drawn cells miss the settling row at the slow and hot crossing. Scratch copies of that run with parts of the wiring taken out of the extracted positions read 0.271% with no wiring capacitors at all, 0.334% without those on io, xp and xn, 0.378% without the gates' capacitance to vss, and 0.414% without those on the cascode gates. The rest of the move from 0.224% is the devices as Magic writes them, as above. The io and memory-drain wiring (62 and 41 fF a node) costs most, and the gates' capacitance to vss (mostly the MIM's metal-4 count) about half as much. The reading is the single instant that memcell_settle_reading on the pending list already distrusts (it fell from 0.224% to 0.005% for 5% more MIM), so this is a miss on the row's own reading, not a measured envelope.
 
+### Mirror cell of resonator 1, drawn
+
+scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half is 249 µm wide, about a memory cell's width (246 µm), so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks.
+
+In each half, from the left edge where resonator 1's buses run: the steering switches (so the a, b and o lines they drive stay short, and each copy's drain line stays inside its half), the copies' cascodes, then the copies. The sinks are in a common centroid with a shorted dummy of their length (10/4) at each end: k2 as four two-finger halves, P N N P, and the two k1 units as P N . . N P about the k3 pair, which is mirrored about the axis. The PMOS sources are drawn the same way above them with 12/2 dummies (k2 as four-finger halves, k1 as eight-finger halves about the k3 pair), and the PMOS cascodes beside them. The bias diodes (MR0, MR1, MR2, MR2N, MR2R and MR3 in the p row, MND, MR3N and MRD in the n row) and the dump (MDP, MDN) are a group of their own at the right end of the k2 half. A single finger narrower than 2 µm (the 1 µm k3 switches, MR3 and MR1) takes its source and drain buses on its centre line, each reaching out to its own side, since two buses across it would overlap.
+
+The copies' gate and cascode-gate lines lie next to the vss rail under a vss shield, off the phase lines. Every port track runs to the cell's left edge, where resonator 1's bus takes it, so the cell's own extraction holds its port wiring; vss shield tracks part the p and n gate lines of each memory cell, B1's gate lines from its cascode-gate lines, the A, B and output lines from each other, and the bias lines from the signal lines. The nets both halves carry (vdd, vss, p1s, p2s, ib1, dump) meet on vertical metal-3 straps at the left edge. Every port and every inner net a bench may probe (each copy's sink drain xk, drain k and PMOS source sk, dump, ha, hb) is labelled in the top cell and listed in build/layout/mirror_r1.pins for resonator 1's script. The devices are a table, one line a device in groups a row, so a device is added by a line in its group and its nets in its half's track list. `make layout` writes the cell, `make plots` draws doc/mirror_r1_layout.png.
+
+`signoff run signoff/memcell_r1.toml -j 2` (mirror_r1 listed with its layout beside the three positions): DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, and SIGNOFF PASS, since tb_memcell_drawn now meets the ratio row with every cell it instantiates extracted. mirror_r1 is 249.2 µm by 110.9 µm, 27,618 µm², and carries 2,336 fF of wiring in all. The gate and io nodes, from that run's extraction (sum of every extracted capacitor on the node, to vss in brackets, and the part from the four phase lines, fF):
+
+| Node | Wiring (to vss) | From the phases |
+|---|---|---|
+| ga_p, ga_n (A1's gates) | 42.5 (35.6), 40.8 (33.7) | 0.30, 0.30 |
+| gb_p, gb_n (B1's gates) | 83.2 (69.3), 80.9 (66.5) | 0.51, 0.49 |
+| ca_p, ca_n (A1's cascode gates) | 18.4 (7.1), 19.9 (8.4) | 0.30, 0.30 |
+| cb_p, cb_n (B1's cascode gates) | 41.6 (24.3), 41.0 (22.7) | 0.49, 0.49 |
+| a_p, a_n | 14.9 (6.5), 19.5 (10.1) | 2.71, 2.84 |
+| b_p, b_n | 10.9 (4.4), 14.5 (6.8) | 2.48, 2.43 |
+| o_p, o_n | 9.0 (3.9), 11.3 (6.4) | 1.22, 1.16 |
+| copies' drains k2p, k2n | 60.8, 58.7 | 2.42, 2.28 |
+| copies' drains k1p, k1n | 111.7, 106.3 | 2.76, 2.58 |
+| copies' drains k3p, k3n | 31.8, 30.2 | 2.24, 2.06 |
+| dump | 110.2 (59.6) | 8.13 |
+
+A gate line's capacitance to vss is mostly its shields. Between the p and n gate lines of a cell there is 0.16 fF (A1) and 0.26 fF (B1), between A1's and B1's lines none, and the phases reach the p and n line of each pair within 0.02 fF of each other. The k1 drains carry most of their wiring on the 384 µm PMOS cascode's drain bus.
+
+tb_memcell_drawn with the positions extracted, mirror_r1 on its schematic (`signoff sim signoff/memcell_r1.toml tb_memcell -j 2` on the configuration before mirror_r1 was listed, 2 min 6 s wall, 180 s CPU for the three corners) and extracted (`signoff run signoff/memcell_r1.toml -j 2`, 3 min 44 s wall, 356 s CPU; spec stage 223 s: typical 108 s, slow_cold 121 s, fast_hot 97 s), at the MIM widths of noise attempt 2, worst of both signs:
+
+| Figure (%) | typical, mirror sch | typical, mirror ext | slow_cold, sch | slow_cold, ext | fast_hot, sch | fast_hot, ext |
+|---|---|---|---|---|---|---|
+| conductance-ratio error (row: at most 0.5) | 0.0391 | 0.0430 | 0.0338 | 0.0376 | 0.0605 | 0.0643 |
+| node loss, k1 copies steered in | 0.283 | 0.291 | 0.247 | 0.255 | 0.458 | 0.466 |
+| settling at A2, one instant | 0.191 | 0.184 | 0.186 | 0.174 | 0.166 | 0.174 |
+
+The locked row holds at every corner with every cell of the bench drawn, 0.064% worst against 0.5%, and memcell_r1's pending row is gone. Drawing the mirror moved the ratio by +0.004% and the node loss by +0.008% at each corner; that was not traced further (the copies as Magic writes them, without diffusion squares, moved the positions' figures by similar amounts). The settling column is the single instant that memcell_settle_reading distrusts; at these MIM widths it reads 0.17 to 0.19% with the mirror drawn or not, where the table under Schematic against extracted (an earlier run, whose ratio figures also differ from today's) read 0.03 to 0.07%. The first cut, one row pair (below), read the same to 0.001% in ratio and node loss, and 0.181, 0.170 and 0.170% of settling.
+
 ### Design failures of the layout
 
 **Held gates beside the phase lines.** In the first cut the gate tracks ran next to the phi and phi_b tracks at the 0.8 µm pitch, and the extraction read 3.4 fF from phi onto gate_p and 3.7 fF onto gate_n. That is more than the sampling switch's own overlap, and the dummy does not cancel it: about 3 mV of common-mode step on A2's 1.9 pF gate at each phase edge, and 0.2 mV differential from the 7% imbalance. A vss shield track now runs between the gate tracks and the phase tracks, tied down to the vss rail on metal 3 near both ends (the script looks for a place that no stub uses). The coupling is 0.41 and 0.49 fF, and the cells grew 0.8 µm in height.
@@ -807,14 +843,23 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 
 **The configuration listed a cell that no bench uses.** memcell_r1.toml listed the base memcell_r1 besides its positions. No bench instantiates it (the positions are full netlists of their own), so it is off the list.
 
-No DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each, after the split halves were merged and the shorted dummies dropped), on the first run, after the shield and after the common centroid.
+In the memory-cell positions no DRC or LVS failure came up. The committed script's three cells were clean in Magic's full rules and the kit's KLayout deck, and matched uniquely in netgen (30 devices and 16 pins each, after the split halves were merged and the shorted dummies dropped), on the first run, after the shield and after the common centroid.
 
 **The MIM generator clamped A2's MIM.** Once the MIMs grew for the longer window (Noise attempt 2), LVS failed at A2: XCGP and XCGN were 1,274.5 µm² in the schematic and 961 µm² in the layout. The script called the kit's cap_mim_m3_1 generator with wmax and lmax of 31 µm, and the generator clamps a side to them without a message, so the 35.7 µm side came out 31 µm. They are now 40 µm; the 35.7 µm MIM is clean in Magic's full rules and the KLayout deck, and all three positions match (`signoff run signoff/memcell_r1.toml --only drc,lvs`).
+
+**One row pair was twice a memory cell's width.** The first cut of mirror_r1 put all 55 devices in one n row and one p row about one channel of 48 tracks: 432 by 75 µm (32,770 µm²), with the k1 copies up to 300 µm from B1's memory devices once resonator 1 stacks the cells with their left edges aligned, beyond the one cell's width the plan's placement keeps. With the port tracks run to the left edge, long neighbours coupled: 27.7 fF between gb_p and gb_n, 21 fF between gb_n and cb_p, 8.3 fF between a_n and b_p, and 11 fF between o_n and vbn. vss shield tracks took each of those below 0.3 fF, and the two halves took B1's gate lines from 104 and 113 fF to 83 and 81 fF, the a, b and o lines from 30 to 51 fF to 9 to 20 fF, all the cell's wiring from 2,627 to 2,336 fF and the area to 27,618 µm².
+
+**Facing stub ends 0.1 µm apart.** In the first two-half cut, DRC (Magic's met3.2 and KLayout's m3.2) found metal 3 closer than 0.3 µm at one point of the k2 half's bias group: a shield's tie stub ending on its track, and the dump's stub from the other row ending on the next track up. The stub rule took two stubs as apart once their ends were 0.5 µm apart, but each is drawn 0.35 µm past its ends. The rule (stubs_meet in rows.tcl) now asks for 1.0 µm between ends; the three positions draw the same geometry under it.
+
+**Labels of the top cell on no metal.** Magic moved every label of mirror_r1's top cell from metal 2 to space, since the tracks under them lie in the halves' subcells; the ports would have had no connection. The script now paints a small metal-2 patch of the top cell under each label.
+
+**The pins check saw no metal in subcells.** Magic's `select area` sees a subcell's paint only where the subcell is expanded, so the strip check of write_pins would have passed any strip over the halves. It now expands the cell first; every strip was free in both cuts and in the positions.
 
 ### Open items of the layout
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
-- The row stays open in signoff, because tb_memcell_drawn instantiates mirror_r1 (the copies and the local bias), which has no layout: "met on the schematic" until mirror_r1 is drawn.
+- mirror_r1's halves face A1 above and B1 below, as resonator1.tcl stacks them; another stacking would turn them the wrong way.
+- In mirror_r1 the k3 pair is mirrored about the axis inside the k1 centroid, not in a centroid of its own, and the copies' cascodes and PMOS cascodes have no dummies. The ratio's +0.004% from drawing the mirror was not traced to a device.
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
 - Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
