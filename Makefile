@@ -98,7 +98,7 @@ build/netlist/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(POSITIONS)))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/mirror_r1.gds build/layout/resonator1.gds
 
 $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/rows.tcl Makefile
 	@mkdir -p build/layout
@@ -106,6 +106,15 @@ $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/row
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null
 	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
+
+# mirror_r1 (resonator 1's copies, steering switches, dump and local bias) has
+# one geometry and no arguments
+build/layout/mirror_r1.gds: scripts/layout/mirror_r1.tcl scripts/layout/rows.tcl Makefile
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mirror_r1.log 2>&1 < /dev/null
+	@! grep -a -q '^Error\|^error' build/layout/mirror_r1.log && test -s $@ || \
+	  { grep -a -i 'error' build/layout/mirror_r1.log; echo "error: layout mirror_r1 not written"; exit 1; }
 
 # A cell's script writes its pins file beside its GDS (and before it, so the
 # file is touched once it is found).
@@ -121,14 +130,12 @@ build/layout/resonator1.gds: scripts/layout/resonator1.tcl scripts/layout/rows.t
 	@! grep -a -q '^Error\|^error' build/layout/resonator1.log && test -s $@ || \
 	  { grep -a -i 'error' build/layout/resonator1.log; echo "error: layout resonator1 not written"; exit 1; }
 
-# The datasheet's layout plot of the A2 position, drawn by KLayout from the
-# GDS (not part of all, so that a build needs no KLayout)
-plots: doc/memcell_r1_a2_layout.png
+# The datasheet's layout plots of the A2 position, mirror_r1 and resonator 1,
+# drawn by KLayout from the GDS (not part of all, so that a build needs no KLayout)
+PLOTS := memcell_r1_a2 mirror_r1 resonator1
+plots: $(addprefix doc/,$(addsuffix _layout.png,$(PLOTS)))
 
-doc/memcell_r1_a2_layout.png: build/layout/memcell_r1_a2.gds scripts/layout/snapshot.py
-	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
-
-doc/resonator1_layout.png: build/layout/resonator1.gds scripts/layout/snapshot.py
+$(addprefix doc/,$(addsuffix _layout.png,$(PLOTS))): doc/%_layout.png: build/layout/%.gds scripts/layout/snapshot.py
 	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/clock_gen.vvp

@@ -44,26 +44,31 @@ proc channel {track_list pitch} {
 array set gate_off {nfet 0.275 pfet 0.32 nvt 0.275}
 array set ring_off {nfet 0.785 pfet 0.83 nvt 0.965}
 
+# the y of a net's track; a net with no track stops the script
+proc track_y {netname} {
+    global ty
+    if {![info exists ty($netname)]} {
+        puts stderr "error: net $netname has no track in the channel"
+        exit 1
+    }
+    return $ty($netname)
+}
+
 # a vertical stub of one layer from y to the net's track
 proc stub {layer x y netname} {
     global stubs span ty
-    set yt $ty($netname)
+    set yt [track_y $netname]
     lappend stubs [list $layer $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $netname]
     dict lappend span $netname $x
 }
 
-# One device: placed with its channel-side guard ring on the rail, fingers
-# joined on metal 2 buses, gate contacts joined on metal 1, and one metal 3
-# stub a terminal from its bus to its track. A source or drain bus's stub sits
-# 0.8 um to the left of the device's centre for the first net (mirror 1) or to
-# the right (mirror -1). Returns the device's x range.
-proc device {name dev w l nf row cx d g s mirror} {
+# Where a device's wiring goes, without drawing it: the centre cy and
+# channel-side diffusion edge of a device of finger width w in row n or p,
+# its gate contact row yg, and for each source or drain net (drain first) the
+# y of its bus, the x of its stub and the x of its columns.
+proc device_plan {dev w l nf row cx d s mirror} {
     global gate_off ring_off y_rail_p
     set class [expr {[string match *nvt $dev] ? "nvt" : [string range $dev 0 3]}]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagt 100 viagb 100
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
     set hw [expr {$w / 2.0}]
     if {$row eq "n"} {
         set dir -1
@@ -72,42 +77,82 @@ proc device {name dev w l nf row cx d g s mirror} {
         set dir 1
         set cy [expr {$y_rail_p + $ring_off($class) + $hw}]
     }
-    set dx [expr {$cx - ($x1 + $x2) * 0.0025}]
-    set dy [expr {$cy - ($y1 + $y2) * 0.0025}]
-    move e [format %.3fum $dx]
-    move n [format %.3fum $dy]
     set p [expr {$l + 0.29}]
     set edge [expr {$cy - $dir * $hw}]
-    # gate row facing the channel
     set yg [expr {$edge - $dir * $gate_off($class)}]
-    set gx [expr {$nf * $p / 2.0 - 0.165}]
-    rect m1 [expr {$cx - $gx}] [expr {$yg - 0.115}] [expr {$cx + $gx}] [expr {$yg + 0.115}]
-    via1 $cx $yg
-    via2 $cx $yg
-    stub m3 $cx $yg $g
-    # drain and source columns, drain first from the left
     set cols [dict create]
     for {set i 0} {$i <= $nf} {incr i} {
         dict lappend cols [expr {$i % 2 ? $s : $d}] [expr {$cx + ($i - $nf / 2.0) * $p}]
     }
+    set buses {}
     set k 0
     set n_nets [dict size $cols]
+    # a single finger narrower than 2 um has no room for two buses across
+    # it: both sit on its centre line, each reaching out to its own side
+    set narrow [expr {$nf == 1 && $w < 2.0 && $n_nets == 2}]
+    if {$narrow} {set mirror 1}
     foreach netname [dict keys $cols] {
-        if {$n_nets == 1} {
+        if {$n_nets == 1 || $narrow} {
             set yb $cy
         } else {
             set yb [expr {$k == 0 ? $edge + $dir * 0.45 : $cy + $dir * $hw - $dir * 0.45}]
         }
         set xs [expr {$cx + $mirror * ($k == 0 ? -0.8 : 0.8)}]
+        lappend buses [list $netname $yb $xs [dict get $cols $netname]]
+        incr k
+    }
+    return [dict create cy $cy yg $yg p $p buses $buses]
+}
+
+# the metal-3 stubs a device would draw, as stub records
+proc device_stubs {dev w l nf row cx d g s mirror} {
+    global ty
+    set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
+    set yg [dict get $plan yg]
+    set yt [track_y $g]
+    set out [list [list m3 $cx [expr {min($yg, $yt)}] [expr {max($yg, $yt)}] $g]]
+    foreach bus [dict get $plan buses] {
+        lassign $bus netname yb xs
+        set yt [track_y $netname]
+        lappend out [list m3 $xs [expr {min($yb, $yt)}] [expr {max($yb, $yt)}] $netname]
+    }
+    return $out
+}
+
+# One device: placed with its channel-side guard ring on the rail, fingers
+# joined on metal 2 buses, gate contacts joined on metal 1, and one metal 3
+# stub a terminal from its bus to its track. A source or drain bus's stub sits
+# 0.8 um to the left of the device's centre for the first net (mirror 1) or to
+# the right (mirror -1). Returns the device's x range.
+proc device {name dev w l nf row cx d g s mirror} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagt 100 viagb 100
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
+    set cy [dict get $plan cy]
+    set dx [expr {$cx - ($x1 + $x2) * 0.0025}]
+    set dy [expr {$cy - ($y1 + $y2) * 0.0025}]
+    move e [format %.3fum $dx]
+    move n [format %.3fum $dy]
+    # gate row facing the channel
+    set yg [dict get $plan yg]
+    set gx [expr {$nf * [dict get $plan p] / 2.0 - 0.165}]
+    rect m1 [expr {$cx - $gx}] [expr {$yg - 0.115}] [expr {$cx + $gx}] [expr {$yg + 0.115}]
+    via1 $cx $yg
+    via2 $cx $yg
+    stub m3 $cx $yg $g
+    # drain and source columns, drain first from the left
+    foreach bus [dict get $plan buses] {
+        lassign $bus netname yb xs xcols
         set xl $xs; set xr $xs
-        foreach x [dict get $cols $netname] {
+        foreach x $xcols {
             via1 $x $yb
             set xl [expr {min($xl, $x)}]; set xr [expr {max($xr, $x)}]
         }
         rect m2 [expr {$xl - 0.13}] [expr {$yb - 0.2}] [expr {$xr + 0.13}] [expr {$yb + 0.2}]
         via2 $xs $yb
         stub m3 $xs $yb $netname
-        incr k
     }
     return [list [expr {$x1 * 0.005 + $dx}] [expr {$x2 * 0.005 + $dx}]]
 }
@@ -160,6 +205,64 @@ proc lreverse_dev {devs} {
     return $out
 }
 
+# Whether two vertical metal-3 stubs, at x from y1 to y2 each, come closer
+# than metal-3 spacing (0.3 um): each is drawn 0.4 um wide and 0.35 um past
+# its ends, so they must be 0.7 um apart in x, or 1.0 um in y between ends.
+proc stubs_meet {xa ya1 ya2 xb yb1 yb2} {
+    return [expr {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 1.0 && $yb1 < $ya2 + 1.0}]
+}
+
+# Whether any of the stub records cand meets a stub of another net already
+# drawn (the rule of check_stubs).
+proc stubs_clash {cand} {
+    global stubs
+    foreach a $cand {
+        lassign $a la xa ya1 ya2 na
+        foreach b $stubs {
+            lassign $b lb xb yb1 yb2 nb
+            if {$la ne $lb || $na eq $nb} continue
+            if {[stubs_meet $xa $ya1 $ya2 $xb $yb1 $yb2]} {return 1}
+        }
+    }
+    return 0
+}
+
+# A row drawn left to right from x0 as groups of devices, each group a tag
+# and a table of devices, one a line: name, kit device, finger width, length,
+# fingers, drain, gate, source, and mirror (1: the drain's stub left of the
+# device's centre, -1: right). Devices sit 2 um apart, groups gap um apart.
+# With avoid, a group whose stubs would meet those already drawn moves right
+# in 0.25 um steps as a whole, so that its devices keep their spacing. Sets
+# row_extent(row) and group_extent(row:tag).
+proc place_groups {row groups x0 gap {avoid 0}} {
+    global row_extent group_extent
+    set x $x0
+    foreach {tag devs} $groups {
+        for {set k 0} {$k <= 200} {incr k} {
+            set xs [expr {$x + $k * 0.25}]
+            set cand {}
+            set placed {}
+            set xd $xs
+            foreach {name dev w l nf d g s mirror} $devs {
+                set fp [footprint $nf $l]
+                set cx [expr {$xd + $fp / 2.0 + 1.0}]
+                lappend placed [list X$name $dev $w $l $nf $row $cx $d $g $s $mirror]
+                lappend cand {*}[device_stubs $dev $w $l $nf $row $cx $d $g $s $mirror]
+                set xd [expr {$xd + $fp + 2.0}]
+            }
+            if {!$avoid || ![stubs_clash $cand]} break
+        }
+        if {$k > 200} {
+            puts stderr "error: no room for the stubs of group $tag"
+            exit 1
+        }
+        foreach dv $placed {device {*}$dv}
+        set group_extent($row:$tag) [list $xs $xd]
+        set x [expr {$xd + $gap}]
+    }
+    set row_extent($row) [list [expr {$x0 - 1.0}] [expr {$x - $gap + 1.0}]]
+}
+
 # The first x from x in steps of step where a metal-3 stub from y1 to y2
 # meets no other metal-3 stub.
 proc free_x {x step y1 y2} {
@@ -168,7 +271,7 @@ proc free_x {x step y1 y2} {
         set ok 1
         foreach st $stubs {
             lassign $st layer xs ys1 ys2 netname
-            if {$layer eq "m3" && abs($xs - $x) < 0.75 && $ys1 < $y2 + 0.5 && $y1 < $ys2 + 0.5} {
+            if {$layer eq "m3" && [stubs_meet $xs $ys1 $ys2 $x $y1 $y2]} {
                 set ok 0; break
             }
         }
@@ -207,7 +310,7 @@ proc check_stubs {} {
             lassign $a la xa ya1 ya2 na
             lassign $b lb xb yb1 yb2 nb
             if {$la ne $lb || $na eq $nb || $xa > $xb || $a eq $b} continue
-            if {abs($xa - $xb) < 0.75 && $ya1 < $yb2 + 0.5 && $yb1 < $ya2 + 0.5} {
+            if {[stubs_meet $xa $ya1 $ya2 $xb $yb1 $yb2]} {
                 puts stderr "error: stubs of $na and $nb meet at x $xa, $xb"
                 incr clashes
             }
@@ -228,8 +331,9 @@ proc draw_stubs {} {
 }
 
 # tracks from their first stub to their last; a track with no stub (a port
-# the cell only passes on) is 2 um long from 1 um right of x_free
-proc draw_tracks {x_free} {
+# the cell only passes on) is 2 um long from 1 um right of x_free; the tracks
+# of the nets in to_left start at x_left instead
+proc draw_tracks {x_free {to_left {}} {x_left 0}} {
     global tracks span ty lx lstart
     foreach netname $tracks {
         if {[dict exists $span $netname]} {
@@ -239,6 +343,7 @@ proc draw_tracks {x_free} {
         } else {
             set xa [expr {$x_free + 1.0}]; set xb [expr {$xa + 2.0}]
         }
+        if {$netname in $to_left} {set xa $x_left}
         set yt $ty($netname)
         rect m2 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
         set lx($netname) [expr {$xa + 0.1}]
@@ -289,6 +394,8 @@ proc write_pins {cell ports probes} {
     global ty lx lstart
     select top cell
     lassign [box values] bx1 by1 bx2 by2
+    # subcells' paint counts only where they are expanded
+    expand
     set fmt {%.3f}
     set out [list [format "bbox $fmt $fmt $fmt $fmt" [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] \
         [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]]
