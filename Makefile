@@ -133,10 +133,11 @@ build/layout/resonator1.gds: scripts/layout/resonator1.tcl scripts/layout/rows.t
 # The datasheet's layout plots of the A2 position, mirror_r1 and resonator 1,
 # drawn by KLayout from the GDS (not part of all, so that a build needs no KLayout)
 PLOTS := memcell_r1_a2 mirror_r1 resonator1
+size_resonator1 := 800x1100
 plots: $(addprefix doc/,$(addsuffix _layout.png,$(PLOTS)))
 
 $(addprefix doc/,$(addsuffix _layout.png,$(PLOTS))): doc/%_layout.png: build/layout/%.gds scripts/layout/snapshot.py
-	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@
+	klayout -zz -r scripts/layout/snapshot.py -rd gds=$< -rd png=$@ $(if $(size_$*),-rd size=$(size_$*))
 
 rtl: build/rtl/clock_gen.vvp
 

@@ -1,4 +1,5 @@
-# klayout -zz -r scripts/layout/snapshot.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL.png
+# klayout -zz -r scripts/layout/snapshot.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL.png \
+#   [-rd size=WIDTHxHEIGHT, 1400x600 unless given]
 import pya
 
 view = pya.LayoutView()
@@ -20,4 +21,5 @@ while not it.at_end():
     view.set_layer_properties(it, lp)
     it.next()
 view.zoom_fit()
-view.save_image(png, 1400, 600)
+width, height = (int(n) for n in globals().get("size", "1400x600").split("x"))
+view.save_image(png, width, height)
