@@ -234,6 +234,7 @@ foreach netname $ordered {
     while {[llength $lanes] <= $lane} {lappend lanes {}}
     lset lanes $lane [concat [lindex $lanes $lane] [list [list $y1 $y2]]]
     set col($netname) [list [expr {-$bus_gap - $lane * $col_pitch}] $y1 $y2]
+    puts [format "column %d: %s from y %.2f to %.2f" $lane $netname $y1 $y2]
 }
 set x_left [expr {-$bus_gap - ([llength $lanes] - 1) * $col_pitch - $col_hw - 1.0}]
 

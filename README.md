@@ -22,20 +22,21 @@ Signal currents are counted a side, (i_p - i_n)/2, and FS is 30 uA. A 0 dBFS inp
 | dac | xschem | stacked-cascode 1-bit DAC, out1 +-15 uA, out2 +-3.75 uA |
 | bias | xschem | I_REF = (vdd/4)/R_REF and every bias current |
 | clock_drivers | xschem | sky130_fd_sc_hd drivers with the break-before-make interlock |
-| resonator1, resonator2 | SPICE | four memory cells and one mirror cell each |
+| resonator1, resonator2 | SPICE | four memory cells and one mirror cell each; resonator 1 is drawn by scripts/layout/resonator1.tcl from its cells' layouts (doc/resonator1_layout.png) |
 | clocking | SPICE | co-simulated clock generator with its bridges and drivers |
 | eurus_if | SPICE | top level: vin, vin_ref, clk4x, rst_n, bs, vdd, vddd, vss |
 | clock_gen | SystemVerilog | four-phase generator from clk4x |
 
 ## Results
 
-Unless a row says extracted, every figure comes from the schematic netlists, from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design on the new phase map and the MIM widths of noise attempt 2 (doc/design_notes.md names each run and its CPU time); CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design on the schematic; `signoff/memcell_r1.toml` (kind analog) checks the memory cell's three positions (scripts/layout/memcell_r1.tcl) and mirror_r1 (scripts/layout/mirror_r1.tcl) in DRC, LVS and extraction, and holds its ratio row on them; `signoff/resonator1.toml` holds resonator 1's peak, which is not drawn yet.
+Unless a row says extracted, every figure comes from the schematic netlists, from `signoff sim signoff/eurus_if.toml BENCH --corner CORNER` runs of this design on the new phase map and the MIM widths of noise attempt 2 (doc/design_notes.md names each run and its CPU time); CI repeats them all in `signoff run`. Rows on the pending list are marked open. Three configurations are run: `signoff/eurus_if.toml` (kind models) holds every row of the whole design on the schematic; `signoff/memcell_r1.toml` (kind analog) checks the memory cell's three positions (scripts/layout/memcell_r1.tcl) and mirror_r1 (scripts/layout/mirror_r1.tcl) in DRC, LVS and extraction, and holds its ratio row on them; `signoff/resonator1.toml` checks resonator 1 drawn whole (scripts/layout/resonator1.tcl places the four positions and mirror_r1 and wires them) in DRC, LVS and extraction, and holds resonator 1's peak on its extraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
 | memcell_ratio_error, tb_memcell (%) | at most 0.5 | 0.084 | 0.095 | 0.058 | schematic, tb_memcell | met |
 | memcell_ratio_error, tb_memcell_drawn (%) | at most 0.5 | 0.043 | 0.038 | 0.064 | extracted positions and mirror_r1, `signoff run signoff/memcell_r1.toml` | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.079 | -0.078 | -0.077 | schematic, tb_resonator | met |
+| resonator1_peak, tb_resonator (%) | within 1 | -0.096 | -0.092 | -0.095 | extracted resonator 1 (resonator 2 and the clock drivers on their schematics), `signoff run signoff/resonator1.toml` | met; open in signoff until resonator 2 and the clock drivers are drawn |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.092 | -0.101 | -0.080 | schematic, tb_resonator | met |
 | modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.29 | -0.63 | schematic, tb_modulator | met |
 | modulator_state, tb_modulator | at most 0.8 | 0.548 | 0.519 | 0.566 | schematic, tb_modulator | met |

@@ -831,6 +831,53 @@ tb_memcell_drawn with the positions extracted, mirror_r1 on its schematic (`sign
 
 The locked row holds at every corner with every cell of the bench drawn, 0.064% worst against 0.5%, and memcell_r1's pending row is gone. Drawing the mirror moved the ratio by +0.004% and the node loss by +0.008% at each corner; that was not traced further (the copies as Magic writes them, without diffusion squares, moved the positions' figures by similar amounts). The settling column is the single instant that memcell_settle_reading distrusts; at these MIM widths it reads 0.17 to 0.19% with the mirror drawn or not, where the table under Schematic against extracted (an earlier run, whose ratio figures also differ from today's) read 0.03 to 0.07%. The first cut, one row pair (below), read the same to 0.001% in ratio and node loss, and 0.181, 0.170 and 0.170% of settling.
 
+### Resonator 1, drawn
+
+scripts/layout/resonator1.tcl reads the instances and nets of spice/resonator1.spice, each cell's GDS and its pins file (build/layout/CELL.pins), and takes every size and position from them; it holds only the order of the stack and of the bus. The cells stand in one column with their left edges aligned and 3 µm between bounding boxes, from the top: A2, A1, mirror_r1, B1 upside down and B2 upside down, so integrator B mirrors A about the mirror cell and each copy sits next to the cell whose gate it shares. Left of the cells runs a bus of vertical metal-3 columns, one per net that joins two cells or leaves resonator 1 (32 nets), 0.4 µm wide on a 1 µm pitch, nearest the cells the gates, cascode gates and common-mode nodes that join A1 and B1 to their copies, then the signal nodes, the bias lines, vss, vdd and, farthest out, the phases. Each port track of a cell is drawn straight left on metal 2 to its net's column and joined there by a via, so every cell's vss and vdd reach their column on a track of their own and meet only on it. Two nets share a column's x where their spans lie 1.5 µm apart or more (A1's and B1's gate, cascode-gate and common-mode nets do, and the short columns of the ports that reach the mirror cell only), which gives 20 columns. The nets that reach one cell only (A2's and B2's gates, cascode gates and common-mode nodes) are not wired but labelled in the top cell, as is every inner net that a cell's pins file lists as probed, under the name the flat extraction gives it (xa1/xp becomes xa1_xp), since tb_loops, tb_noise and the state monitor probe them. The ports are labelled in resonator1's port order on metal-2 pins at the left edge, which build/layout/resonator1.pins lists in the same format. The schematic for LVS, build/netlist/resonator1.spice, is spice/resonator1.spice with the position and mirror_r1 netlists appended, written by make. `make layout` writes the cell, `make plots` draws doc/resonator1_layout.png (scripts/layout/snapshot.py now takes an image size).
+
+signoff/resonator1.toml lists resonator1 whole with its layout (its extraction is flat and holds its cells) beside memcell_r2, mirror_r2 and clock_drivers on their schematics, which tb_resonator also runs. tb_resonator probes no net inside resonator 1: it reads resonator 1's output copy through 0 V sources outside it, and the phases and vss at the bench's level.
+
+`signoff run signoff/resonator1.toml -j 2`: DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, on the first run with the committed mirror_r1. Resonator 1 is 281.2 µm by 404.1 µm, 113,621 µm² (0.114 mm²), of which the five cells are 97,373 µm² and the gaps and the bus the rest.
+
+Wiring capacitance of the gate and io nodes, from that run's extraction (scripts/layout/node_caps.py: sum of every extracted capacitor on the node, to vss in brackets, and the part from the eight phase lines), against the sum of the same ports in each cell's own extraction (`signoff extract signoff/memcell_r1.toml`), which gives what resonator 1's wiring adds, fF:
+
+| Node | Resonator 1 (to vss) | From the phases | Cells' own ports | Added by resonator 1 |
+|---|---|---|---|---|
+| ga1_p | 186.5 (151.1) | 1.30 | 176.8 | +9.7 |
+| ga1_n | 189.1 (155.2) | 1.70 | 171.3 | +17.9 |
+| ga2_p | 170.5 (152.2) | 0.95 | 170.5 | +0.0 |
+| ga2_n | 167.0 (149.7) | 1.03 | 167.0 | +0.0 |
+| gb1_p | 187.4 (145.1) | 1.51 | 177.5 | +9.9 |
+| gb1_n | 187.9 (147.1) | 1.89 | 170.0 | +17.9 |
+| gb2_p | 170.5 (152.2) | 0.95 | 170.5 | +0.0 |
+| gb2_n | 167.0 (149.7) | 1.03 | 167.0 | +0.0 |
+| ca1_p | 77.2 (17.8) | 0.76 | 58.2 | +18.9 |
+| ca1_n | 78.4 (20.6) | 0.86 | 46.9 | +31.5 |
+| cb1_p | 100.3 (35.1) | 0.95 | 81.4 | +18.9 |
+| cb1_n | 99.5 (34.9) | 1.16 | 68.0 | +31.5 |
+| vcm_a1 | 190.5 (22.4) | 0.68 | 172.1 | +18.4 |
+| vcm_b1 | 261.8 (31.6) | 0.95 | 244.8 | +17.0 |
+| in_p | 180.0 (29.5) | 5.54 | 138.8 | +41.2 |
+| in_n | 208.5 (40.6) | 5.54 | 146.0 | +62.5 |
+| nb_p | 182.1 (27.9) | 4.85 | 138.4 | +43.8 |
+| nb_n | 197.3 (33.7) | 5.22 | 137.4 | +59.9 |
+| out_p | 13.3 (4.5) | 1.49 | 9.0 | +4.3 |
+| out_n | 15.5 (7.5) | 1.45 | 11.3 | +4.2 |
+
+A node's capacitance grows where its port track starts far from the cell's left edge, since the script draws the track from there through the cell: a memory cell's io_n track starts 93 µm in, at its n half, and its cascode_n track 139 µm in, so in_n and nb_n gain 60 to 63 fF (in_p and nb_p 41 to 44 fF) and the cascode-gate nets 31.5 fF on their n side against 18.9 fF on their p side. The gates of A1 and B1 gain 9.7 to 17.9 fF, about 5 to 10% of their wiring and under 1% of the gate with its devices and MIM, and the phases still reach each gate with under 2 fF. The phase lines themselves carry 108 fF (p1m), 99 fF (p1m_b), 107 fF (p2m) and 94 fF (p2m_b) of wiring in resonator 1, 39 to 45 fF more than the two memory cells they drive, and p1s to p2s_b 16 to 49 fF.
+
+Schematic against extracted, tb_resonator (resonator 1 into its resonator 2, and resonator 2 alone), at the MIM widths of noise attempt 2. Schematic: the three corners from Whole modulator with the time-step hint (tb_resonator in the models configuration), and a run of signoff/resonator1.toml with `--schematic` at typical (722 s of CPU, 13.6 min of wall on a loaded machine), which read the same -0.0795% and 0.99662. Extracted: `signoff run signoff/resonator1.toml -j 2` (spec stage 3,728 s of wall with the three corners two at a time on a loaded machine, about 30 minutes of CPU a corner, 5,270 s of user CPU and 62 minutes of wall for the whole run):
+
+| Figure | typical, sch | typical, ext | slow_cold, sch | slow_cold, ext | fast_hot, sch | fast_hot, ext |
+|---|---|---|---|---|---|---|
+| res1_peak_error_pct (locked row resonator1_peak, within 1) | -0.079 | -0.096 | -0.078 | -0.092 | -0.077 | -0.095 |
+| res1_pole_radius (project row, at least 0.997) | 0.99662 | 0.99613 | 0.99671 | 0.99615 | 0.99631 | 0.99587 |
+| res2_peak_error_pct, resonator 2 alone | -0.092 | -0.090 | -0.101 | -0.100 | -0.080 | -0.077 |
+| res2_pole_radius, resonator 2 alone | 0.99633 | 0.99614 | 0.99620 | 0.99590 | 0.99624 | 0.99627 |
+| gap_memory_ns, least gap of the memory and steering order | 0.266 | 0.380 | 0.353 | 0.520 | 0.219 | 0.316 |
+
+The locked row holds on the extracted resonator 1 at every corner, -0.096% worst against ±1%. signoff still reports it as "met on the schematic" and fails the spec check, because tb_resonator also runs resonator 2 and the clock drivers, whose cells (memcell_r2, mirror_r2, clock_drivers) have no layout; so resonator1_peak stays on the pending list with these figures until they are drawn. The peak moved by -0.014 to -0.018 points and the pole radius of resonator 1 by -0.0004 to -0.0006, which takes the res1_pole_radius row (on the pending list on the schematic) further from 0.997. Resonator 2, which is not drawn, moved too at typical and slow_cold (-0.0002 and -0.0003 of pole radius, +0.00003 at fast_hot): it shares the phases, whose edges the extracted resonator 1 loads with its wiring, and the least gap of the memory and steering order grew from 0.27 to 0.38 ns at typical. A scratch copy of the typical run with every wiring capacitor of resonator 1 taken out of its extracted netlist (plain ngspice on the run's deck, 1,115 s of CPU) read -0.081% and 0.99661 for resonator 1, 0.99638 for resonator 2 and a gap of 0.266 ns, the schematic's figures within 0.002 points and 0.00005: the devices as Magic writes them (no diffusion squares) do not move the resonance, and the wiring does all of it. A first cut of the resonator, built on the first cut of mirror_r1 (one row pair, 432 µm wide, not committed), read -0.073% and 0.99645 at typical in a scratch run (`signoff sim` on a scratch configuration, 1,804 s of CPU).
+
 ### Design failures of the layout
 
 **Held gates beside the phase lines.** In the first cut the gate tracks ran next to the phi and phi_b tracks at the 0.8 µm pitch, and the extraction read 3.4 fF from phi onto gate_p and 3.7 fF onto gate_n. That is more than the sampling switch's own overlap, and the dummy does not cancel it: about 3 mV of common-mode step on A2's 1.9 pF gate at each phase edge, and 0.2 mV differential from the 7% imbalance. A vss shield track now runs between the gate tracks and the phase tracks, tied down to the vss rail on metal 3 near both ends (the script looks for a place that no stub uses). The coupling is 0.41 and 0.49 fF, and the cells grew 0.8 µm in height.
@@ -855,6 +902,8 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 **The pins check saw no metal in subcells.** Magic's `select area` sees a subcell's paint only where the subcell is expanded, so the strip check of write_pins would have passed any strip over the halves. It now expands the cell first; every strip was free in both cuts and in the positions.
 
+**Inner nets of B1 and B2 lost their names in the flat extraction.** A trial of resonator1.tcl on the four memory-cell positions alone (mirror_r1 not drawn yet, a scratch configuration) was DRC, LVS and pex clean, but its extracted netlist named A1's and A2's memory drains, fold nodes, gates and cascode gates (xa1_xp, ga2_p and so on) and none of B1's and B2's nets, nor any cell's sense, PMOS-source and common-mode nodes: they were numbered net_... nodes. signoff names a net of the flat extraction from netgen's match or from a label of the top cell, not from the cells' own labels, so a bench that probes xres1.xb1.xp or xres1.gb2_p (tb_loops, tb_noise) would have read a node that ngspice makes silently. The script now labels in the top cell every inner net that a cell's pins file lists as probed, under the flat name (xb1_xp), and every net that reaches one cell only, each over a small metal-2 patch of the top cell on the cell's track; the next trial named all of them, and in the committed resonator 1 all 59 such labels (49 probed nets, 10 nets of one cell) name their nets in the extraction.
+
 ### Open items of the layout
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
@@ -863,6 +912,9 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
 - Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
+- resonator1's layout key is not in the models configuration, so tb_modulator, tb_supply, tb_loops and tb_noise still run resonator 1's schematic. An extracted tb_resonator took about 30 minutes of CPU against 12 on the schematic, and the 400-clock benches already take about 55 minutes of one core, so they would need longer time-outs first; and tb_noise reads devices by name, which the extraction renumbers.
+- A memory cell's io_n and cascode_n port tracks start 93 and 139 µm from its left edge, so resonator 1's wires to the bus add 60 to 63 fF to in_n and nb_n and 31.5 fF to each n-side cascode gate, against 41 to 44 and 18.9 fF on the p side. Port tracks that leave the n half at the cell's right edge, with a second bus there, would shorten them; not tried. Resonator 1's wiring, not its devices, moved its pole radius by -0.0004 to -0.0006 (Resonator 1, drawn).
+- The cells' vss (and vdd) meet on one metal-3 column, at five joins spread over 288 µm (325 µm for vdd). The extraction is capacitance only, so the column's resistance between the joins is not simulated.
 
 ## CI
 
