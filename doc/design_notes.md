@@ -866,7 +866,7 @@ Wiring capacitance of the gate and io nodes, from that run's extraction (scripts
 
 A node's capacitance grows where its port track starts far from the cell's left edge, since the script draws the track from there through the cell: a memory cell's io_n track starts 93 µm in, at its n half, and its cascode_n track 139 µm in, so in_n and nb_n gain 60 to 63 fF (in_p and nb_p 41 to 44 fF) and the cascode-gate nets 31.5 fF on their n side against 18.9 fF on their p side. The gates of A1 and B1 gain 9.7 to 17.9 fF, about 5 to 10% of their wiring and under 1% of the gate with its devices and MIM, and the phases still reach each gate with under 2 fF. The phase lines themselves carry 108 fF (p1m), 99 fF (p1m_b), 107 fF (p2m) and 94 fF (p2m_b) of wiring in resonator 1, 39 to 45 fF more than the two memory cells they drive, and p1s to p2s_b 16 to 49 fF.
 
-Schematic against extracted, tb_resonator (resonator 1 into its resonator 2, and resonator 2 alone), at the MIM widths of noise attempt 2. Schematic: the three corners from Whole modulator with the time-step hint (tb_resonator in the models configuration), and a run of signoff/resonator1.toml with `--schematic` at typical (722 s of CPU, 13.6 min of wall on a loaded machine), which read the same -0.0795% and 0.99662. Extracted: `signoff run signoff/resonator1.toml -j 2` (spec stage 3,728 s of wall with the three corners two at a time on a loaded machine, about 30 minutes of CPU a corner, 5,270 s of user CPU and 62 minutes of wall for the whole run):
+Schematic against extracted, tb_resonator (resonator 1 into its resonator 2, and resonator 2 alone), at the MIM widths of noise attempt 2. Schematic: the three corners from The decision at e3 fell back into the coarse time step (tb_resonator in the models configuration, the 400-clock runs with the hint), and a run of signoff/resonator1.toml with `--schematic` at typical (722 s of CPU, 13.6 min of wall on a loaded machine), which read the same -0.0795% and 0.99662. Extracted: `signoff run signoff/resonator1.toml -j 2` (spec stage 3,728 s of wall with the three corners two at a time on a loaded machine, about 30 minutes of CPU a corner, 5,270 s of user CPU and 62 minutes of wall for the whole run):
 
 | Figure | typical, sch | typical, ext | slow_cold, sch | slow_cold, ext | fast_hot, sch | fast_hot, ext |
 |---|---|---|---|---|---|---|
