@@ -876,7 +876,7 @@ Schematic against extracted, tb_resonator (resonator 1 into its resonator 2, and
 | res2_pole_radius, resonator 2 alone | 0.99633 | 0.99614 | 0.99620 | 0.99590 | 0.99624 | 0.99627 |
 | gap_memory_ns, least gap of the memory and steering order | 0.266 | 0.380 | 0.353 | 0.520 | 0.219 | 0.316 |
 
-The locked row holds on the extracted resonator 1 at every corner, -0.096% worst against ±1%. signoff still reports it as "met on the schematic" and fails the spec check, because tb_resonator also runs resonator 2 and the clock drivers, whose cells (memcell_r2, mirror_r2, clock_drivers) have no layout; so resonator1_peak stays on the pending list with these figures until they are drawn. The peak moved by -0.014 to -0.018 points and the pole radius of resonator 1 by -0.0004 to -0.0006, which takes the res1_pole_radius row (on the pending list on the schematic) further from 0.997. Resonator 2, which is not drawn, moved too at typical and slow_cold (-0.0002 and -0.0003 of pole radius, +0.00003 at fast_hot): it shares the phases, whose edges the extracted resonator 1 loads with its wiring, and the least gap of the memory and steering order grew from 0.27 to 0.38 ns at typical. A scratch copy of the typical run with every wiring capacitor of resonator 1 taken out of its extracted netlist (plain ngspice on the run's deck, 1,115 s of CPU) read -0.081% and 0.99661 for resonator 1, 0.99638 for resonator 2 and a gap of 0.266 ns, the schematic's figures within 0.002 points and 0.00005: the devices as Magic writes them (no diffusion squares) do not move the resonance, and the wiring does all of it. A first cut of the resonator, built on the first cut of mirror_r1 (one row pair, 432 µm wide, not committed), read -0.073% and 0.99645 at typical in a scratch run (`signoff sim` on a scratch configuration, 1,804 s of CPU).
+The locked row holds on the extracted resonator 1 at every corner, -0.096% worst against ±1%. signoff still reports it as "met on the schematic" and fails the spec check, because tb_resonator also runs resonator 2 and the clock drivers, whose cells (memcell_r2, mirror_r2, clock_drivers) have no layout; so resonator1_peak stays on the pending list with these figures until they are drawn. The peak moved by -0.014 to -0.018 points and the pole radius of resonator 1 by -0.0004 to -0.0006, which takes the res1_pole_radius row (on the pending list on the schematic) further from 0.997. Resonator 2, which is not drawn, moved too at typical and slow_cold (-0.0002 and -0.0003 of pole radius, +0.00003 at fast_hot): it shares the phases, whose edges the extracted resonator 1 loads with its wiring, and the least gap of the memory and steering order grew from 0.27 to 0.38 ns at typical. A scratch copy of the typical run with every wiring capacitor of resonator 1 taken out of its extracted netlist (plain ngspice on the run's deck, 1,115 s of CPU) read -0.081% and 0.99661 for resonator 1, 0.99638 for resonator 2 and a gap of 0.266 ns, the schematic's figures within 0.002 points and 0.00005: the devices as Magic writes them (no diffusion squares) do not move the resonance, and the wiring does all of it. A second scratch copy with only the capacitors on the eight phase lines taken out (1,318 s of CPU) read -0.088% and 0.99602 for resonator 1, 0.99623 for resonator 2 and a gap of 0.263 ns. So the wiring of resonator 1's own nodes (the io, gate and cascode-gate nets of the table above) costs its pole radius about 0.0006 at typical, and the phase lines' wiring gives back 0.0001 while it slows the phase edges, widens the gaps and costs resonator 2 about 0.0001; a further 0.0001 of resonator 2's move is not accounted for. A first cut of the resonator, built on the first cut of mirror_r1 (one row pair, 432 µm wide, not committed), read -0.073% and 0.99645 at typical in a scratch run (`signoff sim` on a scratch configuration, 1,804 s of CPU).
 
 ### Design failures of the layout
 
@@ -913,7 +913,7 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 - Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
 - resonator1's layout key is not in the models configuration, so tb_modulator, tb_supply, tb_loops and tb_noise still run resonator 1's schematic. An extracted tb_resonator took about 30 minutes of CPU against 12 on the schematic, and the 400-clock benches already take about 55 minutes of one core, so they would need longer time-outs first; and tb_noise reads devices by name, which the extraction renumbers.
-- A memory cell's io_n and cascode_n port tracks start 93 and 139 µm from its left edge, so resonator 1's wires to the bus add 60 to 63 fF to in_n and nb_n and 31.5 fF to each n-side cascode gate, against 41 to 44 and 18.9 fF on the p side. Port tracks that leave the n half at the cell's right edge, with a second bus there, would shorten them; not tried. Resonator 1's wiring, not its devices, moved its pole radius by -0.0004 to -0.0006 (Resonator 1, drawn).
+- A memory cell's io_n and cascode_n port tracks start 93 and 139 µm from its left edge, so resonator 1's wires to the bus add 60 to 63 fF to in_n and nb_n and 31.5 fF to each n-side cascode gate, against 41 to 44 and 18.9 fF on the p side. Port tracks that leave the n half at the cell's right edge, with a second bus there, would shorten them; not tried. Resonator 1's wiring on its own io and gate nets, not its devices, moved its pole radius by -0.0004 to -0.0006 (Resonator 1, drawn).
 - The cells' vss (and vdd) meet on one metal-3 column, at five joins spread over 288 µm (325 µm for vdd). The extraction is capacitance only, so the column's resistance between the joins is not simulated.
 
 ## CI
