@@ -797,7 +797,7 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 
 ### Mirror cell of resonator 1, drawn
 
-scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half is 249 µm wide, about a memory cell's width (246 µm), so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks.
+scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half is 249 µm wide, about a memory cell's width (228 to 258 µm), so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks: with the left edges aligned, the k2 sinks' centre is 15 µm and the k1 sinks' centre 95 µm to the side of the memory devices' axis.
 
 In each half, from the left edge where resonator 1's buses run: the steering switches (so the a, b and o lines they drive stay short, and each copy's drain line stays inside its half), the copies' cascodes, then the copies. The sinks are in a common centroid with a shorted dummy of their length (10/4) at each end: k2 as four two-finger halves, P N N P, and the two k1 units as P N . . N P about the k3 pair, which is mirrored about the axis. The PMOS sources are drawn the same way above them with 12/2 dummies (k2 as four-finger halves, k1 as eight-finger halves about the k3 pair), and the PMOS cascodes beside them. The bias diodes (MR0, MR1, MR2, MR2N, MR2R and MR3 in the p row, MND, MR3N and MRD in the n row) and the dump (MDP, MDN) are a group of their own at the right end of the k2 half. A single finger narrower than 2 µm (the 1 µm k3 switches, MR3 and MR1) takes its source and drain buses on its centre line, each reaching out to its own side, since two buses across it would overlap.
 
