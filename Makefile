@@ -11,9 +11,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 # memory-cell positions of resonator 1, MIM widths cmim_w and ccas_w in um
 POSITIONS := memcell_r1_a1 memcell_r1_a2 memcell_r1_b1
-widths_memcell_r1_a1 := 29.5 2
-widths_memcell_r1_a2 := 35.7 8.5
-widths_memcell_r1_b1 := 20.6 2
+widths_memcell_r1_a1 := 34.3 2
+widths_memcell_r1_a2 := 39.7 8.5
+widths_memcell_r1_b1 := 26.5 2
 NETLISTS += $(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS)))
 
 # one bench at one corner while designing: make sim BENCH=tb_memcell CORNER=slow_cold

@@ -94,6 +94,11 @@ Xtie_r2_b2 xres2.gb2_p xres2.gb2_n held_r2_b2 vss hold_tie
 *   cmfb   vcm, held at the CMFB mirror gate (sense)
 *   buffer conveyor input in_p, held at the regulation amplifier's output
 *   bias   top of R_REF, held at the error amplifier's output
+*   copy_source
+*          output of each buffer that drives the copies' PMOS source gates
+*          in resonator 1's mirror, held at the buffer's inverting gate; the
+*          feedback wire between them (a metal resistor) is opened for AC
+*          while the loop is dead, so the hold nulls the gate exactly
 .subckt probe port hold vss
 Itest vss port dc 0 ac 0
 Rhold hold short 1e12
@@ -124,6 +129,8 @@ Xpr_r2_b2 xres2.xb2.xp xres2.xb2.xn xres2.xb2.fp xres2.gb2_p xres2.gb2_n xres2.v
 + xres2.xb2.sense vss cell_probes
 Xpr_buffer_p xbuffer.in_p xbuffer.reg_p vss probe
 Xpr_bias xbias.sense xbias.amp_out vss probe
+Xpr_copy_source_a xres1.xm.vcms_a xres1.xm.fb_a vss probe
+Xpr_copy_source_b xres1.xm.vcms_b xres1.xm.fb_b vss probe
 
 * Direct Newton does not converge on this circuit, and source stepping
 * reaches the operating point in about half the iterations of gmin stepping.
@@ -138,11 +145,12 @@ set num_threads=1
 * while sampling, 1 regulation while holding, 2 CMFB while sampling, 3 CMFB
 * while holding, 4 memory diode connection, 5 buffer, 6 bias, 7 to 10
 * regulation of A1, A2, B1, B2 over both phases, 11 and 12 CMFB while
-* sampling and holding with the other cell's CMFB on the node held.
+* sampling and holding with the other cell's CMFB on the node held, 13 the
+* buffers of the copies' source gates.
 * A loop whose return ratio stays below unity has no crossover and keeps
 * 1000 here, and its margin prints as 180.
 setplot const
-let least = vector(13) * 0 + 1000
+let least = vector(14) * 0 + 1000
 let base = vector(4)
 let gain = vector(16)
 let level = @vp1m[dc]
@@ -272,7 +280,7 @@ foreach ph 1 2 1 2 1 2 1 2
     * reaches resonator 2's A through k3 in phase 1, so the CMFB loops run as
     * the A pair and the B pair of both resonators. The buffer feeds A of
     * resonator 1 and the bias feeds everything, so they run alone.
-    foreach slot reg_sample reg_hold cmfb_sample_a cmfb_sample_b cmfb_hold_a cmfb_hold_b cmfb_alone_sample_a cmfb_alone_sample_b cmfb_alone_hold_a cmfb_alone_hold_b diode buffer bias
+    foreach slot reg_sample reg_hold cmfb_sample_a cmfb_sample_b cmfb_hold_a cmfb_hold_b cmfb_alone_sample_a cmfb_alone_sample_b cmfb_alone_hold_a cmfb_alone_hold_b diode buffer bias copy_source
       set probes = ( )
       set cells = ( $sampling )
       set kind = reg_p
@@ -383,6 +391,13 @@ foreach ph 1 2 1 2 1 2 1 2
           set probes = ( )
         end
       end
+      set wires = ( )
+      strcmp differ $slot copy_source
+      if $differ = 0
+        set probes = ( xpr_copy_source_a xpr_copy_source_b )
+        set wires = ( r.xres1.xm.rfba r.xres1.xm.rfbb )
+        set group = 13
+      end
 
       * loops dead, then alive
       * A memory diode connection is driven differentially, because a test
@@ -406,8 +421,15 @@ foreach ph 1 2 1 2 1 2 1 2
           alter r.{$probe}.rhold = 1
         end
       end
+      foreach wire $wires
+        alter $wire ac = 1e12
+      end
       ac dec 12 10k 1g
       set dead = $curplot
+      foreach wire $wires
+        let wire_r = @{$wire}[resistance]
+        alter $wire ac = $&wire_r
+      end
       foreach probe $probes
         if $differential = 1
           alter r.{$probe}.xdiode_p.rhold = 1e12
@@ -522,7 +544,7 @@ end
 * figures
 * Copies k1 and k3 hang on B1's cascode gate and k2 on A1's, so each copy
 * is regulated by its cell's loop and takes that loop's margin.
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   if least[$k] gt 999
     let least[$k] = 180
   end
@@ -544,12 +566,12 @@ if least[1] lt reg_pm
   let reg_pm = least[1]
 end
 let loop_pm = reg_pm
-foreach k 4 5 6
+foreach k 4 5 6 13
   if least[$k] lt loop_pm
     let loop_pm = least[$k]
   end
 end
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let least{$k} = least[$k]
 end
 echo "cmfb_pm_deg = $&cmfb_pm"
@@ -573,6 +595,7 @@ echo "pm_cmfb_shared_sample_deg = $&least2"
 echo "pm_cmfb_shared_hold_deg = $&least3"
 echo "pm_buffer_deg = $&least5"
 echo "pm_bias_deg = $&least6"
+echo "pm_copy_source_deg = $&least13"
 .endc
 
 .end

@@ -115,6 +115,11 @@ set k2 = ( xmk2pa.$n18 xmk2na.$n18 xmk2pc.$n18l xmk2nc.$n18l xmk2pp.$p18l xmk2np
 set k2 = ( $k2 xmk2pq.$p18l xmk2nq.$p18l )
 set k3 = ( xmk3p.$n18 xmk3n.$n18 xmk3pc.$n18l xmk3nc.$n18l xmk3pp.$p18l xmk3np.$p18l )
 set k3 = ( $k3 xmk3pq.$p18l xmk3nq.$p18l )
+* The buffers of the copies' source gates in resonator 1's mirror count with
+* the copies they drive (vcm_a's with k2, vcm_b's with k1 and k3), and each
+* node also prints their share on its own.
+set drive_a = ( xmbat.$n18 xmbai.$n18l xmbaf.$n18l xmbad.$p18l xmbam.$p18l )
+set drive_b = ( xmbbt.$n18 xmbbi.$n18l xmbbf.$n18l xmbbd.$p18l xmbbm.$p18l )
 set buffer = ( xmpd.$p18l xmpdc.$p18l xmpy.$p18l xmpyc.$p18l xmpu1.$p18l xmpu2.$p18l xmpu3.$p18l )
 set buffer = ( $buffer xmpu1c.$p18l xmpu2c.$p18l xmpu3c.$p18l xmlp.$p18l xmln.$p18l )
 set buffer = ( $buffer xmxp1.$p18l xmxp2.$p18l xmxp3.$p18l xmxp1c.$p18l xmxp2c.$p18l xmxp3c.$p18l )
@@ -257,6 +262,7 @@ foreach ph 1 2 1 2 1 2 1 2
         * switch joins them to the node; the rest is every other device.
         setplot $integrated
         let part = vector(10) * 0
+        let drive = 0
         foreach d $memory
           let part[0] = part[0] + "onoise_total.m.{$path}.{$d}"^2
         end
@@ -282,6 +288,11 @@ foreach ph 1 2 1 2 1 2 1 2
           foreach d $k2
             let part[6] = part[6] + "onoise_total.m.xres{$r}.xm.{$d}"^2
           end
+          if $r = 1
+            foreach d $drive_a
+              let drive = drive + "onoise_total.m.xres1.xm.{$d}"^2
+            end
+          end
         end
         strcmp differ $c b2
         if $differ = 0
@@ -291,6 +302,9 @@ foreach ph 1 2 1 2 1 2 1 2
         if $differ = 0
           foreach d $k1
             let part[6] = part[6] + "onoise_total.m.xres{$r}.xm.{$d}"^2
+          end
+          foreach d $drive_b
+            let drive = drive + "onoise_total.m.xres1.xm.{$d}"^2
           end
           if $r = 1
             foreach d $buffer
@@ -321,6 +335,7 @@ foreach ph 1 2 1 2 1 2 1 2
             end
           end
         end
+        let part[6] = part[6] + drive
         let total = onoise_total^2
         let part[9] = total - mean(part) * 10
 
@@ -329,6 +344,8 @@ foreach ph 1 2 1 2 1 2 1 2
         let node_na = scale * sqrt(total)
         let groups = scale * sqrt(abs(part)) * (2 * (part ge 0) - 1)
         echo "noise_{$name}_na = $&node_na"
+        let drive_na = scale * sqrt(drive)
+        echo "noise_{$name}_copy_drive_na = $&drive_na"
         set index = 0
         foreach g memory source regulation cmfb switch partner copies buffer dac rest
           let value = groups[$index]

@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=xk2p}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MK2PP W=96 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=vcm_a}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=vcms_a}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l55 sig_type=std_logic lab=sk2p}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MK2PQ W=192 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 sig_type=std_logic lab=xk1p}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MK1PP W=192 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 970 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l86 sig_type=std_logic lab=vcm_b}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l86 sig_type=std_logic lab=vcms_b}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l87 sig_type=std_logic lab=sk1p}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MK1PQ W=384 L=1 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 sig_type=std_logic lab=xk3p}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MK3PP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 sig_type=std_logic lab=vcm_b}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l110 sig_type=std_logic lab=vcms_b}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l111 sig_type=std_logic lab=sk3p}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MK3PQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 sig_type=std_logic lab=xk2n}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1600 0 0 {name=MK2NP W=96 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l134 sig_type=std_logic lab=vcm_a}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l134 sig_type=std_logic lab=vcms_a}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l135 sig_type=std_logic lab=sk2n}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l136 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1600 0 0 {name=MK2NQ W=192 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 sig_type=std_logic lab=xk1n}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=MK1NP W=192 L=2 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 1970 0 0 {name=l165 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 sig_type=std_logic lab=vcm_b}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l166 sig_type=std_logic lab=vcms_b}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l167 sig_type=std_logic lab=sk1n}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l168 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=MK1NQ W=384 L=1 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 620 2230 0 0 {name=l187 sig_type=std_logic lab=xk3n}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l188 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2200 0 0 {name=MK3NP W=12 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 2170 0 0 {name=l189 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 2200 0 0 {name=l190 sig_type=std_logic lab=vcm_b}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l190 sig_type=std_logic lab=vcms_b}
 C {devices/lab_pin.sym} 920 2230 0 0 {name=l191 sig_type=std_logic lab=sk3n}
 C {devices/lab_pin.sym} 920 2200 0 0 {name=l192 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MK3NQ W=24 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -294,6 +294,83 @@ C {devices/lab_pin.sym} 620 2570 0 0 {name=l217 sig_type=std_logic lab=hb}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l218 sig_type=std_logic lab=p2s}
 C {devices/lab_pin.sym} 620 2630 0 0 {name=l219 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 620 2600 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {Buffers of vcm_b and vcm_a for the copies' PMOS source gates, so that each holding cell's CMFB node carries only its own sources. Each is a five-transistor OTA in unity feedback; its offset and noise reach the copies as common mode, which the receiving cell's CMFB takes out.} 0 2720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MBBT W=48 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l221 sig_type=std_logic lab=tb_b}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l222 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {tail 48 uA from vbn (1 uA/um at L = 2): 17 to 25 MHz of crossover into the k1 and k3 sources' 4.5 pF} 60 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2800 0 0 {name=MBBI W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l225 sig_type=std_logic lab=mb_b}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l226 sig_type=std_logic lab=vcm_b}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l227 sig_type=std_logic lab=tb_b}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {input on B1's vcm (0.82 V at slow_cold): lvt keeps the tail 0.23 V there; 48 um2 for offset} 360 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2800 0 0 {name=MBBF W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l229 sig_type=std_logic lab=vcms_b}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l230 sig_type=std_logic lab=fb_b}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l231 sig_type=std_logic lab=tb_b}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {feedback input, the same as MBBI} 660 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2800 0 0 {name=MBBD W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2770 0 0 {name=l233 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 2800 0 0 {name=l234 sig_type=std_logic lab=mb_b}
+C {devices/lab_pin.sym} 920 2830 0 0 {name=l235 sig_type=std_logic lab=mb_b}
+C {devices/lab_pin.sym} 920 2800 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {diode load at 1 uA/um, the density of the cell's CMFB diode, so it sits at vcm and the output has no systematic offset} 960 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=MBBM W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l237 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l238 sig_type=std_logic lab=mb_b}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l239 sig_type=std_logic lab=vcms_b}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l240 sig_type=std_logic lab=vdd}
+T {mirror load, drives the copies' source gates} 60 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 300 3000 0 0 {name=RFBB
+W=0.5
+L=1
+model=res_generic_m1
+mult=1}
+C {devices/lab_pin.sym} 300 2970 0 0 {name=l241 sig_type=std_logic lab=vcms_b}
+C {devices/lab_pin.sym} 300 3030 0 0 {name=l242 sig_type=std_logic lab=fb_b}
+T {feedback wire, a metal resistor so that a bench can open the loop for AC} 360 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=MBAT W=48 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2970 0 0 {name=l243 sig_type=std_logic lab=ta_a}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l244 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 620 3030 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {tail 48 uA, as MBBT: at 24 uA the buffer's 20 MHz crossover put a notch in A1's regulation loop at slow_cold (16 deg of margin)} 660 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 3000 0 0 {name=MBAI W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2970 0 0 {name=l247 sig_type=std_logic lab=ma_a}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l248 sig_type=std_logic lab=vcm_a}
+C {devices/lab_pin.sym} 920 3030 0 0 {name=l249 sig_type=std_logic lab=ta_a}
+C {devices/lab_pin.sym} 920 3000 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {input on A1's vcm, as MBBI} 960 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3200 0 0 {name=MBAF W=48 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l251 sig_type=std_logic lab=vcms_a}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l252 sig_type=std_logic lab=fb_a}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l253 sig_type=std_logic lab=ta_a}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l254 sig_type=std_logic lab=vss}
+T {feedback input, the same as MBAI} 60 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3200 0 0 {name=MBAD W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 3170 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l256 sig_type=std_logic lab=ma_a}
+C {devices/lab_pin.sym} 320 3230 0 0 {name=l257 sig_type=std_logic lab=ma_a}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l258 sig_type=std_logic lab=vdd}
+T {diode load at 1 uA/um, as MBBD} 360 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3200 0 0 {name=MBAM W=24 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l259 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l260 sig_type=std_logic lab=ma_a}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l261 sig_type=std_logic lab=vcms_a}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l262 sig_type=std_logic lab=vdd}
+T {mirror load, drives the k2 sources' gates} 660 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 900 3200 0 0 {name=RFBA
+W=0.5
+L=1
+model=res_generic_m1
+mult=1}
+C {devices/lab_pin.sym} 900 3170 0 0 {name=l263 sig_type=std_logic lab=vcms_a}
+C {devices/lab_pin.sym} 900 3230 0 0 {name=l264 sig_type=std_logic lab=fb_a}
+T {feedback wire, as RFBB} 960 3180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=ga_p}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=ga_n}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=ca_p}

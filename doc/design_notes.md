@@ -243,6 +243,8 @@ xschem writes a subcircuit parameter with a default on the `.subckt` line of a t
 | ib1 | MR1, pfet_01v8_lvt 1.5/1 | vbpc: gate of every PMOS cascode |
 | ib2 | MR2, pfet_01v8_lvt 15/2 | vbn (NMOS diode 15/2), vref (MM replica diode at J density, so vref is MM's Vgs at J), vbf (PMOS diode 2.2/1 fed from vbn) |
 
+The copies' PMOS sources take their gates from two buffers of the holding cells' CMFB nodes, one of vcm_a (for k2) and one of vcm_b (for k1 and the output copy), each a five-transistor OTA in unity feedback at 48 µA, so that A1's and B1's CMFB nodes carry only their own sources (Noise attempt 3).
+
 The dump diode (40/4 at J) sits at the memory density, so a dumped copy sees about the same drain voltage as a steered one. The dumped p and n copies carry opposite signal, so the dump carries their common-mode offsets only, but those add up over six copies (see the design failures).
 
 `mirror_r2` has the same copies at a quarter size. Its output copy is a unit of resonator 2's B1 (10/4, gain 1 at J2 scale) connected for good to out_p and out_n, with a PMOS source and cascode that cancel its bias. It sinks the signal from the comparator's NMOS diode loads near 0.5 V. Under a 0.5 V node there is no room for an NMOS cascode, so this copy drives the node directly, with its drain about 20 mV from the memory drain. At -6 dBFS the comparator sees resonator 2's B1 state, at most about 0.26 FS (8 µA) by the architecture's half-sample model, as a differential current of the same size. Only its sign matters.
@@ -436,7 +438,7 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 
 ### Position cells
 
-The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 29.5, ccas_w 2), memcell_r1_a2 (35.7 and 8.5, also used for B2) and memcell_r1_b1 (20.6 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (Noise attempt 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 34.3, ccas_w 2), memcell_r1_a2 (39.7 and 8.5, also used for B2) and memcell_r1_b1 (26.5 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (29.5, 35.7 and 20.6 in Noise attempt 2, the present widths in Noise attempt 3). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
 
 tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land. It has since moved to the new map, and the settling figure is now an envelope (Settling on the new phase map).
 
@@ -512,6 +514,79 @@ The first and the last two together reach the row on paper, with every margin sp
 
 A cell with PMOS memory devices, from the kit's tables. The memory devices, held partners and copies are one device type and carry 83.4% of the in-band power. nfet_01v8 40/4 has γ = 2.11 at ss and -20 C (2.18 at typical), and pfet_01v8_lvt 96/2 has 0.95 at about the same gm at 96 µA (0.682 against 0.670 mS at typical). At the same gm and capacitance, and so the same τ, that share falls to 0.45 of itself, 37.5%. The J sources become NMOS. A long nfet_01v8 20/4 at 96 µA has gm 0.452 mS and γ 2.10, so 0.95 mS of γ·gm, against 0.65 mS for today's pfet_01v8_lvt 96/2 (γ 0.95, gm 0.682 mS), and the sources' 9.6% becomes about 14%. With the other 7% unchanged, the in-band power falls to about 58.5% of today's: +2.3 dB, or about 59.7 dB at slow_cold and 59.9 dB at slow and hot, at the same J and power. The costs are new memory cells, copies and DAC, with the signal's polarity reversed. A PMOS copy matches worse than an NMOS one: pfet_01v8_lvt 48/4 (192 µm²) gives σ 0.32% against 0.26% for nfet_01v8 32/4 (128 µm²), so the unit needs more length for the 0.25% copy budget. The tables give γ for PMOS at typical only, no Cgg for PMOS, and no window sum for a PMOS memory device under a 1.71 V supply.
 
+### Noise attempt 3
+
+Two things changed: the copies' PMOS sources in mirror_r1 take their gates from a buffer of each holding cell's vcm instead of the vcm node itself, and every MIM of resonator 1 grew to 1.5 times the first circuit's total gate capacitance at the slow and hot crossing. Resonator 2 and mirror_r2 are as they were (resonator 2 carries 0.04% of the in-band noise).
+
+**The buffers.** Each is a five-transistor OTA in unity feedback: an nfet_01v8_lvt input pair, a pfet_01v8_lvt mirror load and a tail from vbn. The vcm_b buffer drives the gates of XMK1PP/NP and XMK3PP/NP (about 4.5 pF), the vcm_a buffer those of XMK2PP/NP (about 2.2 pF); B1's and A1's CMFB nodes now carry their own sources and the buffer's input gate only. The two are the same:
+
+| Device | Size (W/L, µm) | Reason |
+|---|---|---|
+| MBBT, MBAT | nfet_01v8 48/2 | tail of 48 µA from vbn, at vbn's 1 µA/µm |
+| MBBI, MBAI | nfet_01v8_lvt 48/1 | input on the cell's vcm; lvt keeps the tail 0.22 V above ground at slow_cold, 48 µm² for offset |
+| MBBF, MBAF | nfet_01v8_lvt 48/1 | feedback input |
+| MBBD, MBAD | pfet_01v8_lvt 24/2 | diode load at 1 µA/µm and L = 2, the density of the cell's CMFB diode, so it sits where vcm does and the output has no systematic offset |
+| MBBM, MBAM | pfet_01v8_lvt 24/2 | mirror load, the output |
+| RFBB, RFBA | res_generic_m1 0.5/1 (0.27 Ω) | the feedback wire, a metal resistor, so that tb_loops can open it for AC |
+
+vcm does not sit near 1.2 V: a scratch operating point of the CMFB diode (pfet_01v8_lvt 6/2 at 6 µA) put it at 1.05 V at typical, 0.82 V at slow_cold, 0.96 V at slow_cold with 85 C and 1.29 V at fast_hot, and a scratch copy of tb_loops' operating points read 1.035 to 1.037 V at typical. An nfet_01v8 pair (48/1) left the tail at 0.14 V at slow_cold with a saturation voltage of 0.11 V; the lvt pair leaves 0.22 V. In the same scratch deck, with the copies' source gates as the load, the vcm_b buffer's loop crossed over at 15 to 18 MHz with 69 to 70° at the four corners, and the output sat within 0.02 mV of vcm. In a scratch copy of tb_loops' operating points at typical the outputs sit 0.17 to 0.23 mV above vcm in both phases.
+
+Offset: from the kit's copy-ratio table, nfet_01v8_lvt 16/2 gives σ 0.81% at gm/I 6.3, about 7.3 mV·µm of Vt mismatch, so the 48/1 pair has σ ≈ 1.05 mV; the 24/2 loads add about 0.8 mV referred to the input (pfet_01v8_lvt 48/2 gives σ 0.73%, and gm of the load is about 0.4 of the pair's). About 1.3 mV σ at the copies' source gates is 1.8 µA (0.9%) of k1's 192 µA a side and 0.9 µA of k2's 96 µA, the same sign on both sides: common mode into the receiving cell. Its CMFB (about 10 dB of loop gain) leaves about a quarter, 1.2 µA a side at 3σ, 1.8 mV of memory Vgs against the 52 to 66 mV of drain margin at fast_hot, so the offset does not eat the window. tb_copies reads slopes, which an offset does not move: resonator 1's k1·k2 over 30 samples reads mean -0.046%, σ 0.108%, range -0.37 to +0.28% (-0.067%, 0.121%, -0.43 to +0.30% on the first circuit); resonator 2's mean 0.019%, σ 0.242% (signoff sim, tb_copies, typical, schematic, 80 s of CPU for the 30 samples).
+
+Noise: the buffers' noise reaches the copies' p and n sides as common mode. tb_noise counts each buffer with the copies it drives and prints its share on its own (noise_*_copy_drive_na): 2.11 nA at resonator 1's A1 against 55.9 nA for the node at slow_cold (0.14% of that node's power), 0.15 nA at resonator 2's A1 and 0.04 nA at resonator 1's B1. It enters at all only because the held DAC current makes the p and n sides unequal.
+
+Current and power: 48 µA each, 96 µA from vdd in resonator 1, 0.173 mW at typical (1.8 V). On the last tb_modulator figure, 5.421 mW, that is about 5.59 mW; tb_modulator was not run on this circuit.
+
+tb_loops reads each buffer's loop by Blackman's formula at its output, with the feedback wire opened for AC (the resistor's `ac` value set to 1 TΩ, its DC value kept) and the inverting gate held, so the hold nulls the controlling voltage exactly and the operating point stays. The figure is pm_copy_source_deg, part of loop_pm_deg. It reads 67.1, 68.9 and 65.9° at typical, slow_cold and fast_hot, at crossovers of 17 to 36 MHz: the vcm_a buffer crosses at 32 to 36 MHz, the vcm_b buffer at 17 to 18 MHz while B1 holds and 28 MHz while it samples. The low-frequency return ratio reads 24 to 79 dB depending on the phase: with the inverting gate held, a small positive path from the output back to the buffer's own input through the cell (1.5% of the output's swing at 10 kHz in a scratch run at slow_cold) nearly cancels the output conductance, so the dead-loop impedance there is large. With the buffer's loop closed that path is 1.5% against unity. B1's CMFB loop now crosses at 10.8 to 11.6 MHz (4.4 MHz at slow_cold before) with 84 to 89° of margin.
+
+**The MIMs.** With the copies' sources off the CMFB nodes, every position of resonator 1 grew to 1.5 times the first circuit's total gate capacitance at the slow and hot crossing, by the same estimate as in noise attempt 2 (the kit's MIM with capacitors high and 0.91 pF of gate a unit). The settling rows are far from their edge at 1.5 times (below), so the plan's target of 1.5 times, not the settling, stops the growth here.
+
+| Position | cmim_w attempt 2 (µm) | attempt 3 (µm) | total gate at the crossing (pF) |
+|---|---|---|---|
+| resonator 1, A1 (two units) | 29.5 | 34.3 | 3.80 to 4.49 |
+| resonator 1, A2 and B2 (one unit) | 35.7 | 39.7 | 3.80 to 4.48 |
+| resonator 1, B1 (3.1 units) | 20.6 | 26.5 | 3.80 to 4.45 |
+
+**Results**, `signoff sim signoff/eurus_if.toml`, schematic, with the figures of noise attempt 2 in brackets.
+
+tb_noise:
+
+| | typical | slow_cold | fast_hot | slow_cold at 85 C |
+|---|---|---|---|---|
+| in-band noise (nA rms) | 6.145 (6.59) | 5.702 (6.14) | 6.608 (7.07) | 5.304 (5.72) |
+| SNR at -6 dBFS (dB) | 58.69 (58.08) | 58.04 (57.41) | 59.51 (58.92) | 58.21 (57.56) |
+| CPU (s) | 41 | 48 | 34 | 35 |
+
+noise_snr and noise_snr_hot are met, slow_cold by 0.04 dB. The gain is 0.61 to 0.65 dB, the 1/C count of 1.28 to 1.5 times (0.69 dB) less the capacitance that did not grow.
+
+tb_memcell (envelope, error at the end in brackets), in %:
+
+| Figure | typical | slow_cold | fast_hot | slow_cold at 85 C | fast_hot at 1.71 V | 10 mismatch samples, typical |
+|---|---|---|---|---|---|---|
+| ratio_error_pct | 0.083 | 0.093 | 0.057 | 0.016 | 0.006 | 0.061 to 0.107 |
+| node_loss_pct | 0.165 | 0.126 | 0.343 | 0.293 | 0.395 | 0.128 to 0.250 |
+| A2 settling | 0.011 (0.007) | 0.011 (0.010) | 0.020 (0.014) | 0.107 (0.086) | 0.019 (0.004) | 0.009 to 0.024 (0.000 to 0.014) |
+| B1 settling | 0.011 (0.001) | 0.010 (0.008) | 0.012 (0.000) | 0.132 (0.082) | 0.020 (0.003) | 0.008 to 0.016 (0.000 to 0.002) |
+
+memcell_settle_hot reads 0.107% (0.101%) and memcell_settle_b1_hot 0.132% (0.292%) against 0.35%; memcell_settle_mismatch at most 0.024% against 0.1%. B1 now settles like A2: its slow swing went with the copies' source gates. node_loss stays on the pending list, as before (0.163% at typical and 0.341% at fast_hot before). CPU: 54 to 55 s a run (731 s for the 13 typical runs, 337 s for the 6 of slow_cold and fast_hot).
+
+tb_loops, every row met:
+
+| Figure (deg) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| loop_pm_deg (least, the memory diode loop) | 54.96 (53.5) | 54.86 (53.3) | 54.82 (53.6) |
+| pm_copy_source_deg | 67.1 | 68.9 | 65.9 |
+| pm_memcell_reg_deg | 62.0 | 66.3 | 58.7 |
+| cmfb_pm_deg | 82.0 (82.0) | 86.0 (86.4) | 78.1 (78.1) |
+| integrator common-mode gain over a clock | 0.021 | 0.026 | 0.018 |
+| CPU (s) | 83 | 119 | 71 |
+
+tb_copies at typical is above. tb_resonator, tb_modulator and tb_supply were not run on this circuit, so the pole radii, the power and the supply tone are the figures of the circuit before it.
+
+A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge is near 1.75 times; that change was not kept, since nothing else was run on it.
+
+What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the pole radii and the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn memory-cell positions, rebuilt at the new widths by `make all` but not checked for DRC and LVS again.
+
 ### Design failures of the memory cells and resonators
 
 **Voltage-sensing CMFB pulled J at full scale.** With ±0.8 J forced into one sampling cell, J fell from 96 to 72 µA and the low side cut off. The first cut's pair (both io gates on one tail against vref) follows the higher io voltage, and io is not linear in current anyway. The CMFB now senses the common-mode current with memory replicas on io (loop gain about 4), and J stays within 1% from -0.8 J to +0.8 J.
@@ -534,6 +609,10 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 
 **The window's τ did not fit B1's settling row.** The plan let τ grow 30 to 50% with the 73 ns window. With every position grown 1.4 and 1.5 times, B1 read 0.394 and 0.510% at slow and hot against 0.35%. Its error at the end comes from a slow damped swing that slows as the gate grows, not from the first fall. The MIMs stop at 1.28 times (0.292%).
 
+**The copies' source buffer's input pair had no room at slow_cold.** The plan put vcm near 1.2 V, but the CMFB diode holds it at 1.05 V at typical and 0.82 V at slow_cold. An nfet_01v8 input pair (48/1) left the tail 0.14 V above ground there, against a saturation voltage of 0.11 V. The pair is nfet_01v8_lvt now (0.22 V).
+
+**A slow vcm_a buffer notched A1's regulation loop.** With a 24 µA tail (half the load of the vcm_b buffer, the same bandwidth), tb_loops read 16.5° for A1's regulation loop while sampling at slow_cold, where the previous circuit read 66.2° at the same 136 MHz crossover; typical and fast_hot did not move. A scratch sweep at 200 points a decade showed a notch in that loop's return ratio at 21 to 22 MHz, near the buffer's own crossover (19 to 25 MHz), which dipped 11 dB below unity with the phase near -180°. With the k2 sources back on vcm_a the notch vanished; with a 12 µA tail it reached -14 dB (8.4° of margin); with 48 µA only -1.8 dB with its phase far from -180°, and the margin read 66.3°. The tail is 48 µA now, as in the vcm_b buffer, and tb_loops reads 66.3° at slow_cold. Which loop resonates there was not found.
+
 **Bench: the input stopped before the memory switch opened.** tb_memcell first showed a 4 to 8% loss per transfer because the input ramped down 1 ns before A1's switch opened. The input now follows p1s, as the buffer's and the DAC's currents will.
 
 **Bench: the k1 copies cancelled the input of tb_copies.** With the k1 copies steered into A, the B input returned to A and A1 saw almost no signal, so k2 was a ratio of two small differences. Every copy is dumped in that bench now.
@@ -548,7 +627,7 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 - tb_resonator's least gap of the phase order is 0.219 to 0.353 ns at the 0.75 V threshold with three resonators on the phases (new map). That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
-- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. It comes from the copies' PMOS source gates on B1's CMFB node: with an ideal buffer there (scratch runs) it settles like A2. The circuit has no real buffer yet.
+- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) set its settling and limited the MIM. It came from the copies' PMOS source gates on B1's CMFB node; with the buffers of noise attempt 3 B1 settles like A2 (0.132% at slow and hot at 1.5 times the first gate capacitance).
 - B1's settling at typical reads 0.094% without mismatch and 0.077 to 0.144% over the 10 mismatch samples. That is above the 0.1% that memcell_settle_mismatch holds at A2, and no row holds it at B1.
 
 ## Loop stability
