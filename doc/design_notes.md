@@ -581,11 +581,13 @@ tb_loops, every row met:
 | integrator common-mode gain over a clock | 0.021 | 0.026 | 0.018 |
 | CPU (s) | 83 | 119 | 71 |
 
+Over 5 fixed-seed mismatch samples at typical every row is met: loop_pm_deg 54.89 to 55.07°, pm_copy_source_deg 66.98 to 67.47°, cmfb_pm_deg 81.57 to 83.20° and the integrator common-mode gain at most 0.025 (538 s of CPU for the nominal run and the five samples).
+
 tb_copies at typical is above. tb_resonator, tb_modulator and tb_supply were not run on this circuit, so the pole radii, the power and the supply tone are the figures of the circuit before it.
 
-A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge is near 1.75 times; that change was not kept, since nothing else was run on it.
+A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge is near 1.75 times; that change was not kept, since nothing else was run on it, and A2's 42.9 µm MIM is over the layout script's 40 µm limit.
 
-What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the pole radii and the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn memory-cell positions, rebuilt at the new widths by `make all` but not checked for DRC and LVS again.
+What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the pole radii and the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn positions' extraction at the new widths (they are DRC and LVS clean, Schematic against extracted).
 
 ### Design failures of the memory cells and resonators
 
@@ -832,7 +834,7 @@ scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell f
 | memcell_r1_a2 | 30.2, 8.5 | 17,185 | 1,008 | clean | unique match |
 | memcell_r1_b1 | 7.1, 2 | 12,429 | 832 | clean | unique match |
 
-The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths.
+The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths. With the widths of noise attempt 3 (34.3, 39.7 and 26.5 µm), `signoff run signoff/memcell_r1.toml --only drc,lvs` passes 3 of 3 (19 s) with areas of 18,802, 21,034 and 15,784 µm²; extraction and tb_memcell_drawn were not rerun. A2's 39.7 µm is just under the 40 µm limit that the layout script gives the MIM generator, so any wider MIM needs that limit raised first.
 
 Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
 
