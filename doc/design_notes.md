@@ -557,7 +557,7 @@ tb_noise:
 | SNR at -6 dBFS (dB) | 58.69 (58.08) | 58.04 (57.41) | 59.51 (58.92) | 58.21 (57.56) |
 | CPU (s) | 41 | 48 | 34 | 35 |
 
-noise_snr and noise_snr_hot are met, slow_cold by 0.04 dB. The gain is 0.61 to 0.65 dB, the 1/C count of 1.28 to 1.5 times (0.69 dB) less the capacitance that did not grow.
+noise_snr and noise_snr_hot are met, slow_cold by 0.04 dB. The gain is 0.59 to 0.65 dB, the 1/C count of 1.28 to 1.5 times (0.69 dB) less the capacitance that did not grow.
 
 tb_memcell (envelope, error at the end in brackets), in %:
 
@@ -583,11 +583,11 @@ tb_loops, every row met:
 
 Over 5 fixed-seed mismatch samples at typical every row is met: loop_pm_deg 54.89 to 55.07°, pm_copy_source_deg 66.98 to 67.47°, cmfb_pm_deg 81.57 to 83.20° and the integrator common-mode gain at most 0.025 (538 s of CPU for the nominal run and the five samples).
 
-tb_copies at typical is above. tb_resonator, tb_modulator and tb_supply were not run on this circuit, so the pole radii, the power and the supply tone are the figures of the circuit before it.
+tb_copies at typical is above. tb_resonator (with the co-simulated clocks) keeps its rows and moves the pole radii up a little: resonator 1 reads 0.99669, 0.99676 and 0.99641 at typical, slow_cold and fast_hot (0.99662, 0.99671 and 0.99631), resonator 2 0.99644, 0.99625 and 0.99640 (0.99633, 0.99620 and 0.99624), all still under the 0.997 target, and the peak errors -0.08 to -0.10% (771 to 781 s of CPU a corner). tb_modulator and tb_supply were not run on this circuit, so the power and the supply tone are the figures of the circuit before it.
 
-A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge is near 1.75 times; that change was not kept, since nothing else was run on it, and A2's 42.9 µm MIM is over the layout script's 40 µm limit.
+A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge lies a little past 1.7 times; that change was not kept, since nothing else was run on it, and A2's 42.9 µm MIM is over the layout script's 40 µm limit.
 
-What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the pole radii and the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn positions' extraction at the new widths (they are DRC and LVS clean, Schematic against extracted).
+What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn positions' extraction at the new widths (they are DRC and LVS clean, Schematic against extracted).
 
 ### Design failures of the memory cells and resonators
 
