@@ -29,16 +29,24 @@ source [file join [file dirname [info script]] rows.tcl]
 # the copies' cascodes, the copies. Each copy's sinks are in a common centroid
 # with a shorted dummy of their length at both ends (k2 as two-finger halves
 # P N N P, the two k1 units as P N . . N P about the k3 pair), and their PMOS
-# sources above them likewise. The bias diodes and the dump form a group of
-# their own at the right end of the k2 half.
+# sources above them likewise. Right of the copies, each half carries the
+# buffer that drives its copies' source gates (vcm_a's in the k2 half,
+# vcm_b's in the k1 and k3 half): in the n row the tail, then the input pair
+# as two three-finger halves each, I F F I, between shorted lvt dummies; in
+# the p row, beside the copies' sources, the mirror load as D M M D between
+# dummies, and the feedback resistor (res_generic_m1, a line with the first
+# net, -, the second net) at the row's end. The buffer's output line
+# (vcms) runs above a vss shield, away from the phase lines. The bias diodes
+# and the dump form a group of their own at the right end of the k2 half.
 
-# the k2 half: copies of A1 into B, B's shorting switches, the bias
+# the k2 half: copies of A1 into B, B's shorting switches, vcm_a's buffer,
+# the bias
 set k2_tracks {
     ga_p s_ga ga_n s_gc ca_p ca_n shield
     p1s p2s p2s_b s_p
     xk2p xk2n hb b_p b_n s_o
-    vbn vref vbf s_v dump k2p k2n
-    vcm_a ib1 ib0 ib2 sk2p sk2n
+    vbn vref vbf s_v dump k2p k2n ta_a ma_a fb_a
+    s_vs vcms_a vcm_a ib1 ib0 ib2 sk2p sk2n
 }
 set k2_n {
     k2_switches {
@@ -61,6 +69,15 @@ set k2_n {
         MK2PA2 nfet_01v8 10 4 2 xk2p ga_p vss -1
         DK2R   nfet_01v8 10 4 1 vss vss vss -1
     }
+    bufa_n {
+        MBAT   nfet_01v8 8 2 6 ta_a vbn vss 1
+        DBAL   nfet_01v8_lvt 8 1 1 vss vss vss 1
+        MBAI1  nfet_01v8_lvt 8 1 3 ma_a vcm_a ta_a 1
+        MBAF1  nfet_01v8_lvt 8 1 3 vcms_a fb_a ta_a 1
+        MBAF2  nfet_01v8_lvt 8 1 3 vcms_a fb_a ta_a -1
+        MBAI2  nfet_01v8_lvt 8 1 3 ma_a vcm_a ta_a -1
+        DBAR   nfet_01v8_lvt 8 1 1 vss vss vss -1
+    }
     bias_n {
         MND  nfet_01v8 7.5 2 1 vbn vbn vss 1
         MR3N nfet_01v8 7.5 2 1 vbf vbn vss 1
@@ -75,11 +92,20 @@ set k2_p {
     }
     k2_sources {
         DPK2L  pfet_01v8_lvt 12 2 1 vdd vdd vdd 1
-        MK2PP1 pfet_01v8_lvt 12 2 4 sk2p vcm_a vdd 1
-        MK2NP1 pfet_01v8_lvt 12 2 4 sk2n vcm_a vdd 1
-        MK2NP2 pfet_01v8_lvt 12 2 4 sk2n vcm_a vdd -1
-        MK2PP2 pfet_01v8_lvt 12 2 4 sk2p vcm_a vdd -1
+        MK2PP1 pfet_01v8_lvt 12 2 4 sk2p vcms_a vdd 1
+        MK2NP1 pfet_01v8_lvt 12 2 4 sk2n vcms_a vdd 1
+        MK2NP2 pfet_01v8_lvt 12 2 4 sk2n vcms_a vdd -1
+        MK2PP2 pfet_01v8_lvt 12 2 4 sk2p vcms_a vdd -1
         DPK2R  pfet_01v8_lvt 12 2 1 vdd vdd vdd -1
+    }
+    bufa_p {
+        DPBAL  pfet_01v8_lvt 12 2 1 vdd vdd vdd 1
+        MBAD1  pfet_01v8_lvt 12 2 1 ma_a ma_a vdd 1
+        MBAM1  pfet_01v8_lvt 12 2 1 vcms_a ma_a vdd 1
+        MBAM2  pfet_01v8_lvt 12 2 1 vcms_a ma_a vdd -1
+        MBAD2  pfet_01v8_lvt 12 2 1 ma_a ma_a vdd -1
+        DPBAR  pfet_01v8_lvt 12 2 1 vdd vdd vdd -1
+        RFBA   res_generic_m1 0.5 1 1 fb_a - vcms_a 1
     }
     bias_p {
         MR1  pfet_01v8_lvt 1.5 1 1 ib1 ib1 vdd 1
@@ -98,15 +124,17 @@ set k2_shields {
     s_p {p1s p2s p2s_b xk2p xk2n}
     s_o {b_p b_n vbn vref vbf}
     s_v {vbn vref vbf dump k2p k2n}
+    s_vs {vcms_a fb_a}
 }
 
-# the k1 and k3 half: copies of B1 into A and out, A's shorting switches
+# the k1 and k3 half: copies of B1 into A and out, A's shorting switches,
+# vcm_b's buffer
 set k13_tracks {
     gb_p s_gb gb_n s_gc cb_p s_cb cb_n shield
     p1s p1s_b p2s s_p
     xk1p xk1n xk3p xk3n ha a_p a_n s_a o_p o_n s_o
-    dump k1p k1n k3p k3n
-    vcm_b ib1 sk1p sk1n sk3p sk3n
+    dump k1p k1n k3p k3n s_b vbn tb_b mb_b fb_b
+    s_vs vcms_b vcm_b ib1 sk1p sk1n sk3p sk3n
 }
 set k13_n {
     k13_switches {
@@ -139,6 +167,15 @@ set k13_n {
         MK1PB nfet_01v8 10 4 4 xk1p gb_p vss -1
         DK1R  nfet_01v8 10 4 1 vss vss vss -1
     }
+    bufb_n {
+        MBBT   nfet_01v8 8 2 6 tb_b vbn vss 1
+        DBBL   nfet_01v8_lvt 8 1 1 vss vss vss 1
+        MBBI1  nfet_01v8_lvt 8 1 3 mb_b vcm_b tb_b 1
+        MBBF1  nfet_01v8_lvt 8 1 3 vcms_b fb_b tb_b 1
+        MBBF2  nfet_01v8_lvt 8 1 3 vcms_b fb_b tb_b -1
+        MBBI2  nfet_01v8_lvt 8 1 3 mb_b vcm_b tb_b -1
+        DBBR   nfet_01v8_lvt 8 1 1 vss vss vss -1
+    }
 }
 set k13_p {
     k13_cascodes {
@@ -149,13 +186,22 @@ set k13_p {
     }
     k13_sources {
         DPK1L  pfet_01v8_lvt 12 2 1 vdd vdd vdd 1
-        MK1PP1 pfet_01v8_lvt 12 2 8 sk1p vcm_b vdd 1
-        MK1NP1 pfet_01v8_lvt 12 2 8 sk1n vcm_b vdd 1
-        MK3PP  pfet_01v8_lvt 12 2 1 sk3p vcm_b vdd 1
-        MK3NP  pfet_01v8_lvt 12 2 1 sk3n vcm_b vdd -1
-        MK1NP2 pfet_01v8_lvt 12 2 8 sk1n vcm_b vdd -1
-        MK1PP2 pfet_01v8_lvt 12 2 8 sk1p vcm_b vdd -1
+        MK1PP1 pfet_01v8_lvt 12 2 8 sk1p vcms_b vdd 1
+        MK1NP1 pfet_01v8_lvt 12 2 8 sk1n vcms_b vdd 1
+        MK3PP  pfet_01v8_lvt 12 2 1 sk3p vcms_b vdd 1
+        MK3NP  pfet_01v8_lvt 12 2 1 sk3n vcms_b vdd -1
+        MK1NP2 pfet_01v8_lvt 12 2 8 sk1n vcms_b vdd -1
+        MK1PP2 pfet_01v8_lvt 12 2 8 sk1p vcms_b vdd -1
         DPK1R  pfet_01v8_lvt 12 2 1 vdd vdd vdd -1
+    }
+    bufb_p {
+        DPBBL  pfet_01v8_lvt 12 2 1 vdd vdd vdd 1
+        MBBD1  pfet_01v8_lvt 12 2 1 mb_b mb_b vdd 1
+        MBBM1  pfet_01v8_lvt 12 2 1 vcms_b mb_b vdd 1
+        MBBM2  pfet_01v8_lvt 12 2 1 vcms_b mb_b vdd -1
+        MBBD2  pfet_01v8_lvt 12 2 1 mb_b mb_b vdd -1
+        DPBBR  pfet_01v8_lvt 12 2 1 vdd vdd vdd -1
+        RFBB   res_generic_m1 0.5 1 1 fb_b - vcms_b 1
     }
 }
 set k13_shields {
@@ -166,21 +212,23 @@ set k13_shields {
     s_p {p1s p1s_b p2s xk1p xk1n xk3p xk3n}
     s_a {a_p a_n o_p o_n}
     s_o {o_p o_n dump k1p k1n}
+    s_b {vbn k3n}
+    s_vs {vcms_b fb_b}
 }
 
 # ports in the schematic's order, then the inner nets a bench may probe: each
-# copy's sink drain (xk), drain (k) and PMOS source (sk), the dump and the
-# two shorting nodes
+# copy's sink drain (xk), drain (k) and PMOS source (sk), the dump, the
+# two shorting nodes and the two buffers' outputs
 set ports {ga_p ga_n ca_p ca_n vcm_a gb_p gb_n cb_p cb_n vcm_b a_p a_n b_p b_n o_p o_n
     p1s p1s_b p2s p2s_b ib0 ib1 ib2 vbn vref vbf vdd vss}
 set probes {xk2p xk2n xk1p xk1n xk3p xk3n k2p k2n k1p k1n k3p k3n
-    sk2p sk2n sk1p sk1n sk3p sk3n dump ha hb}
+    sk2p sk2n sk1p sk1n sk3p sk3n dump ha hb vcms_a vcms_b}
 
-# Rows start 8 um from the left edge, where the straps run; every track of a
+# Rows start 9 um from the left edge, where the straps run; every track of a
 # port or of a net both halves share, and every shield, starts at the edge,
 # so that resonator 1's buses and the straps reach them and the cell's own
 # extraction holds the wiring of its ports across it.
-set x_rows 8.0
+set x_rows 9.0
 proc draw_half {name track_list n_row p_row shields} {
     global ports probes x_rows row_extent ty lx lstart y_vss y_rail_p
     load $name

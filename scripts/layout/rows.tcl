@@ -104,9 +104,31 @@ proc device_plan {dev w l nf row cx d s mirror} {
     return [dict create cy $cy yg $yg p $p buses $buses]
 }
 
+# A metal-1 resistor (the kit's res_generic_m1, drawn by its generator as
+# the rm1 layer between metal-1 ends) lies across the row 2 um off the rail,
+# its ends carried out 0.5 um on metal 1 to a via stack each; its first net
+# (d) takes the left end. Its table line reads: name, res_generic_m1, width,
+# length, 1, first net, -, second net, 1. The y of its centre and the x
+# of its two stubs:
+proc res_plan {l row cx} {
+    global y_rail_p
+    set y [expr {$row eq "n" ? -2.0 : $y_rail_p + 2.0}]
+    set xo [expr {$l / 2.0 + 0.6}]
+    return [list $y [expr {$cx - $xo}] [expr {$cx + $xo}]]
+}
+
 # the metal-3 stubs a device would draw, as stub records
 proc device_stubs {dev w l nf row cx d g s mirror} {
     global ty
+    if {$dev eq "res_generic_m1"} {
+        lassign [res_plan $l $row $cx] y xa xb
+        set out {}
+        foreach x [list $xa $xb] netname [list $d $s] {
+            set yt [track_y $netname]
+            lappend out [list m3 $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $netname]
+        }
+        return $out
+    }
     set plan [device_plan $dev $w $l $nf $row $cx $d $s $mirror]
     set yg [dict get $plan yg]
     set yt [track_y $g]
@@ -125,6 +147,7 @@ proc device_stubs {dev w l nf row cx d g s mirror} {
 # 0.8 um to the left of the device's centre for the first net (mirror 1) or to
 # the right (mirror -1). Returns the device's x range.
 proc device {name dev w l nf row cx d g s mirror} {
+    if {$dev eq "res_generic_m1"} {return [resistor $name $w $l $row $cx $d $s]}
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$dev $name w $w l $l nf $nf viagt 100 viagb 100
     select cell $name
@@ -155,6 +178,31 @@ proc device {name dev w l nf row cx d g s mirror} {
         stub m3 $xs $yb $netname
     }
     return [list [expr {$x1 * 0.005 + $dx}] [expr {$x2 * 0.005 + $dx}]]
+}
+
+# The metal-1 resistor of res_plan: the generator draws it along y, so it
+# is turned a quarter to lie along the row. Returns its x range.
+proc resistor {name w l row cx a b} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_generic_m1 $name w $w l $l
+    select cell $name
+    clockwise 90
+    lassign [box values] x1 y1 x2 y2
+    lassign [res_plan $l $row $cx] y xa xb
+    set dx [expr {$cx - ($x1 + $x2) * 0.0025}]
+    set dy [expr {$y - ($y1 + $y2) * 0.0025}]
+    move e [format %.3fum $dx]
+    move n [format %.3fum $dy]
+    set xe [expr {($x2 - $x1) * 0.0025}]
+    # the ends on metal 1 out to the via stacks
+    rect m1 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$cx - $xe + 0.1}] [expr {$y + 0.2}]
+    rect m1 [expr {$cx + $xe - 0.1}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+    foreach x [list $xa $xb] netname [list $a $b] {
+        via1 $x $y
+        via2 $x $y
+        stub m3 $x $y $netname
+    }
+    return [list [expr {$cx - $xe}] [expr {$cx + $xe}]]
 }
 
 # A device's footprint along the row, um: its fingers and 3 um of guard ring
@@ -318,14 +366,29 @@ proc check_stubs {} {
     }
     if {$clashes} {exit 1}
 }
+# Two stubs of one net less than 0.5 um apart (a resistor's end beside a
+# gate stub) would put their via 2s closer than via2 spacing: the second
+# takes no via of its own and is joined to the first on metal 3.
 proc draw_stubs {} {
     global stubs ty
+    array set vias {}
     foreach st $stubs {
         lassign $st layer x y1 y2 netname
         if {$layer eq "m3"} {
             set yt $ty($netname)
             rect m3 [expr {$x - 0.2}] [expr {min($y1, $yt) - 0.35}] [expr {$x + 0.2}] [expr {max($y2, $yt) + 0.35}]
-            via2 $x $yt
+            set near {}
+            if {[info exists vias($netname)]} {
+                foreach xv $vias($netname) {
+                    if {abs($xv - $x) < 0.5} {set near $xv; break}
+                }
+            }
+            if {$near ne ""} {
+                rect m3 [expr {min($x, $near) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $near) + 0.2}] [expr {$yt + 0.2}]
+            } else {
+                via2 $x $yt
+                lappend vias($netname) $x
+            }
         }
     }
 }

@@ -878,13 +878,13 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 
 ### Mirror cell of resonator 1, drawn
 
-scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half is 249 µm wide, about a memory cell's width (228 to 258 µm), so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks: with the left edges aligned, the k2 sinks' centre is 15 µm and the k1 sinks' centre 95 µm to the side of the memory devices' axis.
+scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices before noise attempt 3, 65 and two metal resistors with the copy-source buffers, below) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half was 249 µm wide before the buffers, about a memory cell's width (228 to 258 µm); the buffers sit right of the copies and leave the copies where they were, so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks: with the left edges aligned, the k2 sinks' centre is 15 µm and the k1 sinks' centre 95 µm to the side of the memory devices' axis.
 
 In each half, from the left edge where resonator 1's buses run: the steering switches (so the a, b and o lines they drive stay short, and each copy's drain line stays inside its half), the copies' cascodes, then the copies. The sinks are in a common centroid with a shorted dummy of their length (10/4) at each end: k2 as four two-finger halves, P N N P, and the two k1 units as P N . . N P about the k3 pair, which is mirrored about the axis. The PMOS sources are drawn the same way above them with 12/2 dummies (k2 as four-finger halves, k1 as eight-finger halves about the k3 pair), and the PMOS cascodes beside them. The bias diodes (MR0, MR1, MR2, MR2N, MR2R and MR3 in the p row, MND, MR3N and MRD in the n row) and the dump (MDP, MDN) are a group of their own at the right end of the k2 half. A single finger narrower than 2 µm (the 1 µm k3 switches, MR3 and MR1) takes its source and drain buses on its centre line, each reaching out to its own side, since two buses across it would overlap.
 
 The copies' gate and cascode-gate lines lie next to the vss rail under a vss shield, off the phase lines. Every port track runs to the cell's left edge, where resonator 1's bus takes it, so the cell's own extraction holds its port wiring; vss shield tracks part the p and n gate lines of each memory cell, B1's gate lines from its cascode-gate lines, the A, B and output lines from each other, and the bias lines from the signal lines. The nets both halves carry (vdd, vss, p1s, p2s, ib1, dump) meet on vertical metal-3 straps at the left edge. Every port and every inner net a bench may probe (each copy's sink drain xk, drain k and PMOS source sk, dump, ha, hb) is labelled in the top cell and listed in build/layout/mirror_r1.pins for resonator 1's script. The devices are a table, one line a device in groups a row, so a device is added by a line in its group and its nets in its half's track list. `make layout` writes the cell, `make plots` draws doc/mirror_r1_layout.png.
 
-`signoff run signoff/memcell_r1.toml -j 2` (mirror_r1 listed with its layout beside the three positions): DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, and SIGNOFF PASS, since tb_memcell_drawn now meets the ratio row with every cell it instantiates extracted. mirror_r1 is 249.2 µm by 110.9 µm, 27,618 µm², and carries 2,336 fF of wiring in all. The gate and io nodes, from that run's extraction (sum of every extracted capacitor on the node, to vss in brackets, and the part from the four phase lines, fF):
+`signoff run signoff/memcell_r1.toml -j 2` (mirror_r1 listed with its layout beside the three positions): DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, and SIGNOFF PASS, since tb_memcell_drawn now meets the ratio row with every cell it instantiates extracted. Before the buffers, mirror_r1 was 249.2 µm by 110.9 µm, 27,618 µm², with 2,336 fF of wiring in all. The gate and io nodes, from that run's extraction (sum of every extracted capacitor on the node, to vss in brackets, and the part from the four phase lines, fF):
 
 | Node | Wiring (to vss) | From the phases |
 |---|---|---|
@@ -912,6 +912,25 @@ tb_memcell_drawn with the positions extracted, mirror_r1 on its schematic (`sign
 
 The locked row holds at every corner with every cell of the bench drawn, 0.064% worst against 0.5%, and memcell_r1's pending row is gone. Drawing the mirror moved the ratio by +0.004% and the node loss by +0.008% at each corner; that was not traced further (the copies as Magic writes them, without diffusion squares, moved the positions' figures by similar amounts). The settling column is the single instant that memcell_settle_reading distrusts; at these MIM widths it reads 0.17 to 0.19% with the mirror drawn or not, where the table under Schematic against extracted (an earlier run, whose ratio figures also differ from today's) read 0.03 to 0.07%. The first cut, one row pair (below), read the same to 0.001% in ratio and node loss, and 0.181, 0.170 and 0.170% of settling.
 
+### Copy-source buffers in mirror_r1, drawn
+
+Noise attempt 3's two buffers (ten transistors and the two res_generic_m1 feedback resistors) are drawn in the halves whose copies they drive: vcm_a's in the k2 half, vcm_b's in the k1 and k3 half, each right of its copies and, in the k2 half, left of the bias group. In the n row each buffer has its tail (48/2 as six 8 µm fingers) and then its input pair, each side split into two three-finger halves of 8/1, interdigitated I F F I about a common axis between two shorted nfet_01v8_lvt dummies of 8/1. In the p row, right beside the copies' PMOS sources, the mirror load is drawn as D M M D, each side as two single 12/2 fingers, between 12/2 shorted dummies, the same as the sources. The resistor is the kit's own Magic device: sky130A's tech extracts the rm1 layer between metal-1 ends as sky130_fd_pr__res_generic_m1, and the kit's generator (sky130::sky130_fd_pr__res_generic_m1, w 0.5, l 1) draws it. rows.tcl turns it a quarter, so that it lies along the p row's end, and carries each end out on metal 1 to a via stack and a stub. Netgen matches it with the schematic's RFBA and RFBB: 91 devices on each side, a unique match.
+
+Wiring. Each buffer's output (vcms_a, vcms_b) has a track of its own in the top group of its channel, with a vss shield track (s_vs) under it, and above it the buffer's input vcm_a or vcm_b, then the p row's bias lines. The phase lines lie in the lower group, with the copies' drains, the shorting nodes and the bias lines between them. The output's stubs come down from the p row (the copies' source gates and the mirror's output) and up from the n row's feedback device at the right end, where no phase track runs, so no phase stub crosses the output line and no output stub crosses a phase line. The feedback node fb has its own track beside the shield. The copies' gate and cascode-gate lines are where they were, under their shields next to the vss rail. vbn now reaches both halves, since vcm_b's tail is in the k1 and k3 half: in that half it runs under a shield of its own (s_b) away from the k3 drains, and the two halves' vbn tracks meet on a seventh metal-3 strap at the left edge. The rows therefore start 9 µm from the left edge instead of 8. The two buffers' outputs are labelled and listed as probes in build/layout/mirror_r1.pins, after the earlier probes, in the same record format.
+
+`signoff run signoff/memcell_r1.toml -j 2` (A1, A2 and B1 at the MIM widths of noise attempt 3, mirror_r1 with the buffers): DRC clean in Magic's full rules and the kit's KLayout deck for all four cells, LVS a unique match for all four, pex clean, and tb_memcell (benches/tb_memcell_drawn.spice) on every cell extracted meets the locked ratio row: 0.0442% at typical, 0.0391% at slow_cold and 0.0656% at fast_hot against 0.5% (0.043, 0.038 and 0.064% on the layout before the buffers at the widths of noise attempt 2). The same run reads node loss of 0.293, 0.257 and 0.468% and one-instant settling at A2 of 0.146, 0.093 and 0.147%. The run took 4 min 27 s of wall time and 386 s of user CPU (spec stage 265 s for the three corners, DRC, LVS and pex about 30 s each). With both memcell_r1 rows then taken off the pending list, the same command gave SIGNOFF PASS with the same figures (4 min 13 s of wall time, 377 s of user CPU, spec stage 252 s). A2's 39.7 µm MIM stays under the 40 µm wmax and lmax that memcell_r1.tcl gives the generator, and LVS at A2 confirms that it was not clamped. mirror_r1 is now 320.0 µm by 120.5 µm (signoff's area figure 38,536 µm², against 27,618 µm²), and carries 2,867 fF of wiring in all (2,336 before). The k13 half sets the width (its n row ends at 319 µm), so the buffer of vcm_b reaches about 60 µm past B1's right edge once resonator 1 aligns the left edges; the copies themselves did not move.
+
+| Node | Wiring (to vss) | From the phases |
+|---|---|---|
+| vcms_a (k2's source gates) | 107.5 (18.5) | 0 |
+| vcms_b (k1's and k3's source gates) | 178.5 (25.8) | 0 |
+| fb_a, fb_b | 24.2 (6.5), 25.3 (6.5) | 0, 0 |
+| vcm_a, vcm_b (A1's and B1's CMFB nodes) | 51.5 (11.5), 60.8 (17.8) | 0.13, 0.13 |
+| ga_p, ga_n | 42.8 (35.9), 41.1 (34.0) | 0.30, 0.30 |
+| gb_p, gb_n | 83.5 (69.6), 81.2 (66.8) | 0.51, 0.49 |
+
+Most of vcms's wiring is to vdd, through the copies' PMOS sources' own gate buses, and 9.0 fF (vcms_a) and 12.5 fF (vcms_b) go to the buffer's own input, against the 2.2 and 4.5 pF of gates the buffers drive. The other nodes of the table above moved by at most 0.5 fF, except vbn, which now runs through both halves (132.5 fF, 4.6 fF of it from the phases) and dump (121.0 fF, 110.2 before). The extraction for pex writes each resistor's metal body as a floating node of 0.11 fF, tied to ground through 1e15 Ω, so about 0.02 fF of fb and vcms wiring sits on it instead of on the nets; that was left as it is.
+
 ### Design failures of the layout
 
 **Held gates beside the phase lines.** In the first cut the gate tracks ran next to the phi and phi_b tracks at the 0.8 µm pitch, and the extraction read 3.4 fF from phi onto gate_p and 3.7 fF onto gate_n. That is more than the sampling switch's own overlap, and the dummy does not cancel it: about 3 mV of common-mode step on A2's 1.9 pF gate at each phase edge, and 0.2 mV differential from the 7% imbalance. A vss shield track now runs between the gate tracks and the phase tracks, tied down to the vss rail on metal 3 near both ends (the script looks for a place that no stub uses). The coupling is 0.41 and 0.49 fF, and the cells grew 0.8 µm in height.
@@ -932,6 +951,10 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 **Facing stub ends 0.1 µm apart.** In the first two-half cut, DRC (Magic's met3.2 and KLayout's m3.2) found metal 3 closer than 0.3 µm at one point of the k2 half's bias group: a shield's tie stub ending on its track, and the dump's stub from the other row ending on the next track up. The stub rule took two stubs as apart once their ends were 0.5 µm apart, but each is drawn 0.35 µm past its ends. The rule (stubs_meet in rows.tcl) now asks for 1.0 µm between ends; the three positions draw the same geometry under it.
 
+**A resistor's end beside a gate stub.** The first cut with the buffers failed DRC once in each tool (Magic's via2.2 - 2 * via2.4, KLayout's via2.2) on the fb_b track: the feedback resistor's stub to fb_b landed 0.06 µm from the feedback device's gate stub, also on fb_b, and each put its own via 2 on the track. The stub check lets two stubs of one net touch, but their vias must still be 0.2 µm apart. draw_stubs in rows.tcl now gives a stub no via of its own when one of its net lies within 0.5 µm on the same track and joins the two on metal 3; the three positions draw the same geometry under it.
+
+**The buffers widened the k1 and k3 half.** The first cut of the buffers drew the input pair as 6 µm fingers (four a half) and put the resistor at the end of the n row; the k1 and k3 half came out 331 µm wide. 8 µm fingers (three a half) and the resistor at the end of the p row, which is the shorter row there, took it to 320 µm. Placing the buffer elsewhere in that half would move the copies away from B1's memory devices.
+
 **Labels of the top cell on no metal.** Magic moved every label of mirror_r1's top cell from metal 2 to space, since the tracks under them lie in the halves' subcells; the ports would have had no connection. The script now paints a small metal-2 patch of the top cell under each label.
 
 **The pins check saw no metal in subcells.** Magic's `select area` sees a subcell's paint only where the subcell is expanded, so the strip check of write_pins would have passed any strip over the halves. It now expands the cell first; every strip was free in both cuts and in the positions.
@@ -940,6 +963,8 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
 - mirror_r1's halves face A1 above and B1 below, as resonator1.tcl stacks them; another stacking would turn them the wrong way.
+- mirror_r1 is 320 µm wide with the buffers, 62 to 92 µm wider than the memory cells it sits between; resonator 1's top script has to leave room for it on the right.
+- The buffers' tails have no dummies and are not split about the pair's axis; the tail is common to both sides of the pair, so its placement does not enter the pair's offset, and it was left.
 - In mirror_r1 the k3 pair is mirrored about the axis inside the k1 centroid, not in a centroid of its own, and the copies' cascodes and PMOS cascodes have no dummies. The ratio's +0.004% from drawing the mirror was not traced to a device.
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
 - Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
