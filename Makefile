@@ -11,10 +11,12 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 # memory-cell positions of resonator 1, MIM widths cmim_w and ccas_w in um
 POSITIONS := memcell_r1_a1 memcell_r1_a2 memcell_r1_b1
-widths_memcell_r1_a1 := 29.5 2
-widths_memcell_r1_a2 := 35.7 8.5
-widths_memcell_r1_b1 := 20.6 2
+widths_memcell_r1_a1 := 34.3 2
+widths_memcell_r1_a2 := 39.7 8.5
+widths_memcell_r1_b1 := 26.5 2
 NETLISTS += $(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS)))
+# resonator 1, drawn whole, with its cells' subcircuits for LVS (below)
+NETLISTS += build/netlist/resonator1.spice
 
 # one bench at one corner while designing: make sim BENCH=tb_memcell CORNER=slow_cold
 BENCH ?= tb_modulator
@@ -77,11 +79,10 @@ $(addprefix build/netlist/,$(addsuffix .spice,$(POSITIONS))): build/netlist/%.sp
 # Resonator 1 is drawn, so LVS and its configuration take it whole: its own
 # subcircuit with those of its cells, which the flat extraction holds.
 R1_CELLS := $(POSITIONS) mirror_r1
-NETLISTS += build/netlist/resonator1.spice
 
 build/netlist/resonator1.spice: spice/resonator1.spice $(addprefix build/netlist/,$(addsuffix .spice,$(R1_CELLS)))
 	@mkdir -p build/netlist
-	cat $^ > $@
+	cat $(filter %.spice,$^) > $@
 
 # xschem needs a ~/.xschem folder and a private undo store when runs start together
 build/netlist/%.spice: cells/%.sch

@@ -243,6 +243,8 @@ xschem writes a subcircuit parameter with a default on the `.subckt` line of a t
 | ib1 | MR1, pfet_01v8_lvt 1.5/1 | vbpc: gate of every PMOS cascode |
 | ib2 | MR2, pfet_01v8_lvt 15/2 | vbn (NMOS diode 15/2), vref (MM replica diode at J density, so vref is MM's Vgs at J), vbf (PMOS diode 2.2/1 fed from vbn) |
 
+The copies' PMOS sources take their gates from two buffers of the holding cells' CMFB nodes, one of vcm_a (for k2) and one of vcm_b (for k1 and the output copy), each a five-transistor OTA in unity feedback at 48 µA, so that A1's and B1's CMFB nodes carry only their own sources (Noise attempt 3).
+
 The dump diode (40/4 at J) sits at the memory density, so a dumped copy sees about the same drain voltage as a steered one. The dumped p and n copies carry opposite signal, so the dump carries their common-mode offsets only, but those add up over six copies (see the design failures).
 
 `mirror_r2` has the same copies at a quarter size. Its output copy is a unit of resonator 2's B1 (10/4, gain 1 at J2 scale) connected for good to out_p and out_n, with a PMOS source and cascode that cancel its bias. It sinks the signal from the comparator's NMOS diode loads near 0.5 V. Under a 0.5 V node there is no room for an NMOS cascode, so this copy drives the node directly, with its drain about 20 mV from the memory drain. At -6 dBFS the comparator sees resonator 2's B1 state, at most about 0.26 FS (8 µA) by the architecture's half-sample model, as a differential current of the same size. Only its sign matters.
@@ -436,7 +438,7 @@ Supply current at an operating point (typical, ideal 15 µA sinks): resonator 1 
 
 ### Position cells
 
-The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 29.5, ccas_w 2), memcell_r1_a2 (35.7 and 8.5, also used for B2) and memcell_r1_b1 (20.6 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (Noise attempt 2). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
+The memory cell's positions are cells of their own: memcell_r1_a1 (cmim_w 34.3, ccas_w 2), memcell_r1_a2 (39.7 and 8.5, also used for B2) and memcell_r1_b1 (26.5 and 2), grown from 22.6, 30.2 and 7.1 for the 73 ns window (29.5, 35.7 and 20.6 in Noise attempt 2, the present widths in Noise attempt 3). Each is memcell_r1's netlist renamed with its widths written in by the Makefile, so a drawn cell with no parameters can take its place and the inner net and device names that tb_loops, tb_copies, tb_memcell and the state monitor probe stay as they were. A wrapper would have added a level (x1) under each position and moved every probe. tb_memcell's A1 and B1 now carry ccas_w 2, as in the resonator; before, they took the default of 8.5. resonator1.spice and tb_memcell instantiate the positions with no parameters, and both configurations list them.
 
 tb_memcell was also tried with bench pulses for the new memory window (memory phases meeting at e0 and e4, 1 ns apart): at slow_cold with 85 C it read 0.011% settling at A2, against 0.107 to 0.194% in the plan's scratch runs for the same window, so that reading is not trusted (the settling sample time probably no longer lines up with the new pulses). The bench keeps the pulses of the clock path that the benches run today until the new clock drivers land. It has since moved to the new map, and the settling figure is now an envelope (Settling on the new phase map).
 
@@ -512,6 +514,81 @@ The first and the last two together reach the row on paper, with every margin sp
 
 A cell with PMOS memory devices, from the kit's tables. The memory devices, held partners and copies are one device type and carry 83.4% of the in-band power. nfet_01v8 40/4 has γ = 2.11 at ss and -20 C (2.18 at typical), and pfet_01v8_lvt 96/2 has 0.95 at about the same gm at 96 µA (0.682 against 0.670 mS at typical). At the same gm and capacitance, and so the same τ, that share falls to 0.45 of itself, 37.5%. The J sources become NMOS. A long nfet_01v8 20/4 at 96 µA has gm 0.452 mS and γ 2.10, so 0.95 mS of γ·gm, against 0.65 mS for today's pfet_01v8_lvt 96/2 (γ 0.95, gm 0.682 mS), and the sources' 9.6% becomes about 14%. With the other 7% unchanged, the in-band power falls to about 58.5% of today's: +2.3 dB, or about 59.7 dB at slow_cold and 59.9 dB at slow and hot, at the same J and power. The costs are new memory cells, copies and DAC, with the signal's polarity reversed. A PMOS copy matches worse than an NMOS one: pfet_01v8_lvt 48/4 (192 µm²) gives σ 0.32% against 0.26% for nfet_01v8 32/4 (128 µm²), so the unit needs more length for the 0.25% copy budget. The tables give γ for PMOS at typical only, no Cgg for PMOS, and no window sum for a PMOS memory device under a 1.71 V supply.
 
+### Noise attempt 3
+
+Two things changed: the copies' PMOS sources in mirror_r1 take their gates from a buffer of each holding cell's vcm instead of the vcm node itself, and every MIM of resonator 1 grew to 1.5 times the first circuit's total gate capacitance at the slow and hot crossing. Resonator 2 and mirror_r2 are as they were (resonator 2 carries 0.04% of the in-band noise).
+
+**The buffers.** Each is a five-transistor OTA in unity feedback: an nfet_01v8_lvt input pair, a pfet_01v8_lvt mirror load and a tail from vbn. The vcm_b buffer drives the gates of XMK1PP/NP and XMK3PP/NP (about 4.5 pF), the vcm_a buffer those of XMK2PP/NP (about 2.2 pF); B1's and A1's CMFB nodes now carry their own sources and the buffer's input gate only. The two are the same:
+
+| Device | Size (W/L, µm) | Reason |
+|---|---|---|
+| MBBT, MBAT | nfet_01v8 48/2 | tail of 48 µA from vbn, at vbn's 1 µA/µm |
+| MBBI, MBAI | nfet_01v8_lvt 48/1 | input on the cell's vcm; lvt keeps the tail 0.22 V above ground at slow_cold, 48 µm² for offset |
+| MBBF, MBAF | nfet_01v8_lvt 48/1 | feedback input |
+| MBBD, MBAD | pfet_01v8_lvt 24/2 | diode load at 1 µA/µm and L = 2, the density of the cell's CMFB diode, so it sits where vcm does and the output has no systematic offset |
+| MBBM, MBAM | pfet_01v8_lvt 24/2 | mirror load, the output |
+| RFBB, RFBA | res_generic_m1 0.5/1 (0.27 Ω) | the feedback wire, a metal resistor, so that tb_loops can open it for AC |
+
+vcm does not sit near 1.2 V: a scratch operating point of the CMFB diode (pfet_01v8_lvt 6/2 at 6 µA) put it at 1.05 V at typical, 0.82 V at slow_cold, 0.96 V at slow_cold with 85 C and 1.29 V at fast_hot, and a scratch copy of tb_loops' operating points read 1.035 to 1.037 V at typical. An nfet_01v8 pair (48/1) left the tail at 0.14 V at slow_cold with a saturation voltage of 0.11 V; the lvt pair leaves 0.22 V. In the same scratch deck, with the copies' source gates as the load, the vcm_b buffer's loop crossed over at 15 to 18 MHz with 69 to 70° at the four corners, and the output sat within 0.02 mV of vcm. In a scratch copy of tb_loops' operating points at typical the outputs sit 0.17 to 0.23 mV above vcm in both phases.
+
+Offset: from the kit's copy-ratio table, nfet_01v8_lvt 16/2 gives σ 0.81% at gm/I 6.3, about 7.3 mV·µm of Vt mismatch, so the 48/1 pair has σ ≈ 1.05 mV; the 24/2 loads add about 0.8 mV referred to the input (pfet_01v8_lvt 48/2 gives σ 0.73%, and gm of the load is about 0.4 of the pair's). About 1.3 mV σ at the copies' source gates is 1.8 µA (0.9%) of k1's 192 µA a side and 0.9 µA of k2's 96 µA, the same sign on both sides: common mode into the receiving cell. Its CMFB (about 10 dB of loop gain) leaves about a quarter, 1.2 µA a side at 3σ, 1.8 mV of memory Vgs against the 52 to 66 mV of drain margin at fast_hot, so the offset does not eat the window. tb_copies reads slopes, which an offset does not move: resonator 1's k1·k2 over 30 samples reads mean -0.046%, σ 0.108%, range -0.37 to +0.28% (-0.067%, 0.121%, -0.43 to +0.30% on the first circuit); resonator 2's mean 0.019%, σ 0.242% (signoff sim, tb_copies, typical, schematic, 80 s of CPU for the 30 samples).
+
+Noise: the buffers' noise reaches the copies' p and n sides as common mode. tb_noise counts each buffer with the copies it drives and prints its share on its own (noise_*_copy_drive_na): 2.11 nA at resonator 1's A1 against 55.9 nA for the node at slow_cold (0.14% of that node's power), 0.15 nA at resonator 2's A1 and 0.04 nA at resonator 1's B1. It enters at all only because the held DAC current makes the p and n sides unequal.
+
+Current and power: 48 µA each, 96 µA from vdd in resonator 1, 0.173 mW at typical (1.8 V). On the last tb_modulator figure, 5.421 mW, that is about 5.59 mW; tb_modulator was not run on this circuit.
+
+tb_loops reads each buffer's loop by Blackman's formula at its output, with the feedback wire opened for AC (the resistor's `ac` value set to 1 TΩ, its DC value kept) and the inverting gate held, so the hold nulls the controlling voltage exactly and the operating point stays. The figure is pm_copy_source_deg, part of loop_pm_deg. It reads 67.1, 68.9 and 65.9° at typical, slow_cold and fast_hot, at crossovers of 17 to 36 MHz: the vcm_a buffer crosses at 32 to 36 MHz, the vcm_b buffer at 17 to 18 MHz while B1 holds and 28 MHz while it samples. The low-frequency return ratio reads 24 to 79 dB depending on the phase: with the inverting gate held, a small positive path from the output back to the buffer's own input through the cell (1.5% of the output's swing at 10 kHz in a scratch run at slow_cold) nearly cancels the output conductance, so the dead-loop impedance there is large. With the buffer's loop closed that path is 1.5% against unity. B1's CMFB loop now crosses at 10.8 to 11.6 MHz (4.4 MHz at slow_cold before) with 84 to 89° of margin.
+
+**The MIMs.** With the copies' sources off the CMFB nodes, every position of resonator 1 grew to 1.5 times the first circuit's total gate capacitance at the slow and hot crossing, by the same estimate as in noise attempt 2 (the kit's MIM with capacitors high and 0.91 pF of gate a unit). The settling rows are far from their edge at 1.5 times (below), so the plan's target of 1.5 times, not the settling, stops the growth here.
+
+| Position | cmim_w attempt 2 (µm) | attempt 3 (µm) | total gate at the crossing (pF) |
+|---|---|---|---|
+| resonator 1, A1 (two units) | 29.5 | 34.3 | 3.80 to 4.49 |
+| resonator 1, A2 and B2 (one unit) | 35.7 | 39.7 | 3.80 to 4.48 |
+| resonator 1, B1 (3.1 units) | 20.6 | 26.5 | 3.80 to 4.45 |
+
+**Results**, `signoff sim signoff/eurus_if.toml`, schematic, with the figures of noise attempt 2 in brackets.
+
+tb_noise:
+
+| | typical | slow_cold | fast_hot | slow_cold at 85 C |
+|---|---|---|---|---|
+| in-band noise (nA rms) | 6.145 (6.59) | 5.702 (6.14) | 6.608 (7.07) | 5.304 (5.72) |
+| SNR at -6 dBFS (dB) | 58.69 (58.08) | 58.04 (57.41) | 59.51 (58.92) | 58.21 (57.56) |
+| CPU (s) | 41 | 48 | 34 | 35 |
+
+noise_snr and noise_snr_hot are met, slow_cold by 0.04 dB. The gain is 0.59 to 0.65 dB, the 1/C count of 1.28 to 1.5 times (0.69 dB) less the capacitance that did not grow.
+
+tb_memcell (envelope, error at the end in brackets), in %:
+
+| Figure | typical | slow_cold | fast_hot | slow_cold at 85 C | fast_hot at 1.71 V | 10 mismatch samples, typical |
+|---|---|---|---|---|---|---|
+| ratio_error_pct | 0.083 | 0.093 | 0.057 | 0.016 | 0.006 | 0.061 to 0.107 |
+| node_loss_pct | 0.165 | 0.126 | 0.343 | 0.293 | 0.395 | 0.128 to 0.250 |
+| A2 settling | 0.011 (0.007) | 0.011 (0.010) | 0.020 (0.014) | 0.107 (0.086) | 0.019 (0.004) | 0.009 to 0.024 (0.000 to 0.014) |
+| B1 settling | 0.011 (0.001) | 0.010 (0.008) | 0.012 (0.000) | 0.132 (0.082) | 0.020 (0.003) | 0.008 to 0.016 (0.000 to 0.002) |
+
+memcell_settle_hot reads 0.107% (0.101%) and memcell_settle_b1_hot 0.132% (0.292%) against 0.35%; memcell_settle_mismatch at most 0.024% against 0.1%. B1 now settles like A2: its slow swing went with the copies' source gates. node_loss stays on the pending list, as before (0.163% at typical and 0.341% at fast_hot before). CPU: 54 to 55 s a run (731 s for the 13 typical runs, 337 s for the 6 of slow_cold and fast_hot).
+
+tb_loops, every row met:
+
+| Figure (deg) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| loop_pm_deg (least, the memory diode loop) | 54.96 (53.5) | 54.86 (53.3) | 54.82 (53.6) |
+| pm_copy_source_deg | 67.1 | 68.9 | 65.9 |
+| pm_memcell_reg_deg | 62.0 | 66.3 | 58.7 |
+| cmfb_pm_deg | 82.0 (82.0) | 86.0 (86.4) | 78.1 (78.1) |
+| integrator common-mode gain over a clock | 0.021 | 0.026 | 0.018 |
+| CPU (s) | 83 | 119 | 71 |
+
+Over 5 fixed-seed mismatch samples at typical every row is met: loop_pm_deg 54.89 to 55.07°, pm_copy_source_deg 66.98 to 67.47°, cmfb_pm_deg 81.57 to 83.20° and the integrator common-mode gain at most 0.025 (538 s of CPU for the nominal run and the five samples).
+
+tb_copies at typical is above. tb_resonator (with the co-simulated clocks) keeps its rows and moves the pole radii up a little: resonator 1 reads 0.99669, 0.99676 and 0.99641 at typical, slow_cold and fast_hot (0.99662, 0.99671 and 0.99631), resonator 2 0.99644, 0.99625 and 0.99640 (0.99633, 0.99620 and 0.99624), all still under the 0.997 target, and the peak errors -0.08 to -0.10% (771 to 781 s of CPU a corner). tb_modulator and tb_supply were not run on this circuit, so the power and the supply tone are the figures of the circuit before it.
+
+A scratch pair of runs at 1.7 times (cmim_w 37.9, 42.9 and 31.1 µm, copies of the signoff decks run with ngspice directly, schematic) read 58.52 dB at slow_cold in tb_noise and 0.173% at A2 and 0.297% at B1 at slow and hot in tb_memcell, so the settling row's edge lies a little past 1.7 times; that change was not kept, since nothing else was run on it, and A2's 42.9 µm MIM is over the layout script's 40 µm limit.
+
+What is left: power, now about 5.59 mW at typical by the buffers' current alone against 5 mW; slow_cold's noise margin of 0.04 dB, which the settling rows' margin at the crossing (0.13% of 0.35%) could buy more of by growing the MIMs past 1.5 times, at a cost to the loop margins, the node loss and the pole radii that is not measured; the modulator's figures on this circuit; mirror_r1's layout, which now has ten more devices and two metal resistors; and the drawn positions' extraction at the new widths (they are DRC and LVS clean, Schematic against extracted).
+
 ### Design failures of the memory cells and resonators
 
 **Voltage-sensing CMFB pulled J at full scale.** With ±0.8 J forced into one sampling cell, J fell from 96 to 72 µA and the low side cut off. The first cut's pair (both io gates on one tail against vref) follows the higher io voltage, and io is not linear in current anyway. The CMFB now senses the common-mode current with memory replicas on io (loop gain about 4), and J stays within 1% from -0.8 J to +0.8 J.
@@ -534,6 +611,10 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 
 **The window's τ did not fit B1's settling row.** The plan let τ grow 30 to 50% with the 73 ns window. With every position grown 1.4 and 1.5 times, B1 read 0.394 and 0.510% at slow and hot against 0.35%. Its error at the end comes from a slow damped swing that slows as the gate grows, not from the first fall. The MIMs stop at 1.28 times (0.292%).
 
+**The copies' source buffer's input pair had no room at slow_cold.** The plan put vcm near 1.2 V, but the CMFB diode holds it at 1.05 V at typical and 0.82 V at slow_cold. An nfet_01v8 input pair (48/1) left the tail 0.14 V above ground there, against a saturation voltage of 0.11 V. The pair is nfet_01v8_lvt now (0.22 V).
+
+**A slow vcm_a buffer notched A1's regulation loop.** With a 24 µA tail (half the load of the vcm_b buffer, the same bandwidth), tb_loops read 16.5° for A1's regulation loop while sampling at slow_cold, where the previous circuit read 66.2° at the same 136 MHz crossover; typical and fast_hot did not move. A scratch sweep at 200 points a decade showed a notch in that loop's return ratio at 21 to 22 MHz, near the buffer's own crossover (19 to 25 MHz), which dipped 11 dB below unity with the phase near -180°. With the k2 sources back on vcm_a the notch vanished; with a 12 µA tail it reached -14 dB (8.4° of margin); with 48 µA only -1.8 dB with its phase far from -180°, and the margin read 66.3°. The tail is 48 µA now, as in the vcm_b buffer, and tb_loops reads 66.3° at slow_cold. Which loop resonates there was not found.
+
 **Bench: the input stopped before the memory switch opened.** tb_memcell first showed a 4 to 8% loss per transfer because the input ramped down 1 ns before A1's switch opened. The input now follows p1s, as the buffer's and the DAC's currents will.
 
 **Bench: the k1 copies cancelled the input of tb_copies.** With the k1 copies steered into A, the B input returned to A and A1 saw almost no signal, so k2 was a ratio of two small differences. Every copy is dumped in that bench now.
@@ -548,7 +629,7 @@ A cell with PMOS memory devices, from the kit's tables. The memory devices, held
 - tb_resonator's least gap of the phase order is 0.219 to 0.353 ns at the 0.75 V threshold with three resonators on the phases (new map). That margin belongs to the clock drivers' interlock.
 - tb_resonator takes about 5 minutes with bench pulses and longer with the co-simulated clocks, over the plan's 3 minutes. Its third resonator (resonator 2 alone) could be dropped if resonator 2's figure were read from the first pair.
 - Settling of resonator 2's cells at their lowest current is not measured; their τ (5.0 to 5.5 ns typical) is longer than resonator 1's.
-- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) sets its settling and limits the MIM. It comes from the copies' PMOS source gates on B1's CMFB node: with an ideal buffer there (scratch runs) it settles like A2. The circuit has no real buffer yet.
+- B1's slow swing at slow and hot (a pole pair that decays in 14 ns) set its settling and limited the MIM. It came from the copies' PMOS source gates on B1's CMFB node; with the buffers of noise attempt 3 B1 settles like A2 (0.132% at slow and hot at 1.5 times the first gate capacitance).
 - B1's settling at typical reads 0.094% without mismatch and 0.077 to 0.144% over the 10 mismatch samples. That is above the 0.1% that memcell_settle_mismatch holds at A2, and no row holds it at B1.
 
 ## Loop stability
@@ -753,7 +834,7 @@ scripts/layout/memcell_r1.tcl draws each position of resonator 1's memory cell f
 | memcell_r1_a2 | 30.2, 8.5 | 17,185 | 1,008 | clean | unique match |
 | memcell_r1_b1 | 7.1, 2 | 12,429 | 832 | clean | unique match |
 
-The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths.
+The table above is at the first MIM widths. With the widths of noise attempt 2 (29.5, 35.7 and 20.6 µm), `signoff run signoff/memcell_r1.toml -j 2` (126 s of spec, drc, lvs and pex 3 of 3) gives areas of 16,916, 19,369 and 14,101 µm² and wiring of 985, 1,073 and 904 fF for A1, A2 and B1, and tb_memcell_drawn on the extraction reads a ratio error of 0.039, 0.034 and 0.060% at typical, slow_cold and fast_hot (node loss 0.283, 0.247 and 0.458%). The node table below was not redone at the new widths. With the widths of noise attempt 3 (34.3, 39.7 and 26.5 µm), `signoff run signoff/memcell_r1.toml --only drc,lvs` passes 3 of 3 (19 s) with areas of 18,802, 21,034 and 15,784 µm²; extraction and tb_memcell_drawn were not rerun. A2's 39.7 µm is just under the 40 µm limit that the layout script gives the MIM generator, so any wider MIM needs that limit raised first.
 
 Wiring capacitance of the gate, io and cascode-gate nodes, from `signoff extract signoff/memcell_r1.toml` (sum of every extracted capacitor on the node, to vss in brackets, fF):
 
@@ -797,13 +878,13 @@ So the drawn cells miss the settling row at the slow and hot crossing. Scratch c
 
 ### Mirror cell of resonator 1, drawn
 
-scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half is 249 µm wide, about a memory cell's width (246 µm), so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks.
+scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices before noise attempt 3, 65 and two metal resistors with the copy-source buffers, below) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half was 249 µm wide before the buffers, about a memory cell's width (228 to 258 µm); the buffers sit right of the copies and leave the copies where they were, so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks: with the left edges aligned, the k2 sinks' centre is 15 µm and the k1 sinks' centre 95 µm to the side of the memory devices' axis.
 
 In each half, from the left edge where resonator 1's buses run: the steering switches (so the a, b and o lines they drive stay short, and each copy's drain line stays inside its half), the copies' cascodes, then the copies. The sinks are in a common centroid with a shorted dummy of their length (10/4) at each end: k2 as four two-finger halves, P N N P, and the two k1 units as P N . . N P about the k3 pair, which is mirrored about the axis. The PMOS sources are drawn the same way above them with 12/2 dummies (k2 as four-finger halves, k1 as eight-finger halves about the k3 pair), and the PMOS cascodes beside them. The bias diodes (MR0, MR1, MR2, MR2N, MR2R and MR3 in the p row, MND, MR3N and MRD in the n row) and the dump (MDP, MDN) are a group of their own at the right end of the k2 half. A single finger narrower than 2 µm (the 1 µm k3 switches, MR3 and MR1) takes its source and drain buses on its centre line, each reaching out to its own side, since two buses across it would overlap.
 
 The copies' gate and cascode-gate lines lie next to the vss rail under a vss shield, off the phase lines. Every port track runs to the cell's left edge, where resonator 1's bus takes it, so the cell's own extraction holds its port wiring; vss shield tracks part the p and n gate lines of each memory cell, B1's gate lines from its cascode-gate lines, the A, B and output lines from each other, and the bias lines from the signal lines. The nets both halves carry (vdd, vss, p1s, p2s, ib1, dump) meet on vertical metal-3 straps at the left edge. Every port and every inner net a bench may probe (each copy's sink drain xk, drain k and PMOS source sk, dump, ha, hb) is labelled in the top cell and listed in build/layout/mirror_r1.pins for resonator 1's script. The devices are a table, one line a device in groups a row, so a device is added by a line in its group and its nets in its half's track list. `make layout` writes the cell, `make plots` draws doc/mirror_r1_layout.png.
 
-`signoff run signoff/memcell_r1.toml -j 2` (mirror_r1 listed with its layout beside the three positions): DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, and SIGNOFF PASS, since tb_memcell_drawn now meets the ratio row with every cell it instantiates extracted. mirror_r1 is 249.2 µm by 110.9 µm, 27,618 µm², and carries 2,336 fF of wiring in all. The gate and io nodes, from that run's extraction (sum of every extracted capacitor on the node, to vss in brackets, and the part from the four phase lines, fF):
+`signoff run signoff/memcell_r1.toml -j 2` (mirror_r1 listed with its layout beside the three positions): DRC clean in Magic's full rules and the kit's KLayout deck, LVS a unique match in netgen, pex clean, and SIGNOFF PASS, since tb_memcell_drawn now meets the ratio row with every cell it instantiates extracted. Before the buffers, mirror_r1 was 249.2 µm by 110.9 µm, 27,618 µm², with 2,336 fF of wiring in all. The gate and io nodes, from that run's extraction (sum of every extracted capacitor on the node, to vss in brackets, and the part from the four phase lines, fF):
 
 | Node | Wiring (to vss) | From the phases |
 |---|---|---|
@@ -878,6 +959,27 @@ Schematic against extracted, tb_resonator (resonator 1 into its resonator 2, and
 
 The locked row holds on the extracted resonator 1 at every corner, -0.096% worst against ±1%. signoff still reports it as "met on the schematic" and fails the spec check, because tb_resonator also runs resonator 2 and the clock drivers, whose cells (memcell_r2, mirror_r2, clock_drivers) have no layout; so resonator1_peak stays on the pending list with these figures until they are drawn. The peak moved by -0.014 to -0.018 points and the pole radius of resonator 1 by -0.0004 to -0.0006, which takes the res1_pole_radius row (on the pending list on the schematic) further from 0.997. Resonator 2, which is not drawn, moved too at typical and slow_cold (-0.0002 and -0.0003 of pole radius, +0.00003 at fast_hot): it shares the phases, whose edges the extracted resonator 1 loads with its wiring, and the least gap of the memory and steering order grew from 0.27 to 0.38 ns at typical. A scratch copy of the typical run with every wiring capacitor of resonator 1 taken out of its extracted netlist (plain ngspice on the run's deck, 1,115 s of CPU) read -0.081% and 0.99661 for resonator 1, 0.99638 for resonator 2 and a gap of 0.266 ns, the schematic's figures within 0.002 points and 0.00005: the devices as Magic writes them (no diffusion squares) do not move the resonance, and the wiring does all of it. A second scratch copy with only the capacitors on the eight phase lines taken out (1,318 s of CPU) read -0.088% and 0.99602 for resonator 1, 0.99623 for resonator 2 and a gap of 0.263 ns. So the wiring of resonator 1's own nodes (the io, gate and cascode-gate nets of the table above) costs its pole radius about 0.0006 at typical, and the phase lines' wiring gives back 0.0001 while it slows the phase edges, widens the gaps and costs resonator 2 about 0.0001; a further 0.0001 of resonator 2's move is not accounted for. A first cut of the resonator, built on the first cut of mirror_r1 (one row pair, 432 µm wide, not committed), read -0.073% and 0.99645 at typical in a scratch run (`signoff sim` on a scratch configuration, 1,804 s of CPU).
 
+The figures above are on the cells at the MIM widths of noise attempt 2 and mirror_r1 before its copy-source buffers. With noise attempt 3's cells (every resonator 1 MIM at 1.5 times, the buffers drawn in mirror_r1) the same script places and wires them unchanged: `signoff run signoff/resonator1.toml --only drc,lvs,pex -j 2` is DRC, LVS and pex clean, and resonator 1 is 343.2 µm by 430.5 µm, 147,751 µm². tb_resonator was not rerun on them, nor the wiring table.
+
+### Copy-source buffers in mirror_r1, drawn
+
+Noise attempt 3's two buffers (ten transistors and the two res_generic_m1 feedback resistors) are drawn in the halves whose copies they drive: vcm_a's in the k2 half, vcm_b's in the k1 and k3 half, each right of its copies and, in the k2 half, left of the bias group. In the n row each buffer has its tail (48/2 as six 8 µm fingers) and then its input pair, each side split into two three-finger halves of 8/1, interdigitated I F F I about a common axis between two shorted nfet_01v8_lvt dummies of 8/1. In the p row, right beside the copies' PMOS sources, the mirror load is drawn as D M M D, each side as two single 12/2 fingers, between 12/2 shorted dummies, the same as the sources. The resistor is the kit's own Magic device: sky130A's tech extracts the rm1 layer between metal-1 ends as sky130_fd_pr__res_generic_m1, and the kit's generator (sky130::sky130_fd_pr__res_generic_m1, w 0.5, l 1) draws it. rows.tcl turns it a quarter, so that it lies along the p row's end, and carries each end out on metal 1 to a via stack and a stub. Netgen matches it with the schematic's RFBA and RFBB: 91 devices on each side, a unique match.
+
+Wiring. Each buffer's output (vcms_a, vcms_b) has a track of its own in the top group of its channel, with a vss shield track (s_vs) under it, and above it the buffer's input vcm_a or vcm_b, then the p row's bias lines. The phase lines lie in the lower group, with the copies' drains, the shorting nodes and the bias lines between them. The output's stubs come down from the p row (the copies' source gates and the mirror's output) and up from the n row's feedback device at the right end, where no phase track runs, so no phase stub crosses the output line and no output stub crosses a phase line. The feedback node fb has its own track beside the shield. The copies' gate and cascode-gate lines are where they were, under their shields next to the vss rail. vbn now reaches both halves, since vcm_b's tail is in the k1 and k3 half: in that half it runs under a shield of its own (s_b) away from the k3 drains, and the two halves' vbn tracks meet on a seventh metal-3 strap at the left edge. The rows therefore start 9 µm from the left edge instead of 8. The two buffers' outputs are labelled and listed as probes in build/layout/mirror_r1.pins, after the earlier probes, in the same record format.
+
+`signoff run signoff/memcell_r1.toml -j 2` (A1, A2 and B1 at the MIM widths of noise attempt 3, mirror_r1 with the buffers): DRC clean in Magic's full rules and the kit's KLayout deck for all four cells, LVS a unique match for all four, pex clean, and tb_memcell (benches/tb_memcell_drawn.spice) on every cell extracted meets the locked ratio row: 0.0442% at typical, 0.0391% at slow_cold and 0.0656% at fast_hot against 0.5% (0.043, 0.038 and 0.064% on the layout before the buffers at the widths of noise attempt 2). The same run reads node loss of 0.293, 0.257 and 0.468% and one-instant settling at A2 of 0.146, 0.093 and 0.147%. The run took 4 min 27 s of wall time and 386 s of user CPU (spec stage 265 s for the three corners, DRC, LVS and pex about 30 s each). With both memcell_r1 rows then taken off the pending list, the same command gave SIGNOFF PASS with the same figures (4 min 13 s of wall time, 377 s of user CPU, spec stage 252 s). A2's 39.7 µm MIM stays under the 40 µm wmax and lmax that memcell_r1.tcl gives the generator, and LVS at A2 confirms that it was not clamped. mirror_r1 is now 320.0 µm by 120.5 µm (signoff's area figure 38,536 µm², against 27,618 µm²), and carries 2,867 fF of wiring in all (2,336 before). The k13 half sets the width (its n row ends at 319 µm), so the buffer of vcm_b reaches about 60 µm past B1's right edge once resonator 1 aligns the left edges; the copies themselves did not move.
+
+| Node | Wiring (to vss) | From the phases |
+|---|---|---|
+| vcms_a (k2's source gates) | 107.5 (18.5) | 0 |
+| vcms_b (k1's and k3's source gates) | 178.5 (25.8) | 0 |
+| fb_a, fb_b | 24.2 (6.5), 25.3 (6.5) | 0, 0 |
+| vcm_a, vcm_b (A1's and B1's CMFB nodes) | 51.5 (11.5), 60.8 (17.8) | 0.13, 0.13 |
+| ga_p, ga_n | 42.8 (35.9), 41.1 (34.0) | 0.30, 0.30 |
+| gb_p, gb_n | 83.5 (69.6), 81.2 (66.8) | 0.51, 0.49 |
+
+Most of vcms's wiring is to vdd, through the copies' PMOS sources' own gate buses, and 9.0 fF (vcms_a) and 12.5 fF (vcms_b) go to the buffer's own input, against the 2.2 and 4.5 pF of gates the buffers drive. The other nodes of the table above moved by at most 0.5 fF, except vbn, which now runs through both halves (132.5 fF, 4.6 fF of it from the phases) and dump (121.0 fF, 110.2 before). The extraction for pex writes each resistor's metal body as a floating node of 0.11 fF, tied to ground through 1e15 Ω, so about 0.02 fF of fb and vcms wiring sits on it instead of on the nets; that was left as it is.
+
 ### Design failures of the layout
 
 **Held gates beside the phase lines.** In the first cut the gate tracks ran next to the phi and phi_b tracks at the 0.8 µm pitch, and the extraction read 3.4 fF from phi onto gate_p and 3.7 fF onto gate_n. That is more than the sampling switch's own overlap, and the dummy does not cancel it: about 3 mV of common-mode step on A2's 1.9 pF gate at each phase edge, and 0.2 mV differential from the 7% imbalance. A vss shield track now runs between the gate tracks and the phase tracks, tied down to the vss rail on metal 3 near both ends (the script looks for a place that no stub uses). The coupling is 0.41 and 0.49 fF, and the cells grew 0.8 µm in height.
@@ -898,6 +1000,10 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 **Facing stub ends 0.1 µm apart.** In the first two-half cut, DRC (Magic's met3.2 and KLayout's m3.2) found metal 3 closer than 0.3 µm at one point of the k2 half's bias group: a shield's tie stub ending on its track, and the dump's stub from the other row ending on the next track up. The stub rule took two stubs as apart once their ends were 0.5 µm apart, but each is drawn 0.35 µm past its ends. The rule (stubs_meet in rows.tcl) now asks for 1.0 µm between ends; the three positions draw the same geometry under it.
 
+**A resistor's end beside a gate stub.** The first cut with the buffers failed DRC once in each tool (Magic's via2.2 - 2 * via2.4, KLayout's via2.2) on the fb_b track: the feedback resistor's stub to fb_b landed 0.06 µm from the feedback device's gate stub, also on fb_b, and each put its own via 2 on the track. The stub check lets two stubs of one net touch, but their vias must still be 0.2 µm apart. draw_stubs in rows.tcl now gives a stub no via of its own when one of its net lies within 0.5 µm on the same track and joins the two on metal 3; the three positions draw the same geometry under it.
+
+**The buffers widened the k1 and k3 half.** The first cut of the buffers drew the input pair as 6 µm fingers (four a half) and put the resistor at the end of the n row; the k1 and k3 half came out 331 µm wide. 8 µm fingers (three a half) and the resistor at the end of the p row, which is the shorter row there, took it to 320 µm. Placing the buffer elsewhere in that half would move the copies away from B1's memory devices.
+
 **Labels of the top cell on no metal.** Magic moved every label of mirror_r1's top cell from metal 2 to space, since the tracks under them lie in the halves' subcells; the ports would have had no connection. The script now paints a small metal-2 patch of the top cell under each label.
 
 **The pins check saw no metal in subcells.** Magic's `select area` sees a subcell's paint only where the subcell is expanded, so the strip check of write_pins would have passed any strip over the halves. It now expands the cell first; every strip was free in both cuts and in the positions.
@@ -908,6 +1014,8 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
 - mirror_r1's halves face A1 above and B1 below, as resonator1.tcl stacks them; another stacking would turn them the wrong way.
+- mirror_r1 is 320 µm wide with the buffers, 62 to 92 µm wider than the memory cells it sits between; resonator 1's top script has to leave room for it on the right.
+- The buffers' tails have no dummies and are not split about the pair's axis; the tail is common to both sides of the pair, so its placement does not enter the pair's offset, and it was left.
 - In mirror_r1 the k3 pair is mirrored about the axis inside the k1 centroid, not in a centroid of its own, and the copies' cascodes and PMOS cascodes have no dummies. The ratio's +0.004% from drawing the mirror was not traced to a device.
 - The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
 - Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
