@@ -1,4 +1,4 @@
-eurus-if memory cell at the A2 and B1 positions: conductance ratio, node loss and settling
+eurus-if memory cell at the A2 and B1 positions: conductance ratio, node loss, settling and charge injection
 
 .include $ROOT/benches/common/env.spice
 
@@ -154,11 +154,83 @@ XMD gd1_p gd1_n cd1_p cd1_n vcm_d1 gd2_p gd2_n cd2_p cd2_n vcm_d2 e_p e_n e_n e_
 Esink_p e_p vss_d vref_d vss_d 1
 Esink_n e_n vss_d vref_d vss_d 1
 
+* replicas of the memory devices
+* On the schematic the deck reads each memory device itself, which carries
+* its own mismatch in the samples. A drawn cell's extraction renumbers
+* devices, so a configuration whose positions are drawn sets the variable
+* memcell_replicas (signoff/memcell_r1.toml) and the deck reads each memory
+* device through a replica of the kit's device on its gate and drain voltages
+* (nets probed by name, relative to the cell's own vss), which carries the
+* same current and gm; a 0 V source in its drain reads the current. The
+* replica is the device as Magic extracts it: four 10 um fingers, each its
+* own instance, with no nrd or nrs. The schematic's diffusion squares
+* (0.29 um / W) cost 0.09% of gm at typical, and the kit's model gives one
+* nf=4 instance 0.04 to 0.23% less gm than four single fingers at fast_hot;
+* a replica with either would read ratio error that the drawn cell does not
+* have. A replica draws no mismatch of its own cell's device, so the
+* mismatch rows come from the schematic only. The replicas load nothing.
+.subckt memory_replica d g s
+Xf1 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf2 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf3 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xf4 d g s s sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+Erep_xa1p_g rg_xa1p vss ga1_p vss 1
+Erep_xa1p_d rd_xa1p vss xa1.xp vss 1
+Vrep_xa1p rd_xa1p rs_xa1p 0
+XRxa1p rs_xa1p rg_xa1p vss memory_replica
+Erep_xa1n_g rg_xa1n vss ga1_n vss 1
+Erep_xa1n_d rd_xa1n vss xa1.xn vss 1
+Vrep_xa1n rd_xa1n rs_xa1n 0
+XRxa1n rs_xa1n rg_xa1n vss memory_replica
+Erep_xa2p_g rg_xa2p vss ga2_p vss 1
+Erep_xa2p_d rd_xa2p vss xa2.xp vss 1
+Vrep_xa2p rd_xa2p rs_xa2p 0
+XRxa2p rs_xa2p rg_xa2p vss memory_replica
+Erep_xa2n_g rg_xa2n vss ga2_n vss 1
+Erep_xa2n_d rd_xa2n vss xa2.xn vss 1
+Vrep_xa2n rd_xa2n rs_xa2n 0
+XRxa2n rs_xa2n rg_xa2n vss memory_replica
+Erep_xd1p_g rg_xd1p vss gd1_p vss_d 1
+Erep_xd1p_d rd_xd1p vss xd1.xp vss_d 1
+Vrep_xd1p rd_xd1p rs_xd1p 0
+XRxd1p rs_xd1p rg_xd1p vss memory_replica
+Erep_xd1n_g rg_xd1n vss gd1_n vss_d 1
+Erep_xd1n_d rd_xd1n vss xd1.xn vss_d 1
+Vrep_xd1n rd_xd1n rs_xd1n 0
+XRxd1n rs_xd1n rg_xd1n vss memory_replica
+Erep_xd2p_g rg_xd2p vss gd2_p vss_d 1
+Erep_xd2p_d rd_xd2p vss xd2.xp vss_d 1
+Vrep_xd2p rd_xd2p rs_xd2p 0
+XRxd2p rs_xd2p rg_xd2p vss memory_replica
+Erep_xd2n_g rg_xd2n vss gd2_n vss_d 1
+Erep_xd2n_d rd_xd2n vss xd2.xn vss_d 1
+Vrep_xd2n rd_xd2n rs_xd2n 0
+XRxd2n rs_xd2n rg_xd2n vss memory_replica
+
 .control
 set num_threads=1
 op
 let vdig = v(vddd)
 set vdig = "$&vdig"
+
+* probed nets
+* ngspice makes a net that it has never seen without a word, and a replica
+* on such a net reads nothing. Every memory drain sits near 0.3 V, so one at
+* 0 V means the extraction lost its label: the deck stops before it prints a
+* figure, and the rows fail for want of one.
+foreach probe xa1.xp xa1.xn xa2.xp xa2.xn xd1.xp xd1.xn xd2.xp xd2.xn
+  let probe_v = v($probe)
+  if probe_v < 0.05
+    echo "error: probed net $probe is missing or at $&probe_v V"
+    quit
+  end
+end
+if $?memcell_replicas
+  echo "memory devices read through replicas on their nets"
+else
+  echo "memory devices read by name (schematic)"
+end
 
 * J of the cell under test, sampling with no signal while A1 holds
 alter Vp2m dc = $vdig
@@ -166,7 +238,11 @@ alter Vp2m_b dc = 0
 alter Rhold1_p resistance = 1e3
 alter Rhold1_n resistance = 1e3
 op
-let bias = (@m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] + @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id]) / 2
+if $?memcell_replicas
+  let bias = (i(vrep_xa2p) + i(vrep_xa2n)) / 2
+else
+  let bias = (@m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] + @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id]) / 2
+end
 set bias = "$&bias"
 alter Vjbias dc = $bias
 echo "J of A2 is $bias A"
@@ -215,10 +291,21 @@ foreach case 1 2
       alter Vp1s_b dc = 0
     end
     op
-    let gm_p = @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[gm]
-    let gm_n = @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[gm]
-    let id_p = @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id]
-    let id_n = @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
+    if $?memcell_replicas
+      let gm_p = 0
+      let gm_n = 0
+      foreach f 1 2 3 4
+        let gm_p = gm_p + @m.xrxa1p.xf{$f}.msky130_fd_pr__nfet_01v8[gm]
+        let gm_n = gm_n + @m.xrxa1n.xf{$f}.msky130_fd_pr__nfet_01v8[gm]
+      end
+      let id_p = i(vrep_xa1p)
+      let id_n = i(vrep_xa1n)
+    else
+      let gm_p = @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[gm]
+      let gm_n = @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[gm]
+      let id_p = @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id]
+      let id_n = @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
+    end
     set gm_p = "$&gm_p"
     set gm_n = "$&gm_n"
     echo "case $case, k1 copies steered $steered: A1 memory currents $&id_p, $&id_n A"
@@ -269,10 +356,23 @@ alter Vp1s dc = 0
 alter Vp1s_b dc = $vdig
 alter Rhold2_p resistance = 1e12
 alter Rhold2_n resistance = 1e12
-save @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xd2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd2.xmmn.msky130_fd_pr__nfet_01v8[id]
-+ @m.xd1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd1.xmmn.msky130_fd_pr__nfet_01v8[id] ca2_p cd2_p
+* A replica is read by its fingers' channel currents, not through its 0 V
+* source, which would also carry the currents that its gate and drain
+* capacitances draw from the moving nets (0.15% of 0.8 J for 10 mV/ns on
+* 12 fF); the device read by name gives its channel current too.
+if $?memcell_replicas
+  foreach replica xa1p xa1n xa2p xa2n xd1p xd1n xd2p xd2n
+    foreach finger 1 2 3 4
+      save @m.xr{$replica}.xf{$finger}.msky130_fd_pr__nfet_01v8[id]
+    end
+  end
+  save ca2_p cd2_p
+else
+  save @m.xa2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa2.xmmn.msky130_fd_pr__nfet_01v8[id]
+  + @m.xa1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xa1.xmmn.msky130_fd_pr__nfet_01v8[id]
+  + @m.xd2.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd2.xmmn.msky130_fd_pr__nfet_01v8[id]
+  + @m.xd1.xmmp.msky130_fd_pr__nfet_01v8[id] @m.xd1.xmmn.msky130_fd_pr__nfet_01v8[id] ca2_p cd2_p
+end
 * t1 is e8 of clock 5, where A2's and B1's memory phase starts to fall and
 * the switch is still fully on; t2 the same instant a clock later; t0 the
 * rise of the memory phase.
@@ -297,10 +397,35 @@ foreach aggressor toggling held
       set partner = xd1
       set cascode = cd2_p
     end
-    let cell_p = @m.{$cell}.xmmp.msky130_fd_pr__nfet_01v8[id]
-    let cell_n = @m.{$cell}.xmmn.msky130_fd_pr__nfet_01v8[id]
-    let partner_p = @m.{$partner}.xmmp.msky130_fd_pr__nfet_01v8[id]
-    let partner_n = @m.{$partner}.xmmn.msky130_fd_pr__nfet_01v8[id]
+    if $?memcell_replicas
+      foreach replica cell_p cell_n partner_p partner_n
+        strcmp is_cell $replica cell_p
+        if $is_cell = 0
+          set name = {$cell}p
+        end
+        strcmp is_cell $replica cell_n
+        if $is_cell = 0
+          set name = {$cell}n
+        end
+        strcmp is_cell $replica partner_p
+        if $is_cell = 0
+          set name = {$partner}p
+        end
+        strcmp is_cell $replica partner_n
+        if $is_cell = 0
+          set name = {$partner}n
+        end
+        let {$replica} = 0
+        foreach finger 1 2 3 4
+          let {$replica} = {$replica} + @m.xr{$name}.xf{$finger}.msky130_fd_pr__nfet_01v8[id]
+        end
+      end
+    else
+      let cell_p = @m.{$cell}.xmmp.msky130_fd_pr__nfet_01v8[id]
+      let cell_n = @m.{$cell}.xmmn.msky130_fd_pr__nfet_01v8[id]
+      let partner_p = @m.{$partner}.xmmp.msky130_fd_pr__nfet_01v8[id]
+      let partner_n = @m.{$partner}.xmmn.msky130_fd_pr__nfet_01v8[id]
+    end
     let state = (cell_p - cell_n) / 2
     foreach device cell_p cell_n partner_p partner_n
       meas tran current_1 find $device at=$&t1
@@ -338,9 +463,26 @@ foreach aggressor toggling held
       end
       let kick_{$position} = err_a2 * 0 + kick
       echo "$position aggressor kick at the window's end: $&kick %"
+      * Charge injection and phase feedthrough: the step of the state as the
+      * memory switch opens, from the start of the memory phase's fall to
+      * 0.8 ns later, when the switch is off and before the incoming steering
+      * phase rises (0.875 ns), read without the aggressor.
+      let t_off = t1 + 0.8n
+      meas tran off_p find cell_p at=$&t_off
+      meas tran off_n find cell_n at=$&t_off
+      let injection = 100 * ((off_p - off_n) / 2 - state_1) / (0.8 * bias)
+      let injection_{$position} = abs(injection)
+      echo "$position signed injection step: $&injection %"
     end
   end
 end
+let injection_worst = injection_a2
+if injection_b1 > injection_a2
+  let injection_worst = injection_b1
+end
+echo "injection_a2_pct = $&injection_a2"
+echo "injection_b1_pct = $&injection_b1"
+echo "injection_pct = $&injection_worst"
 let t_end = err_a2 * 0 + t1
 let window = err_a2 * 0 + window
 set wr_singlescale
