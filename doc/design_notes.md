@@ -876,6 +876,38 @@ The settling moved most, and there wiring does count. The models configuration's
 
 So the drawn cells miss the settling row at the slow and hot crossing. Scratch copies of that run with parts of the wiring taken out of the extracted positions read 0.271% with no wiring capacitors at all, 0.334% without those on io, xp and xn, 0.378% without the gates' capacitance to vss, and 0.414% without those on the cascode gates. The rest of the move from 0.224% is the devices as Magic writes them, as above. The io and memory-drain wiring (62 and 41 fF a node) costs most, and the gates' capacitance to vss (mostly the MIM's metal-4 count) about half as much. The reading is the single instant that memcell_settle_reading on the pending list already distrusts (it fell from 0.224% to 0.005% for 5% more MIM), so this is a miss on the row's own reading, not a measured envelope.
 
+### tb_memcell on the drawn cells
+
+The drawn cells and the schematic now run one deck, benches/tb_memcell.spice, on the new phase map, with the settling envelope of scripts/settle.tcl at A2 and at B1 (with mirror_r1 on its gates) and a charge-injection figure; tb_memcell_drawn, which drove the first map and read settling at one instant, is gone. On the schematic the deck reads each memory device by name, which carries its own mismatch in the samples. signoff/memcell_r1.toml sets the ngspice variable memcell_replicas (its `[spice] init`), and the deck then reads each memory device through a bench-side replica on its gate and drain nets, relative to the cell's own vss: four single 10/4 fingers with no nrd or nrs, as Magic writes the device (Replicas with the schematic's diffusion squares, below). Each of the eight drains it probes (xp and xn of the four cells) must sit above 0.05 V at the first operating point, or the deck stops before it prints a figure. A replica has no mismatch of its cell's device, so the mismatch rows stay with the models configuration's schematic runs.
+
+The injection figure is the step of the held state as the memory switch opens: the state at the start of the memory phase's fall against the state 0.8 ns later, when the switch is off and before the incoming steering phase rises (0.875 ns), without the aggressor, at the -6 dBFS record's lowest current (the p side at 0.28 J), worst of A2 and B1, in % of 0.8 J. Its row, memcell_injection, holds the plan's 0.1% budget for charge injection after dummies and differential cancellation, in both configurations. The schematic reads 0.0076% at typical and slow_cold and 0.009% at slow_cold with 85 C (A2 and B1 within 0.002% of each other, 0.006 to 0.013% over the five mismatch samples at slow_cold): the dummy and the differential pair cancel almost all of it.
+
+Before noise attempt 3 (MIM widths 29.5, 35.7 and 20.6 µm, mirror_r1 drawn without the buffers), `signoff sim signoff/memcell_r1.toml tb_memcell --corner slow_cold` on the extracted positions and mirror read, in %:
+
+| Figure | slow_cold, schematic | slow_cold, extracted | slow_cold at 85 C, schematic | slow_cold at 85 C, extracted |
+|---|---|---|---|---|
+| settling envelope at A2 | 0.021 | 0.035 | 0.101 | 0.148 |
+| settling envelope at B1 | 0.086 | 0.112 | 0.292 | 0.334 |
+| injection step | 0.0076 | 0.044 | 0.009 | 0.048 |
+
+So on the envelope the drawn cells keep the settling rows, where the single-instant reading had put A2 at 0.414%: that reading was the replicas' capacitive current, not the cell (Bench: replicas read through their 0 V source, below). The drawn cells' injection is six times the schematic's and still under half the budget; the 0.4 fF of phase coupling onto each gate (Memory cell of resonator 1, drawn) and the two sides' wiring differ by that much, which was not traced further. The two extracted runs took 18 min 22 s of CPU together (17 min 54 s of wall time on a machine with 12 to 13 runs on 8 cores); each runs the transient twice over 1.2 µs with two extracted mirrors, about 9 minutes of one core, against 46 s on the schematic, so the bench's time-out in that configuration is 25 minutes.
+
+With noise attempt 3's cells (MIMs at 1.5 times, mirror_r1 drawn with its copy-source buffers), `signoff run signoff/memcell_r1.toml -j 2` reads on every cell extracted, in %:
+
+| Figure | typical | slow_cold | fast_hot | slow_cold at 85 C | Row |
+|---|---|---|---|---|---|
+| conductance-ratio error | 0.044 | 0.039 | 0.066 | 0.083 | memcell_ratio_error (locked), at most 0.5 |
+| node loss | 0.293 | 0.257 | 0.468 | 0.388 | none in this configuration |
+| settling envelope at A2 | 0.016 | 0.011 | 0.041 | 0.089 | memcell_settle_hot, at most 0.35 at slow and hot |
+| settling envelope at B1 | 0.007 | 0.013 | 0.010 | 0.082 | memcell_settle_b1_hot, at most 0.35 at slow and hot |
+| injection step | 0.034 | 0.036 | 0.031 | 0.040 | memcell_injection, at most 0.1 |
+
+DRC, LVS and pex passed on the four cells (about 35 s each) and the spec stage on its four runs took 2,000 s of wall time on two cores, on a machine that carried 10 to 13 runs on 8 cores.
+
+### Layout fault: a gate line beside a phase line
+
+tests/faults/gate_beside_phase.patch is a deliberate slip in scripts/layout/memcell_r1.tcl: the p side's held gate line is drawn on the channel track next to the memory phase line, above the shield instead of below it. The wiring is unchanged, so DRC and LVS pass; the phase line couples onto one gate only. signoff/memcell_r1.toml plants it (`build = "make layout"`) and expects memcell_injection to fail. A scratch run of the patched copy at typical (ngspice on the signoff deck, extracted positions and the mirror before its buffers) read an injection step of -1.30% at A2 and -1.19% at B1, against 0.1%: the phase's fall pulls the p side's gate down alone, which no dummy or pair cancels.
+
 ### Mirror cell of resonator 1, drawn
 
 scripts/layout/mirror_r1.tcl draws mirror_r1 (the k2 copy of A1, the k1 and k3 copies of B1, their steering switches, the two shorting pairs, the dump and the local bias: 55 devices before noise attempt 3, 65 and two metal resistors with the copy-source buffers, below) on the procedures of scripts/layout/rows.tcl, in the memory cell's style, as two halves of one row pair each. Resonator 1 stacks A2, A1, mirror_r1, B1 and B2 from the top, left edges aligned, with B1 and B2 upside down, so the k2 half is drawn upside down on top, its n row (the copies of A1) facing A1's n row, and the k1 and k3 half at the bottom, its n row facing B1's; the two p rows meet in the middle, 2 µm apart. A half was 249 µm wide before the buffers, about a memory cell's width (228 to 258 µm); the buffers sit right of the copies and leave the copies where they were, so every copy lies within one cell's width of the memory device whose gate it shares, as the plan's placement asks: with the left edges aligned, the k2 sinks' centre is 15 µm and the k1 sinks' centre 95 µm to the side of the memory devices' axis.
@@ -959,6 +991,8 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 
 **The pins check saw no metal in subcells.** Magic's `select area` sees a subcell's paint only where the subcell is expanded, so the strip check of write_pins would have passed any strip over the halves. It now expands the cell first; every strip was free in both cuts and in the positions.
 
+**Bench: replicas read through their 0 V source.** The first deck on the drawn cells read each replica's current through the 0 V source in its drain. On the extracted cells it read 0.66% of injection at slow_cold and 0.525% of settling at A2 at slow_cold with 85 C, and on the schematic cells with the same replicas 0.166% of settling where the devices read by name gave 0.021%. The source also carries the currents that the replica's gate and drain capacitances draw from nets that move by millivolts in a nanosecond (10 mV/ns on its 12 fF of gate-drain overlap is 0.12 µA, 0.15% of 0.8 J), which a device's own channel current does not. The deck now sums the four fingers' channel currents (@m...[id]); on the schematic cells the replicas then read 0.0205% and 0.0854% of settling at A2 and B1 against 0.0210% and 0.0860% by name, and 0.0077% of injection against 0.0076%. The single-instant settling figures of the earlier drawn bench (0.414% at A2, the tables above) came through the same source and are not a reading of the cell.
+
 ### Open items of the layout
 
 - The sense replicas are mirrored about the axis (9.3 µm apart), not in a common centroid of their own, which would need each split into two 2.5 µm fingers. The p row's CMFB loads have no dummies.
@@ -966,8 +1000,7 @@ In the memory-cell positions no DRC or LVS failure came up. The committed script
 - mirror_r1 is 320 µm wide with the buffers, 62 to 92 µm wider than the memory cells it sits between; resonator 1's top script has to leave room for it on the right.
 - The buffers' tails have no dummies and are not split about the pair's axis; the tail is common to both sides of the pair, so its placement does not enter the pair's offset, and it was left.
 - In mirror_r1 the k3 pair is mirrored about the axis inside the k1 centroid, not in a centroid of its own, and the copies' cascodes and PMOS cascodes have no dummies. The ratio's +0.004% from drawing the mirror was not traced to a device.
-- The positions' layout keys are not yet in the models configuration. tb_memcell, tb_copies, tb_noise and tb_loops read devices by their schematic names there, and would have to read them through nets first.
-- Settling at the slow and hot crossing reads 0.414% on the drawn positions against the models configuration's 0.35% (above). Shorter io and memory-drain wiring, or a bench that bounds the envelope instead of one instant, come before any change of sizes.
+- The positions' layout keys are not in the models configuration. tb_memcell reads the memory devices by name there for its mismatch rows, which only the schematic can give (a replica has no mismatch of its cell); its corner figures on the drawn cells come from signoff/memcell_r1.toml, which runs the same deck through replicas.
 - The MIM's metal-4 over metal-3 count (about 4.5% of a gate) was not compared with the kit's MIM model, which may already hold it.
 
 ## CI
