@@ -36,11 +36,15 @@ sim: all
 	  echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The models configuration runs beside the drawn cells' two, which share two
+# The models configuration runs beside the drawn cells' two, which share three
 # cores one after the other. The split keeps every ngspice run on a core of
-# its own, because oversubscribed runs stretch past their time-outs.
+# its own, because oversubscribed runs stretch past their time-outs. Three,
+# because the drawn runs are long on their extractions (memcell_r1 about
+# 9 minutes of one core a tb_memcell run, seven with its fault; resonator1
+# about 30 minutes a tb_resonator corner), while the models configuration's
+# five 400-clock runs fill five cores for about an hour.
 CORES := $(shell nproc)
-DRAWN_CORES := 2
+DRAWN_CORES := 3
 MODEL_CORES := $(shell echo $$(( $(CORES) > $(DRAWN_CORES) + 1 ? $(CORES) - $(DRAWN_CORES) : 1 )))
 DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
