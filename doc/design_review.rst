@@ -219,8 +219,8 @@ Findings on the first whole circuit
    * - R6
      - One layout cannot carry memcell_r1's per-position parameters, and extraction renames the devices that benches read by name.
      - serious
-     - Position cells with literal widths, each drawn by scripts/layout/memcell_r1.tcl from its widths; tb_memcell_drawn reads the memory devices through replicas on their nets and stops when a probed net is missing.
-     - signoff run signoff/memcell_r1.toml (drc, lvs, pex 3 of 3, ratio row met extracted, open while mirror_r1 has no layout); resonator1 configuration open until resonator 1 is drawn
+     - Position cells with literal widths, each drawn by scripts/layout/memcell_r1.tcl from its widths, and mirror_r1 and resonator1 drawn by their own scripts; tb_memcell reads the memory devices through replicas on their nets (their channel currents) when signoff/memcell_r1.toml sets memcell_replicas, and stops when a probed net is missing; its mismatch rows read the devices by name on the schematic.
+     - signoff run signoff/memcell_r1.toml (drc, lvs, pex 4 of 4; ratio, settling and injection rows met extracted; SIGNOFF PASS in a run of this design); signoff run signoff/resonator1.toml (resonator1 drawn whole, drc, lvs, pex; its row held open while resonator 2 and the clock path in its bench are undrawn)
    * - R7
      - The routed clock generator's delays are not in the co-simulated benches.
      - minor
@@ -267,8 +267,8 @@ Findings on the changes after the first circuit
    * - P9
      - The flat extraction renames the nets that benches probe inside cells, and ngspice makes a missing node silently.
      - serious
-     - The memory-cell script labels every net that tb_memcell_drawn probes in the top cell, and the bench stops when a probed memory drain is missing. resonator 1 is not drawn yet, and the models configuration does not list the drawn positions yet.
-     - signoff run signoff/memcell_r1.toml (tb_memcell_drawn on the extraction); pending (layout_memcell, layout_resonator1)
+     - The cell scripts label every net that a bench probes in the top cell (resonator1.tcl also labels the 59 inner nets that other benches probe), and tb_memcell stops when a probed memory drain is missing. The models configuration does not list the drawn cells yet: its benches that include resonator 1 run the schematic.
+     - signoff run signoff/memcell_r1.toml (tb_memcell on the extraction); signoff run signoff/resonator1.toml; pending (layout_memcell, models_resonator1_layout)
    * - P10
      - One drawn memcell_r1 cannot take tb_memcell's per-position widths.
      - serious
