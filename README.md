@@ -40,9 +40,9 @@ Unless a row says extracted, every figure comes from the schematic netlists, fro
 | resonator1_peak, tb_resonator (%) | within 1 | -0.079 | -0.078 | -0.077 | schematic, tb_resonator | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.096 | -0.092 | -0.095 | extracted resonator 1 before noise attempt 3 (resonator 2 and the clock drivers on their schematics), `signoff run signoff/resonator1.toml` | met; open in signoff until resonator 2 and the clock drivers are drawn |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.092 | -0.101 | -0.080 | schematic, tb_resonator | met |
-| modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.29 | -0.63 | schematic, tb_modulator | met |
-| modulator_state, tb_modulator | at most 0.8 | 0.548 | 0.519 | 0.566 | schematic, tb_modulator | met |
-| power, tb_modulator (mW), judged at typical | at most 5 | 5.42 | 4.43 | 6.71 | schematic, tb_modulator | open |
+| modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.28 | -0.64 | schematic, tb_modulator | met |
+| modulator_state, tb_modulator | at most 0.8 | 0.593 | 0.531 | 0.615 | schematic, tb_modulator | met |
+| power, tb_modulator (mW), judged at typical | at most 5 | 5.59 | 4.57 | 6.93 | schematic, tb_modulator | open |
 | supply_tone, tb_supply, 2 mismatch samples (dBFS) | at most -40 | -78.8, -75.0 | | | schematic, tb_supply | met |
 | loop_phase_margin, tb_loops (deg), with the copy-source buffers | at least 45 | 54.96 | 54.86 | 54.82 | schematic, tb_loops | met |
 | bias_startup, tb_bias_start (us) | at most 20 | 11.6 | 13.2 | 8.6 | schematic, tb_bias_start (first circuit's run; the bias block has not changed) | met |
@@ -51,7 +51,7 @@ Unless a row says extracted, every figure comes from the schematic netlists, fro
 | clock_bench, clock_reset, tb_clock_gen (Icarus) | 0 | 0, 0 | | | RTL, tb_clock_gen | met |
 | clock_flow_violations, slack, tb_clock_flow (OpenROAD) | 0, at least 0 ns | 0; 0.626 ns slow, 0.151 ns fast | | | routed gate level, tb_clock_flow | met |
 
-The memory phases meet at e0 and e4 (a 73.4 ns window of 75 ns). With the copies' PMOS source gates driven by a buffer of each holding cell's CMFB voltage, B1 settles like A2, every MIM of resonator 1 grew to 1.5 times, and the SNR at -6 dBFS reaches 58.04 dB at slow_cold, the worst corner, 0.04 dB over the row (noise attempt 3). The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.63 dB of its level and no memory pair passes 0.57 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7 and force steps of 24.3 ps or less across the comparator's decision at e3 (doc/design_notes.md, The decision at e3 fell back into the coarse time step); a 400-clock run takes about 55 minutes of one core. Power is 5.42 mW at typical against 5 mW and is on the pending list. The project's own rows (settling at the slow and hot crossing at A2 and B1, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
+The memory phases meet at e0 and e4 (a 73.4 ns window of 75 ns). With the copies' PMOS source gates driven by a buffer of each holding cell's CMFB voltage, B1 settles like A2, every MIM of resonator 1 grew to 1.5 times, and the SNR at -6 dBFS reaches 58.04 dB at slow_cold, the worst corner, 0.04 dB over the row (noise attempt 3). The whole modulator regulates at every corner: the -6 dBFS tone reads within 0.64 dB of its level and no memory pair passes 0.62 of its bias over the 400 clocks. The long benches integrate with gear at trtol 7 and force steps of 24.3 ps or less across the comparator's decision at e3 (doc/design_notes.md, The decision at e3 fell back into the coarse time step); a 400-clock run takes about 62 minutes of one core. Power is 5.59 mW at typical against 5 mW (the copy-source buffers added 0.17 mW) and is on the pending list. The project's own rows (settling at the slow and hot crossing at A2 and B1, node loss, pole radius, k1 k2 over 30 mismatch samples, clock gap, DAC levels, buffer gain and more) are in `signoff/eurus_if.toml` and `signoff/pending`.
 
 ## Commands
 

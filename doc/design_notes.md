@@ -535,7 +535,7 @@ Offset: from the kit's copy-ratio table, nfet_01v8_lvt 16/2 gives σ 0.81% at gm
 
 Noise: the buffers' noise reaches the copies' p and n sides as common mode. tb_noise counts each buffer with the copies it drives and prints its share on its own (noise_*_copy_drive_na): 2.11 nA at resonator 1's A1 against 55.9 nA for the node at slow_cold (0.14% of that node's power), 0.15 nA at resonator 2's A1 and 0.04 nA at resonator 1's B1. It enters at all only because the held DAC current makes the p and n sides unequal.
 
-Current and power: 48 µA each, 96 µA from vdd in resonator 1, 0.173 mW at typical (1.8 V). On the last tb_modulator figure, 5.421 mW, that is about 5.59 mW; tb_modulator was not run on this circuit.
+Current and power: 48 µA each, 96 µA from vdd in resonator 1, 0.173 mW at typical (1.8 V). On the last tb_modulator figure, 5.421 mW, that is about 5.59 mW; tb_modulator was not run on this circuit. The whole modulator was then run on this circuit (`signoff sim signoff/eurus_if.toml tb_modulator -j 3` and `tb_supply --corner typical -j 2`, schematic, 400 clocks, on a machine carrying 10 to 13 runs on 8 cores): power 5.593, 4.568 and 6.926 mW at typical, slow_cold and fast_hot (5.421, 4.433 and 6.707 before), tone error -0.168, +0.284 and -0.644 dB, state ratio 0.593, 0.531 and 0.615, and the supply tone -78.8 and -75.0 dBFS in the two mismatch samples (-86.9 and -71.3 before). Every row met before is still met; power stays on the pending list. The three tb_modulator runs took 186 min 22 s of CPU together (about 62 minutes each, against 54 before) and 89 minutes of wall time.
 
 tb_loops reads each buffer's loop by Blackman's formula at its output, with the feedback wire opened for AC (the resistor's `ac` value set to 1 TΩ, its DC value kept) and the inverting gate held, so the hold nulls the controlling voltage exactly and the operating point stays. The figure is pm_copy_source_deg, part of loop_pm_deg. It reads 67.1, 68.9 and 65.9° at typical, slow_cold and fast_hot, at crossovers of 17 to 36 MHz: the vcm_a buffer crosses at 32 to 36 MHz, the vcm_b buffer at 17 to 18 MHz while B1 holds and 28 MHz while it samples. The low-frequency return ratio reads 24 to 79 dB depending on the phase: with the inverting gate held, a small positive path from the output back to the buffer's own input through the cell (1.5% of the output's swing at 10 kHz in a scratch run at slow_cold) nearly cancels the output conductance, so the dead-loop impedance there is large. With the buffer's loop closed that path is 1.5% against unity. B1's CMFB loop now crosses at 10.8 to 11.6 MHz (4.4 MHz at slow_cold before) with 84 to 89° of margin.
 
