@@ -1076,3 +1076,5 @@ On the slower machine two more clean-clone runs were made. With the three config
 Two changes followed. `make test` now gives the models configuration all cores but two (`-j`) and runs the two drawn cells' configurations one after the other on the other two, so no simulation waits for a core. The planted k1 fault was a missing unit device, caught by tb_resonator at three corners, which cost the fault stage 10 to 20 minutes. A missing device also voids tb_copies, which probes each unit's drain current by name. The fault is now the same unit drawn at half width (W=20 for W=40), a slip that leaves every probe in place, and tb_copies' k1 k2 mean catches it in 12 s of wall time: a scratch run of the patched copy read -12.9% at typical against the ±1.2% row. tb_resonator alone at typical took 531 s of wall time and 528 s of CPU on an idle machine on the day of this change. A clean-clone run of that commit ("make test splits the cores", empty HOME, beside the lock) ended SIGNOFF OPEN for all three configurations in 52 min 38 s of wall time and 18,444 s of user CPU: 21 Tcl tests passed, the models configuration's spec stage took 3,115 s (37 of 47 items, every failure on the pending list; power 5.428 mW) and its faults 40 s (2 of 2), memcell_r1's spec 49 s and resonator1's spec 1,400 s on its two cores. The run shared the machine with up to three scratch benches of other work.
 
 The clean-clone run of commit 8b21fe0 ("Merge branch 'integ'": the new phase map, the grown MIMs, the drawn memory-cell positions and the loop benches' time-step hint), cloned beside the lock with an empty HOME, ended with exit status 0 in 63 min 4 s of wall time and 22,581 s of user CPU: 21 and 9 Tcl tests passed; eurus_if SIGNOFF OPEN with lock 2 of 2, spec 41 of 50 (every failure on the pending list) in 3,756 s and faults 2 of 2 in 23 s; memcell_r1 SIGNOFF OPEN with drc, lvs and pex 3 of 3 and spec 2 of 3 in 114 s; resonator1 SIGNOFF OPEN with spec 2 of 3 in 1,248 s. The five 400-clock runs, about 56 minutes each with the hint, set the time.
+
+The clean-clone run of commit d2d7494 ("Noise attempt 3 on the whole modulator": noise attempt 3's cells, mirror_r1 and resonator1 drawn, tb_memcell on the drawn cells with its layout fault, three cores for the drawn configurations), cloned beside the lock with an empty HOME, ended with exit status 0 in 76 min 1 s of wall time and 32,365 s of user CPU. The models configuration: lock 2 of 2, spec 44 of 51 (every failure on the pending list) in 4,515 s, faults 2 of 2 in 35 s, SIGNOFF OPEN. memcell_r1: drc, lvs and pex 4 of 4, spec 5 of 5 in 1,173 s, faults 1 of 1 (gate_beside_phase caught) in 652 s, SIGNOFF PASS. resonator1: drc, lvs and pex 1 of 1 (147,751 µm²), spec 2 of 3 in 2,151 s, SIGNOFF OPEN, resonator1_peak held on the schematic while resonator 2 and the clock path in its bench are undrawn; its extracted tb_resonator read resonator 1's peak at -0.093, -0.094 and -0.092% and its pole radius at 0.99628, 0.99632 and 0.99600 at typical, slow_cold and fast_hot (noise attempt 3's cells; 0.99669, 0.99676 and 0.99641 on the schematic). The 400-clock runs started about 11 minutes into the models configuration's spec stage and took 60 to 62 minutes each, and set the run's length.
