@@ -38,7 +38,7 @@ Unless a row says extracted, every figure comes from the schematic netlists, fro
 | memcell_settle_hot, memcell_settle_b1_hot, tb_memcell, slow and hot (%) | at most 0.35 | | 0.107, 0.132 (schematic); 0.089, 0.082 (extracted) | | schematic tb_memcell; extracted, `signoff run signoff/memcell_r1.toml` | met |
 | memcell_injection, tb_memcell (%), project row | at most 0.1 | 0.034 | 0.036 | 0.031 | extracted, `signoff run signoff/memcell_r1.toml` (schematic 0.008 at typical and slow_cold) | met |
 | resonator1_peak, tb_resonator (%) | within 1 | -0.079 | -0.078 | -0.077 | schematic, tb_resonator | met |
-| resonator1_peak, tb_resonator (%) | within 1 | -0.096 | -0.092 | -0.095 | extracted resonator 1 before noise attempt 3 (resonator 2 and the clock drivers on their schematics), `signoff run signoff/resonator1.toml` | met; open in signoff until resonator 2 and the clock drivers are drawn |
+| resonator1_peak, tb_resonator (%) | within 1 | -0.093 | -0.094 | -0.092 | extracted resonator 1 (resonator 2 and the clock drivers on their schematics), `signoff run signoff/resonator1.toml` in the clean-clone CI run of d2d7494 | met; open in signoff until resonator 2 and the clock drivers are drawn |
 | resonator2_peak, tb_resonator (%) | within 1 | -0.092 | -0.101 | -0.080 | schematic, tb_resonator | met |
 | modulator_tone, tb_modulator (dB) | within 1 | -0.17 | +0.28 | -0.64 | schematic, tb_modulator | met |
 | modulator_state, tb_modulator | at most 0.8 | 0.593 | 0.531 | 0.615 | schematic, tb_modulator | met |
