@@ -103,23 +103,25 @@ build/netlist/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(POSITIONS)))
 
+# One Magic run of a layout script ($<) with the arguments $(1), writing
+# build/layout/CELL.gds and its log; a script error or a missing GDS stops make.
+define magic_layout
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $(1) > build/layout/$(basename $(notdir $@)).log 2>&1 < /dev/null
+	@! grep -a -q '^Error\|^error' build/layout/$(basename $(notdir $@)).log && test -s $@ || \
+	  { grep -a -i 'error' build/layout/$(basename $(notdir $@)).log; echo "error: layout $(basename $(notdir $@)) not written"; exit 1; }
+endef
+
 layout: $(LAYOUTS) build/layout/mirror_r1.gds build/layout/resonator1.gds
 
 $(LAYOUTS): build/layout/%.gds: scripts/layout/memcell_r1.tcl scripts/layout/rows.tcl Makefile
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< $* $(widths_$*) > build/layout/$*.log 2>&1 < /dev/null
-	@! grep -a -q '^Error\|^error' build/layout/$*.log && test -s $@ || \
-	  { grep -a -i 'error' build/layout/$*.log; echo "error: layout $* not written"; exit 1; }
+	$(call magic_layout,$* $(widths_$*))
 
 # mirror_r1 (resonator 1's copies, steering switches, dump and local bias) has
 # one geometry and no arguments
 build/layout/mirror_r1.gds: scripts/layout/mirror_r1.tcl scripts/layout/rows.tcl Makefile
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/mirror_r1.log 2>&1 < /dev/null
-	@! grep -a -q '^Error\|^error' build/layout/mirror_r1.log && test -s $@ || \
-	  { grep -a -i 'error' build/layout/mirror_r1.log; echo "error: layout mirror_r1 not written"; exit 1; }
+	$(call magic_layout,)
 
 # A cell's script writes its pins file beside its GDS (and before it, so the
 # file is touched once it is found).
@@ -129,11 +131,7 @@ build/layout/%.pins: build/layout/%.gds
 # Resonator 1 places its cells and wires them from their GDS and pins files.
 build/layout/resonator1.gds: scripts/layout/resonator1.tcl scripts/layout/rows.tcl spice/resonator1.spice \
   $(foreach cell,$(R1_CELLS),build/layout/$(cell).gds build/layout/$(cell).pins)
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/resonator1.log 2>&1 < /dev/null
-	@! grep -a -q '^Error\|^error' build/layout/resonator1.log && test -s $@ || \
-	  { grep -a -i 'error' build/layout/resonator1.log; echo "error: layout resonator1 not written"; exit 1; }
+	$(call magic_layout,)
 
 # The datasheet's layout plots of the A2 position, mirror_r1 and resonator 1,
 # drawn by KLayout from the GDS (not part of all, so that a build needs no KLayout)

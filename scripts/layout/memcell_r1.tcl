@@ -125,10 +125,4 @@ rails [lindex $row_extent(n) 0] [expr {max([lindex $row_extent(n) 1], $x_end)}] 
 # labels: ports in the schematic's order, then the inner nets that benches probe
 set ports {io_p io_n gate_p gate_n cascode_p cascode_n vcm phi phi_b vref vbn vbp vbpc vbf vdd vss}
 set probes {xp xn fp fn sense spp spn}
-labels $ports $probes
-
-write_pins $cell $ports $probes
-select top cell
-puts "cell $cell: [box values]"
-gds write build/layout/$cell.gds
-quit -noprompt
+finish_cell $cell $ports $probes

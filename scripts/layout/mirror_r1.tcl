@@ -313,9 +313,4 @@ foreach netname [concat $ports $probes] {
     rect m2 [expr {$lx($netname) - 0.1}] [expr {$ty($netname) - $hw}] \
         [expr {$lx($netname) + 0.1}] [expr {$ty($netname) + $hw}]
 }
-labels $ports $probes
-write_pins $cell $ports $probes
-select top cell
-puts "cell $cell: [box values]"
-gds write build/layout/$cell.gds
-quit -noprompt
+finish_cell $cell $ports $probes

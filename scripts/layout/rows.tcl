@@ -487,3 +487,13 @@ proc write_pins {cell ports probes} {
     puts $f [join $out \n]
     close $f
 }
+
+# The end of a cell script: labels, the pins file, and the GDS of the top cell.
+proc finish_cell {cell ports probes} {
+    labels $ports $probes
+    write_pins $cell $ports $probes
+    select top cell
+    puts "cell $cell: [box values]"
+    gds write build/layout/$cell.gds
+    quit -noprompt
+}
