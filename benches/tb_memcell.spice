@@ -398,26 +398,12 @@ foreach aggressor toggling held
       set cascode = cd2_p
     end
     if $?memcell_replicas
-      foreach replica cell_p cell_n partner_p partner_n
-        strcmp is_cell $replica cell_p
-        if $is_cell = 0
-          set name = {$cell}p
-        end
-        strcmp is_cell $replica cell_n
-        if $is_cell = 0
-          set name = {$cell}n
-        end
-        strcmp is_cell $replica partner_p
-        if $is_cell = 0
-          set name = {$partner}p
-        end
-        strcmp is_cell $replica partner_n
-        if $is_cell = 0
-          set name = {$partner}n
-        end
-        let {$replica} = 0
+      foreach side p n
+        let cell_{$side} = 0
+        let partner_{$side} = 0
         foreach finger 1 2 3 4
-          let {$replica} = {$replica} + @m.xr{$name}.xf{$finger}.msky130_fd_pr__nfet_01v8[id]
+          let cell_{$side} = cell_{$side} + @m.xr{$cell}{$side}.xf{$finger}.msky130_fd_pr__nfet_01v8[id]
+          let partner_{$side} = partner_{$side} + @m.xr{$partner}{$side}.xf{$finger}.msky130_fd_pr__nfet_01v8[id]
         end
       end
     else
